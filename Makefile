@@ -1,0 +1,67 @@
+# Hogbit build and benches
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist cosim test check tt cal layout sndr clean
+
+all: netlist cosim
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$${HOME:?HOME must be set}/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@test -s $@
+
+# Sequencer for d_cosim. vlnggen names the library after a .v file and
+# orders the output vectors itself, so the order is checked after each build.
+COSIM_SOURCES := rtl/hogbit_cosim.sv rtl/hogbit_sequencer.sv
+COSIM_ORDER := result controls
+
+cosim: build/cosim/hogbit_cosim.so build/cosim/hogbit_cosim_msb.so build/cosim/hogbit_cosim_1r.so
+
+build/cosim/hogbit_cosim.so: $(COSIM_SOURCES)
+	$(call vlnggen,hogbit_cosim,)
+
+build/cosim/hogbit_cosim_msb.so: $(COSIM_SOURCES)
+	$(call vlnggen,hogbit_cosim_msb,-GCAL_FIRST=5 -GCAL_PAIRS_LOG2=0)
+
+build/cosim/hogbit_cosim_1r.so: $(COSIM_SOURCES)
+	$(call vlnggen,hogbit_cosim_1r,-GCAL_FIRST=0 -GCAL_PAIRS_LOG2=0)
+
+define vlnggen
+	@mkdir -p build/cosim/$(1)
+	ln -sf ../../../rtl/hogbit_cosim.sv build/cosim/$(1)/$(1).v
+	cd build/cosim/$(1) && ngspice vlnggen -- -sv --top-module hogbit_cosim $(2) $(1).v ../../../rtl/hogbit_sequencer.sv > vlnggen.log 2>&1
+	test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' build/cosim/$(1)/$(1)_obj_dir/outputs.h | tr '\n' ' ')" = "$(COSIM_ORDER) "
+	cp build/cosim/$(1)/$(1).so $@
+endef
+
+# Benches of signoff/hogbit.toml, one corner at a time while designing
+BENCHES := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/hogbit.toml)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+test: all
+	python3 -m pytest -q tests
+
+check: test
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+tt: all
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/hogbit.toml $$bench --corner tt || exit 1; \
+	done
+
+cal layout sndr:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

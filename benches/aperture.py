@@ -1,0 +1,94 @@
+"""A full-scale input step at the sampling instant on the whole converter."""
+
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+
+from hogbit import bench, measure  # noqa: E402
+
+HELD_CODE = 900
+STEP_CODE = 100
+RELEASE = "xcore.sample_top"
+MSB_PLATES = [f"xcore.bp_{side}{bit}" for side in "pn" for bit in range(11, 5, -1)]
+TOP_PLATES = ["xcore.top_p", "xcore.top_n"]
+STEP_TOLERANCE = 50e-12
+
+
+def top_release(env, time, sample_top, frame):
+    """When the top plates open after rise 3 of a frame, taken at mid-supply on sample_top."""
+    earliest, latest = bench.clock_rise(frame, 3), bench.clock_rise(frame, 4)
+    falls = measure.rising_edges(time, -sample_top, -env.vdd / 2)
+    inside = [when for when in falls if earliest < when < latest]
+    if len(inside) != 1:
+        raise measure.MeasureError(
+            f"sample_top fell {len(inside)} times between rise 3 and rise 4 of frame {frame}")
+    return inside[0]
+
+
+def main():
+    env = bench.Environment()
+    sequencer = os.path.join(env.root, "build/cosim/hogbit_cosim.so")
+    if not os.path.exists(sequencer):
+        bench.fail(f"{sequencer} is missing; run make cosim")
+
+    # Release time
+    # The top plates open some gate delays after rise 3, and that lag moves with the
+    # corner. We time it in a short run of frame 0 first, because a 2 ns step that
+    # leads the release by even a few hundred picoseconds is partly sampled.
+    steady = bench.input_steps([HELD_CODE], env.vcm_in, env.vref, 0.0)
+    deck = bench.converter_deck(env, sequencer, bench.clock_rise(0, 4), steady,
+                                saved=[RELEASE], output="timing.txt")
+    bench.run_deck(env, deck, "aperture_timing")
+    time, waves = bench.read_waves(env, "timing.txt", [RELEASE])
+    step_start = top_release(env, time, waves[RELEASE], 0) + bench.FRAME
+
+    # Two conversions, the second stepped at its release
+    inputs = bench.input_steps([HELD_CODE, STEP_CODE], env.vcm_in, env.vref, step_start)
+    stop = 2.05 * bench.FRAME
+    saved = ["valid"] + bench.DATA + [RELEASE] + MSB_PLATES + TOP_PLATES
+    deck = bench.converter_deck(env, sequencer, stop, inputs, saved=saved)
+    bench.run_deck(env, deck, "aperture")
+    time, waves = bench.read_waves(env, "waves.txt", saved)
+
+    release = top_release(env, time, waves[RELEASE], 1)
+    if abs(release - step_start) > STEP_TOLERANCE:
+        bench.fail(f"the step started {(step_start - release) * 1e12:+.0f} ps from the release "
+                   "of frame 1, so it does not test the sampling instant")
+
+    _, words = measure.decode_words(time, waves["valid"], [waves[name] for name in bench.DATA])
+    if len(words) != 2:
+        bench.fail(f"valid pulsed {len(words)} times in 2 conversions")
+    code_held, code_stepped = [word / 4.0 for word in words]
+
+    window = (release, bench.clock_rise(1, 4))
+    bottom, bottom_node = measure.lowest_in_window(
+        time, {name: waves[name] for name in MSB_PLATES}, *window)
+    top, top_node = measure.lowest_in_window(
+        time, {name: waves[name] for name in TOP_PLATES}, *window)
+
+    print(f"# code0 {code_held:.2f}  code1 {code_stepped:.2f}")
+
+    # Equal codes can still hide a shift of the held charge, so we also compare
+    # the top plates just before the last decision of each frame
+    if words[0] == words[1]:
+        before_last = [bench.clock_rise(frame, 15) + 0.4 * bench.CLOCK_PERIOD for frame in (0, 1)]
+        residues = [measure.sample_at(time, waves["xcore.top_p"] - waves["xcore.top_n"], when)
+                    for when in before_last]
+        print(f"# top-plate difference before the last decision {residues[0] * 1e3:+.2f} mV "
+              f"in frame 0, {residues[1] * 1e3:+.2f} mV in frame 1")
+
+    lag = release - bench.clock_rise(1, 3)
+    print(f"# top plates open {lag * 1e12:.0f} ps after rise 3, step starts "
+          f"{(step_start - release) * 1e12:+.1f} ps from it")
+    print(f"# lowest MSB bottom plate {bottom_node}, lowest top plate {top_node}")
+    print(f"error_lsb = {abs(code_stepped - code_held):.4f}")
+    print(f"bottom_min_v = {bottom:.4f}")
+    print(f"top_min_v = {top:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        bench.fail(str(error))

@@ -1,0 +1,160 @@
+Hogbit comparator operating point, gain and decision time
+
+* Operating point figures come from the transient at the end of a reset phase, not from .op.
+* V_DSAT and V_TH are the kit model's own (vdsat, vth of the BSIM instances), read through @m device
+* parameters during the transient.
+* A 0.25 LSB input at the converter is 0.6 mV at the comparator (alpha = 0.81, 1 LSB = 2.93 mV).
+
+.include $ROOT/spice/comparator.spice
+
+.param period = 62.5n
+.param small = 0.6m
+.param large = 1.2
+
+vsupply vdd 0 {vdd}
+vcm cm 0 {vcm_top}
+
+* Clock: high first, so every evaluation starts from a clean reset
+vclock clock_drive 0 pulse({vdd} 0 {period/2} 2n 2n {period/2 - 2n} {period})
+rclock clock_drive clock 100
+venable enable_drive 0 {vdd}
+renable enable_drive enable 100
+xclock_buffer clock 0 0 vdd vdd clock_buffered sky130_fd_sc_hd__buf_2
+xenable_inverter enable 0 0 vdd vdd enable_n sky130_fd_sc_hd__inv_1
+xlatch_clock clock_buffered enable_n 0 0 vdd vdd latch_clk sky130_fd_sc_hd__nor2_1
+
+* Differential input, one value per cycle, changed early in the clock-high phase
+* Evaluations: -large, +small, -small, +small, +small, -small, +large, -small, -large, +small
+vtop_p drive_p cm pwl(
++ 0 {-large/2}
++ {1*period + 3n} {-large/2} {1*period + 5n} {small/2}
++ {2*period + 3n} {small/2} {2*period + 5n} {-small/2}
++ {3*period + 3n} {-small/2} {3*period + 5n} {small/2}
++ {5*period + 3n} {small/2} {5*period + 5n} {-small/2}
++ {6*period + 3n} {-small/2} {6*period + 5n} {large/2}
++ {7*period + 3n} {large/2} {7*period + 5n} {-small/2}
++ {8*period + 3n} {-small/2} {8*period + 5n} {-large/2}
++ {9*period + 3n} {-large/2} {9*period + 5n} {small/2})
+vtop_n drive_n cm pwl(
++ 0 {large/2}
++ {1*period + 3n} {large/2} {1*period + 5n} {-small/2}
++ {2*period + 3n} {-small/2} {2*period + 5n} {small/2}
++ {3*period + 3n} {small/2} {3*period + 5n} {-small/2}
++ {5*period + 3n} {-small/2} {5*period + 5n} {small/2}
++ {6*period + 3n} {small/2} {6*period + 5n} {-large/2}
++ {7*period + 3n} {-large/2} {7*period + 5n} {small/2}
++ {8*period + 3n} {small/2} {8*period + 5n} {large/2}
++ {9*period + 3n} {large/2} {9*period + 5n} {-small/2})
+rtop_p drive_p top_p 100
+rtop_n drive_n top_n 100
+ctop_p top_p 0 1.2p
+ctop_n top_n 0 1.2p
+
+xcomp top_p top_n latch_clk comp vdd 0 comparator
+xcomp_load comp 0 0 vdd vdd comp_buffered sky130_fd_sc_hd__buf_2
+
+* A 0.6 mV decision needs a tighter reltol than the default 1e-3
+.options reltol=1e-4
+
+.control
+set num_threads=1
+let period = 62.5e-9
+let cycles = 10
+
+save v(clock) v(latch_clk) v(comp) v(top_p) v(top_n) v(xcomp.pre_p) v(xcomp.pre_n) v(xcomp.xpre.tail) v(xcomp.xarm.src) v(xcomp.xarm.fn) v(xcomp.xarm.fp) v(vdd)
+save @m.xcomp.xpre.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcomp.xpre.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xcomp.xpre.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xcomp.xarm.xm1.msky130_fd_pr__nfet_01v8[vth] @m.xcomp.xarm.xm2.msky130_fd_pr__nfet_01v8[vth]
+tran 10p 640n
+
+let half = v(vdd)[0]/2
+let input = v(top_p) - v(top_n)
+let preamp_out = v(xcomp.pre_p) - v(xcomp.pre_n)
+
+* Headroom at the end of the second reset phase, with the small input
+let t_op = period + period/2 - 1e-9
+meas tran tail_v find v(xcomp.xpre.tail) at=$&t_op
+meas tran pre_p_v find v(xcomp.pre_p) at=$&t_op
+meas tran pre_n_v find v(xcomp.pre_n) at=$&t_op
+meas tran supply_v find v(vdd) at=$&t_op
+meas tran pair_p_vdsat find @m.xcomp.xpre.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&t_op
+meas tran pair_n_vdsat find @m.xcomp.xpre.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&t_op
+meas tran tail_vdsat find @m.xcomp.xpre.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=$&t_op
+let pair_margin_p = tail_v - pre_n_v - abs(pair_p_vdsat)
+let pair_margin_n = tail_v - pre_p_v - abs(pair_n_vdsat)
+let pair_margin_v = min(pair_margin_p, pair_margin_n)
+let tail_margin_v = supply_v - tail_v - abs(tail_vdsat)
+
+* Latch overdrive at the end of the second evaluation, where the decision is over, the tail has pulled
+* the latch source to vss and the preamp outputs have recovered from the kickback of the edge
+let t_late = 2*period - 1e-9
+meas tran src_v find v(xcomp.xarm.src) at=$&t_late
+meas tran latch_in_p find v(xcomp.pre_p) at=$&t_late
+meas tran latch_in_n find v(xcomp.pre_n) at=$&t_late
+meas tran latch_vth_p find @m.xcomp.xarm.xm1.msky130_fd_pr__nfet_01v8[vth] at=$&t_late
+meas tran latch_vth_n find @m.xcomp.xarm.xm2.msky130_fd_pr__nfet_01v8[vth] at=$&t_late
+let latch_overdrive_v = min(latch_in_p - src_v - latch_vth_p, latch_in_n - src_v - latch_vth_n)
+
+* Drain-source peak of the latch input pair, against the device limit of vdd + 0.1 V
+let pair_vds = max(v(xcomp.xarm.fn), v(xcomp.xarm.fp)) - v(xcomp.xarm.src)
+meas tran latch_vds_max_v max pair_vds
+let latch_vds_excess_v = latch_vds_max_v - supply_v
+
+* Preamp gain from the ends of reset phases 2 and 3 (+small, then -small). Phase 2 follows the large
+* input of the first evaluation, so a slow recovery from it shows up here as lost gain.
+let t_gain_a = 1*period + period/2 - 1e-9
+let t_gain_b = 2*period + period/2 - 1e-9
+meas tran in_a find input at=$&t_gain_a
+meas tran in_b find input at=$&t_gain_b
+meas tran out_a find preamp_out at=$&t_gain_a
+meas tran out_b find preamp_out at=$&t_gain_b
+let preamp_gain = (out_a - out_b)/(in_a - in_b)
+let small_input_mv = (in_a - in_b)/2*1e3
+
+* Decision time in the small-input evaluations, from latch_clk rising to comp at half supply
+let decision_worst = 0
+foreach k 2 3 4 6 8 10
+  let t_start = ($k - 1)*period
+  meas tran decision trig v(latch_clk) val=$&half rise=1 td=$&t_start targ v(comp) val=$&half cross=1 td=$&t_start
+  let decision_worst = max(decision_worst, decision)
+end
+let decision_ns = decision_worst*1e9
+
+* Result registered at each clock rise
+compose expected values 0 1 0 1 1 0 1 0 0 1
+let comp_errors = 0
+let k = 0
+while k lt cycles
+  let t_register = (k + 1)*period + 1e-9
+  meas tran comp_at find v(comp) at=$&t_register
+  if abs((comp_at gt half) - expected[k]) gt 0.5
+    let comp_errors = comp_errors + 1
+  end
+  let k = k + 1
+end
+
+* Clock-high phases in which comp crossed half supply
+let comp_glitches = 0
+let k = 1
+while k le cycles
+  let t_from = k*period + 1e-9
+  let t_to = k*period + period/2 + 1e-9
+  meas tran comp_max max v(comp) from=$&t_from to=$&t_to
+  meas tran comp_min min v(comp) from=$&t_from to=$&t_to
+  if (comp_max gt half) and (comp_min lt half)
+    let comp_glitches = comp_glitches + 1
+  end
+  let k = k + 1
+end
+
+echo "pair_margin_v = $&pair_margin_v"
+echo "tail_margin_v = $&tail_margin_v"
+echo "latch_overdrive_v = $&latch_overdrive_v"
+echo "latch_vds_excess_v = $&latch_vds_excess_v"
+echo "preamp_gain = $&preamp_gain"
+echo "small_input_mv = $&small_input_mv"
+echo "decision_ns = $&decision_ns"
+echo "comp_errors = $&comp_errors"
+echo "comp_glitches = $&comp_glitches"
+.endc
+.end

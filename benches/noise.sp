@@ -1,0 +1,131 @@
+Hogbit comparator noise, estimated from .noise
+
+* ngspice has no periodic noise analysis, so this is an estimate from .noise.
+* Preamplifier: taken at its operating point with the StrongARM in reset as its load. The latch samples
+* the preamplifier output, so we integrate the differential output noise over the whole band and divide
+* the rms value by the low-frequency gain.
+* Latch: the input pair first integrates its differential current on its drain nodes, until they have
+* fallen far enough for the cross-coupled NMOS pair to conduct and the outputs start to fall. We take the
+* input pair at the start of evaluation (latch_clk high, outputs held at vdd by the bench), find its
+* input-referred density with .noise, and integrate it up to 1/(2 T_int), the noise bandwidth of an
+* integrator of length T_int. T_int runs from the latch_clk edge until the output common mode is 100 mV
+* below vdd, taken from a transient of the whole comparator at a balanced input. The regenerative phase
+* that follows is left out, and a shorter T_int only raises the estimate.
+* The latch share is divided by the preamplifier gain and added in quadrature.
+* The band starts at 100 Hz. Flicker noise below that drifts slower than any record we take and acts
+* as offset.
+* Converter-input referral: the top plate carries about 39.5 units against the 32 sampled units,
+* so alpha = 32/39.5 = 0.81, and 1 LSB is 3.0 V/1024 = 2.93 mV.
+
+.include $ROOT/spice/comparator.spice
+
+vsupply vdd 0 {vdd}
+vcm cm 0 {vcm_top}
+
+* Top plates, 1.2 pF each to the driven bottom plates
+vtop_p drive_p 0 dc {vcm_top} ac 0.5
+vtop_n drive_n 0 dc {vcm_top} ac -0.5
+rdrive_p drive_p bottom_p 100
+rdrive_n drive_n bottom_n 100
+ctop_p bottom_p top_p 1.2p
+ctop_n bottom_n top_n 1.2p
+rhold_p top_p cm 1e12 noisy=0
+rhold_n top_n cm 1e12 noisy=0
+
+* Preamplifier loaded by a StrongARM in reset
+xpre top_p top_n pre_p pre_n vdd 0 preamp
+vclk_low clk_low_drive 0 0
+rclk_low clk_low_drive clk_low 100
+xload pre_p pre_n load_p load_n clk_low vdd 0 strongarm
+
+* StrongARM at the start of evaluation, outputs held at vdd
+vlatch_p latch_p 0 dc 0.8 ac 1
+vlatch_n latch_n 0 dc 0.8
+vclk_high clk_high_drive 0 {vdd}
+rclk_high clk_high_drive clk_high 100
+xlatch latch_p latch_n hold_p hold_n clk_high vdd 0 strongarm
+vhold_p vdd hold_p 0
+vhold_n vdd hold_n 0
+hsense_p sense_p 0 vhold_p 1e4
+hsense_n sense sense_p vhold_n -1e4
+
+* Whole comparator at a balanced input, for T_int
+vclock clock_drive 0 pulse(0 {vdd} 0 2n 2n 29.25n 62.5n)
+rclock clock_drive clock 100
+venable enable_drive 0 {vdd}
+renable enable_drive enable 100
+xclock_buffer clock 0 0 vdd vdd clock_buffered sky130_fd_sc_hd__buf_2
+xenable_inverter enable 0 0 vdd vdd enable_n sky130_fd_sc_hd__inv_1
+xlatch_clock clock_buffered enable_n 0 0 vdd vdd latch_clk sky130_fd_sc_hd__nor2_1
+xcomp cm cm latch_clk comp vdd 0 comparator
+xcomp_load comp 0 0 vdd vdd comp_buffered sky130_fd_sc_hd__buf_2
+
+* Poly resistor against an ideal one, kT/C on 1 pF each
+vpoly poly_drive 0 dc 0 ac 1
+xpoly poly_drive poly 0 sky130_fd_pr__res_high_po W=0.35 L=100
+cpoly poly 0 1p
+rideal poly_drive ideal 100k
+cideal ideal 0 1p
+
+.control
+set num_threads=1
+
+* Preamplifier gain and noise
+op
+let common_mode = (v(pre_p) + v(pre_n))/2
+set common_mode = $&common_mode
+let supply = v(vdd)
+set supply = $&supply
+ac lin 1 1k 1k
+let preamp_gain = mag(v(pre_p) - v(pre_n))/mag(v(top_p) - v(top_n))
+set preamp_gain = $&preamp_gain
+noise v(pre_p, pre_n) vtop_p dec 20 100 100g
+set preamp_out = $&onoise_total
+
+* Latch operating point at the start of evaluation
+alter vlatch_p dc = $common_mode
+alter vlatch_n dc = $common_mode
+
+* Integration time from the whole comparator
+save v(latch_clk) v(xcomp.arm_p) v(xcomp.arm_n)
+tran 5p 45n 30n
+let arm_cm = (v(xcomp.arm_p) + v(xcomp.arm_n))/2
+let clock_half = $supply/2
+let fall_level = $supply - 0.1
+meas tran t_clock when v(latch_clk)=$&clock_half rise=1
+meas tran t_fall when arm_cm=$&fall_level fall=1
+let t_int = t_fall - t_clock
+let band = 1/(2*t_int)
+set t_int = $&t_int
+set band = $&band
+save all
+
+* Latch input-referred noise over that band
+noise v(sense) vlatch_p dec 20 100 $band
+set latch_noise = $&inoise_total
+
+* Poly resistor against an ideal one
+noise v(poly) vpoly dec 20 1 1e12
+set poly_out = $&onoise_total
+noise v(ideal) vpoly dec 20 1 1e12
+set ideal_out = $&onoise_total
+
+* Sums
+let preamp_noise = $preamp_out/$preamp_gain
+let latch_noise = $latch_noise
+let comparator_noise = sqrt(preamp_noise^2 + (latch_noise/$preamp_gain)^2)
+let noise_lsb = comparator_noise/0.81/2.93e-3
+let preamp_noise_mv = preamp_noise*1e3
+let latch_noise_mv = latch_noise*1e3
+let comparator_noise_mv = comparator_noise*1e3
+let t_int_ns = $t_int*1e9
+let poly_noise_ratio = $poly_out/$ideal_out
+echo "preamp_gain = $preamp_gain"
+echo "preamp_noise_mv = $&preamp_noise_mv"
+echo "latch_noise_mv = $&latch_noise_mv"
+echo "latch_t_int_ns = $&t_int_ns"
+echo "comparator_noise_mv = $&comparator_noise_mv"
+echo "poly_noise_ratio = $&poly_noise_ratio"
+echo "noise_lsb = $&noise_lsb"
+.endc
+.end

@@ -1,0 +1,51 @@
+"""Eight-level DC staircase on the whole converter, one conversion a level."""
+
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+
+from hogbit import bench, measure  # noqa: E402
+
+LEVELS = measure.staircase_levels(8, 0.9)
+
+
+def main():
+    env = bench.Environment()
+    sequencer = os.path.join(env.root, "build/cosim/hogbit_cosim.so")
+    if not os.path.exists(sequencer):
+        bench.fail(f"{sequencer} is missing; run make cosim")
+
+    # The input moves 400 ns into each conversion, well after its sampling instant
+    first_change = bench.FRAME * 0.4
+    inputs = bench.input_steps(LEVELS, env.vcm_in, env.vref, first_change)
+    conversions = len(LEVELS)
+    stop = (conversions + 0.1) * bench.FRAME
+    saved = ["valid"] + bench.DATA
+    deck = bench.converter_deck(env, sequencer, stop, inputs, saved=saved)
+    bench.run_deck(env, deck, "staircase")
+    time, waves = bench.read_waves(env, "waves.txt", saved)
+
+    edges, words = measure.decode_words(time, waves["valid"], [waves[name] for name in bench.DATA])
+    if len(words) != conversions:
+        bench.fail(f"valid pulsed {len(words)} times in {conversions} conversions")
+    codes = [word / 4.0 for word in words]
+    errors = measure.endpoint_fit_errors(LEVELS, codes)
+
+    power = measure.average_power(time, {
+        "vdd": (env.vdd, waves["i(vdd)"]),
+        "vref": (env.vref, waves["i(vref)"]),
+        "vcm_top": (env.vcm_top, waves["i(vcm)"]),
+    }, bench.FRAME, conversions * bench.FRAME)
+
+    for level, code, error in zip(LEVELS, codes, errors):
+        print(f"# level {level:7.2f}  code {code:8.2f}  error {error:+.3f} LSB")
+    print(f"error_lsb = {measure.worst_magnitude(errors):.4f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        bench.fail(str(error))

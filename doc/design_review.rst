@@ -1,0 +1,165 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the
+requirements and the plan. Each finding below came with a failing case; the
+table keeps the case, its severity, what we changed and the test or run that
+covers it. R1 to R15 are from the first review of the plan. A1 to A4 are from
+a second reading of the plan and the specification, taken up with the first
+whole-converter build. A test marked *not yet run* belongs to a part that is
+not built yet, and stands in ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - A PMOS-input StrongARM on the diode loads has no headroom at ss_cold,
+       and a gain of 4 puts the lvt pair in triode at ff_hot.
+     - high
+     - NMOS-input StrongARM whose input common mode is the load V_GS.
+       Preamplifier gain of at least 3, pair and tail keeping
+       V_DSAT + 0.05 V.
+     - ``comparator`` bench at every corner: pair and tail margins, latch
+       overdrive, gain, decision time at 0.25 LSB.
+   * - R2
+     - StrongARM outputs resting low force the NAND latch's forbidden state,
+       so a slow clock tree reads every decision as 1.
+     - high
+     - Outputs precharged high, so the NAND latch holds ``comp`` across the
+       registering edge.
+     - ``comparator`` bench counts ``comp`` changes in clk-high phases
+       (``comp_glitches``). The staircase rerun with a late ``comp`` bridge
+       is *not yet run*.
+   * - R3
+     - Weights counted in LSB-segment steps make full scale 1040 codes with
+       one unit of bridge parasitic, and the offset was dropped, so a
+       full-scale sine clips.
+     - high
+     - Offset joins the code, every weight is rescaled so the MSB weights sum
+       to 1024, and ``data`` has two fractional bits.
+     - ``tests/test_sequencer.py``: bridge gain 64/67 with offsets of both
+       signs, calibrated codes within 0.85 LSB. Model SNDR with C_P from the
+       netlist is *not yet run*.
+   * - R4
+     - Each search code is the floor of its residue, so plain means read
+       every weight half a step low.
+     - high
+     - Half a step added to each averaged search code.
+     - ``tests/test_sequencer.py``: known weights (1r at 33 units, offset
+       of plus and minus 2.5) recovered within 1/16 LSB. The planted logic
+       fault is *not yet run*.
+   * - R5
+     - The plan's weight formula gave S/2 - os, not W.
+     - medium
+     - W = (c_up + c_down)/2 + 1/2 and os = (c_up - c_down)/2, with c the
+       weight switched by each search (see ``doc/design_notes.rst``).
+     - Same sequencer cases as R4.
+   * - R6
+     - With 39 units in the LSB segment the 1r measurement had 7 LSB of
+       range, less than 3 sigma of offset plus noise.
+     - medium
+     - LSB segment 16, 16r, 8, 4, 2, 1 with a 15-unit dummy, 47 units of
+       range.
+     - ``offset`` bench, 30 samples. The model calibration at plus and minus
+       3.5 sigma of offset is *not yet run*.
+   * - R7
+     - The CI budget left out the offset samples and the fault reruns.
+     - medium
+     - Minutes set on long benches, times measured from report.json.
+     - Whole CI run timed; the figures are in the README.
+   * - R8
+     - Drivers switching off on the edge that turns the bootstrapped
+       switches on let vref drive the input source.
+     - low
+     - ``sample`` rises only once ``drive_en`` has fallen, through kit gates
+       in the core.
+     - ``settle`` bench prints ``peak_input_ma``, starting from a driven
+       state.
+   * - R9
+     - A top plate at -0.11 V during decision 1 leaks through the off reset
+       switch at ff_hot.
+     - low
+     - Top-plate reset switches kept at 1 um.
+     - ``hold`` bench at ff_hot prints the lowest top-plate voltage in a
+       full-scale conversion.
+   * - R10
+     - With the kit's MIM matching, calibration can't add 8 dB.
+     - note
+     - None. The stretch row prints and gates nothing.
+     - ``sndr`` bench prints SNDR before and after calibration, *not yet
+       run*.
+   * - R11
+     - A bridge node starting all low reaches -0.6 V, where the reset
+       junction conducts.
+     - medium
+     - Each LSB segment is reset at mid-range (23 units on P, 24 on N).
+       Bridge reset switches are minimum width.
+     - ``dac`` bench prints the lowest bridge node from the mid-range start;
+       ``hold`` prints it for a conversion and a 1r calibration pair.
+   * - R12
+     - ``data`` taken from the accumulator dropped decision 12, and
+       ``valid`` never pulsed on a steady input.
+     - medium
+     - ``data`` includes decision 12; ``valid`` pulses every conversion.
+     - ``staircase`` fails unless ``valid`` pulses once per conversion;
+       ``tests/test_sequencer.py`` counts pulses against frames.
+   * - R13
+     - A decision wrongly kept high is never recovered.
+     - low
+     - The LSB segment parks at 8 units during the MSB decisions, so the MSB
+       residue lands mid-range and the LSB redundancy covers both signs.
+     - Model settling run in both directions, *not yet run*.
+   * - R14
+     - At 0.25 LSB of comparator noise 5 to 12% of model draws fall below
+       57 dB.
+     - medium
+     - Design target of 0.15 LSB for comparator noise.
+     - ``noise`` bench against 0.15 LSB; ``sndr`` at every corner *not yet
+       run*.
+   * - R15
+     - Gaps in the plan: nothing formed pg and ng, calibration-frame
+       controls were unstated, and the device-voltage rule was unclear.
+     - low
+     - ``hogbit_core`` forms pg and ng with kit gates; the sequencer holds
+       the upper capacitors and drives ``drive_en`` from rise 0 in
+       calibration frames.
+     - ``staircase`` and ``msb_weight`` run both frame kinds; ``stress``
+       prints the largest V_GS, V_GD and V_DS of the bootstrapped switch and
+       a plate driver.
+   * - A1
+     - In a 1r calibration frame the search pulls a bridge node to -0.41 V,
+       where the off reset switch and its junction leak about 1 LSB.
+     - high
+     - Eight of the 15 dummy units on each bridge node are switched from
+       vss to vref at rise 4 of every calibration frame, lifting both nodes
+       by 0.19 V with no differential effect.
+     - ``hold`` bench: lowest bridge node and the 1r weight error over a
+       transistor calibration pair.
+   * - A2
+     - An input step just after the sampling instant reaches the bottom
+       plates while the bootstrapped switches stay on for half a clock.
+     - high
+     - ``sample`` now ends about 1 ns after ``sample_top`` through two kit
+       delay cells, instead of at the next falling edge.
+     - ``aperture`` bench: a full-scale step starting at the sampling
+       instant leaves the code unchanged.
+   * - A3
+     - Rescaling only the six MSB weights returns the bridge ratio to its
+       uncalibrated value.
+     - medium
+     - The LSB weights and the offset are rescaled with the MSB weights.
+     - ``tests/test_sequencer.py`` with a bridge gain of 64/67.
+   * - A4
+     - The output equation doubled the comparator offset and left out the
+       LSB start code.
+     - medium
+     - Offset enters as +os/2, since it is measured on one side while a
+       conversion moves both, and the 23-unit start code is subtracted.
+     - ``tests/test_sequencer.py``: a calibrated mid-scale input reads 512
+       with offsets of both signs.

@@ -1,0 +1,1 @@
+"""Measurement and bench helpers for the Hogbit converter."""

@@ -1,0 +1,154 @@
+"""Whole-converter transient decks for ngspice with the sequencer in d_cosim."""
+
+import os
+import subprocess
+import sys
+
+from hogbit.measure import MeasureError, read_wrdata
+
+CLOCK_PERIOD = 62.5e-9
+FRAME = 16 * CLOCK_PERIOD
+# The reset pulse falls after time zero: the sequencer's flops only see
+# an edge, not a level that was low from the start
+RESET_RELEASE = 30e-9
+CLOCK_DELAY = CLOCK_PERIOD
+CLOCK_EDGE = 2e-9
+
+BITS = list(range(11, -1, -1))
+CONTROLS = ["lift", "comp_en", "drive_en", "convert", "reset_top"]
+DAC_P = [f"dac_p{bit}" for bit in BITS]
+DAC_N = [f"dac_n{bit}" for bit in BITS]
+DATA = [f"data{bit}" for bit in BITS]
+
+
+class Environment:
+    """What signoff hands a command bench, read from the environment."""
+
+    def __init__(self):
+        names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                 "SIGNOFF_VREF", "SIGNOFF_VCM_IN", "SIGNOFF_VCM_TOP", "SIGNOFF_CORNER"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise MeasureError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.folder = os.environ["SIGNOFF_DIR"]
+        self.corner = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.vref = float(os.environ["SIGNOFF_VREF"])
+        self.vcm_in = float(os.environ["SIGNOFF_VCM_IN"])
+        self.vcm_top = float(os.environ["SIGNOFF_VCM_TOP"])
+        self.root = os.getcwd()
+
+
+def clock_rise(frame, rise):
+    """Time the clock source passes mid-supply at one rise of a frame.
+
+    The first edge, at CLOCK_DELAY, moves the sequencer from cycle 0 to 1, so
+    it is rise 1 of frame 0 and rise 0 of frame 0 falls at time zero.
+    """
+    return CLOCK_DELAY + (16 * frame + rise - 1) * CLOCK_PERIOD + CLOCK_EDGE / 2
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
+def input_steps(levels, vcm, vref, first_change, edge=2e-9):
+    """Differential input sources holding one level a frame, stepping mid-conversion."""
+    positive, negative = [(0.0, 0.0)], [(0.0, 0.0)]
+    for index, code in enumerate(levels):
+        half = vref * (2.0 * code / 1024.0 - 1.0) / 2.0
+        start = 0.0 if index == 0 else first_change + (index - 1) * FRAME
+        if index:
+            positive.append((start, positive[-1][1]))
+            negative.append((start, negative[-1][1]))
+        positive.append((start + edge, vcm + half))
+        negative.append((start + edge, vcm - half))
+    return positive[1:], negative[1:]
+
+
+def converter_deck(env, sequencer, stop, inputs, cal_start=None, saved=(), output="waves.txt"):
+    """Deck text: the core with every control from the sequencer through bridges."""
+    positive, negative = inputs
+    vdd = env.vdd
+    cal = pwl(cal_start) if cal_start else "0"
+    outputs = ["cal_busy_d", "valid_d"] + [f"{name}_d" for name in DATA] + \
+        [f"{name}_d" for name in CONTROLS + DAC_N + DAC_P]
+    driven = CONTROLS + DAC_N + DAC_P
+    core_ports = ["vinp", "vinn", "vref", "vcm_top", "clk", "clk_seq", "reset_top", "convert",
+                  "drive_en", "comp_en", "lift"] + DAC_P + DAC_N + ["comp", "vdd", "0"]
+    probes = ["cal_busy", "valid"] + DATA
+    save = " ".join(["i(vdd)", "i(vref)", "i(vcm)"] + [f"v({name})" for name in saved])
+    lines = [
+        "* Hogbit converter transient",
+        f".include {env.header}",
+        f".include {env.netlist}",
+        f".include {env.root}/spice/comparator.spice",
+        f".include {env.root}/spice/hogbit_core.spice",
+        "",
+        "* Supplies and references",
+        f"vdd vdd 0 {vdd}",
+        f"vref vref 0 {env.vref}",
+        f"vcm vcm_top 0 {env.vcm_top}",
+        "",
+        "* Clock and input through 100 ohm with 2 ns edges",
+        f"vclk clk_source 0 pulse(0 {vdd} {CLOCK_DELAY} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
+        f"{CLOCK_PERIOD / 2 - CLOCK_EDGE:.6g} {CLOCK_PERIOD})",
+        "rclk clk_source clk 100",
+        f"vinp_source inp_source 0 {pwl(positive)}",
+        f"vinn_source inn_source 0 {pwl(negative)}",
+        "rinp inp_source vinp 100",
+        "rinn inn_source vinn 100",
+        f"vrst rst 0 pwl(0 {vdd} 5n {vdd} 7n 0 {RESET_RELEASE} 0 {RESET_RELEASE + 2e-9} {vdd})",
+        f"vcal cal 0 {cal}",
+        "",
+        "xcore " + " ".join(core_ports) + " hogbit_core",
+        "",
+        "* Sequencer",
+        "aclk [comp cal rst clk_seq] [comp_l cal_l rst_l clk_l] to_logic",
+        f".model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)",
+        "aseq [comp_l cal_l rst_l clk_l] [" + " ".join(outputs) + "] sequencer",
+        f'.model sequencer d_cosim simulation="{sequencer}"',
+        "adrive [" + " ".join(f"{name}_d" for name in driven) + "] [" + " ".join(driven) + "] to_core",
+        f".model to_core dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
+        "aprobe [" + " ".join(f"{name}_d" for name in probes) + "] [" + " ".join(probes) + "] to_probe",
+        ".model to_probe dac_bridge(out_low=0 out_high=1 t_rise=100p t_fall=100p)",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"save {save}",
+        f"tran 2n {stop:.6g}",
+        f"wrdata {output} {save}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(env, text, name):
+    """Run a deck in the bench folder; a failed or silent run raises."""
+    deck = os.path.join(env.folder, name + ".sp")
+    log = os.path.join(env.folder, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=env.folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text_log = open(log).read()
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited {result.returncode}; see {log}")
+    for marker in ("Error", "error:", "simulation(s) aborted", "Timestep too small"):
+        if marker in text_log:
+            raise MeasureError(f"ngspice reported '{marker}'; see {log}")
+    return log
+
+
+def read_waves(env, output, saved):
+    names = ["i(vdd)", "i(vref)", "i(vcm)"] + list(saved)
+    return read_wrdata(os.path.join(env.folder, output), names)
+
+
+def fail(message):
+    print(f"bench failed: {message}", file=sys.stderr)
+    sys.exit(1)

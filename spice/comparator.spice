@@ -1,0 +1,17 @@
+* Hogbit comparator: preamp, StrongARM latch and NAND set/reset latch
+
+.subckt comparator top_p top_n latch_clk comp vdd vss
+xpre top_p top_n pre_p pre_n vdd vss preamp
+xarm pre_p pre_n arm_p arm_n latch_clk vdd vss strongarm
+
+* Two inverters a side keep the NAND latch off the StrongARM outputs. Driven directly, the NAND whose
+* output is about to switch adds Miller charge to its side only, which favours the previous decision.
+xisolate_n arm_n vss vss vdd vdd arm_n_inv sky130_fd_sc_hd__inv_1
+xdrive_n arm_n_inv vss vss vdd vdd set_n sky130_fd_sc_hd__inv_1
+xisolate_p arm_p vss vss vdd vdd arm_p_inv sky130_fd_sc_hd__inv_1
+xdrive_p arm_p_inv vss vss vdd vdd reset_n sky130_fd_sc_hd__inv_1
+
+* arm_n falls when top_p is higher, which sets comp; both rest high, so comp holds between evaluations
+xset set_n comp_b vss vss vdd vdd comp sky130_fd_sc_hd__nand2_1
+xreset reset_n comp vss vss vdd vdd comp_b sky130_fd_sc_hd__nand2_1
+.ends

@@ -1,0 +1,224 @@
+import math
+import os
+
+import numpy as np
+import pytest
+
+from hogbit import measure
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def test_staircase_levels_span_ninety_percent():
+    levels = measure.staircase_levels(8, 0.9)
+    assert levels[0] == pytest.approx(51.2)
+    assert levels[-1] == pytest.approx(972.8)
+    assert len(levels) == 8
+
+
+def test_endpoint_fit_removes_offset_and_gain():
+    levels = [100, 300, 500, 700]
+    codes = [2 * level + 7 for level in levels]
+    assert np.allclose(measure.endpoint_fit_errors(levels, codes), 0)
+
+
+def test_endpoint_fit_reports_error_in_input_lsb():
+    levels = [0, 100, 200, 300]
+    codes = [0, 203, 400, 600]
+    errors = measure.endpoint_fit_errors(levels, codes)
+    # 3 codes high at a gain of 2 is 1.5 input LSB, not 3 or 0.75
+    assert errors[1] == pytest.approx(1.5)
+    assert errors[2] == pytest.approx(0.0)
+
+
+def test_endpoint_fit_keeps_sign():
+    errors = measure.endpoint_fit_errors([0, 10, 20], [0, 8, 20])
+    assert errors[1] == pytest.approx(-2.0)
+
+
+def test_endpoint_fit_refuses_falling_codes():
+    with pytest.raises(measure.MeasureError):
+        measure.endpoint_fit_errors([0, 10, 20], [20, 10, 0])
+
+
+def test_endpoint_fit_refuses_missing_code():
+    with pytest.raises(measure.MeasureError):
+        measure.endpoint_fit_errors([0, 10, 20], [0, 10])
+
+
+def test_worst_magnitude_in_both_orders():
+    assert measure.worst_magnitude([0.5, -1.5, 1.0]) == 1.5
+    assert measure.worst_magnitude([1.0, -1.5, 0.5][::-1]) == 1.5
+    assert measure.worst_magnitude([2.0, -1.0]) == 2.0
+    assert measure.worst_magnitude([-1.0, 2.0]) == 2.0
+
+
+def test_decode_words_reads_after_valid():
+    time, waves = measure.read_wrdata(os.path.join(CASES, "waves_ok.txt"), ["valid", "b1", "b0"])
+    edges, words = measure.decode_words(time, waves["valid"], [waves["b1"], waves["b0"]], delay=0.5e-9)
+    assert len(edges) == 2
+    assert edges[0] == pytest.approx(1.5e-9)
+    # reads at 2 ns (b1 high, b0 low) and at 6 ns (both low)
+    assert words == [0b10, 0b00]
+
+
+def test_decode_words_refuses_mid_level_bit():
+    time = np.array([0, 1e-9, 2e-9, 3e-9])
+    valid = np.array([0, 0, 1, 1])
+    bit = np.array([0.5, 0.5, 0.5, 0.5])
+    with pytest.raises(measure.MeasureError):
+        measure.decode_words(time, valid, [bit], delay=0.1e-9)
+
+
+def test_read_wrdata_refuses_garbled_file():
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(os.path.join(CASES, "waves_garbled.txt"), ["a", "b"])
+
+
+def test_read_wrdata_refuses_missing_file():
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(os.path.join(CASES, "no_such_file.txt"), ["a"])
+
+
+def test_read_wrdata_refuses_wrong_column_count():
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(os.path.join(CASES, "waves_ok.txt"), ["valid", "b1"])
+
+
+def test_average_power_sign_and_value():
+    time = np.linspace(0, 1e-6, 101)
+    # ngspice gives -1 mA for a 1.8 V supply that delivers 1 mA
+    current = np.full_like(time, -1e-3)
+    power = measure.average_power(time, {"vdd": (1.8, current)}, 0.2e-6, 0.8e-6)
+    assert power == pytest.approx(1.8e-3)
+
+
+def test_average_power_adds_sources():
+    time = np.linspace(0, 1e-6, 11)
+    power = measure.average_power(time, {
+        "vdd": (1.8, np.full_like(time, -1e-3)),
+        "vref": (1.5, np.full_like(time, -2e-3)),
+    }, 0.0, 1e-6)
+    assert power == pytest.approx(4.8e-3)
+
+
+def test_average_power_refuses_window_outside_run():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, {"vdd": (1.8, np.zeros_like(time))}, 0.5e-6, 2e-6)
+
+
+def test_spice_numbers():
+    assert measure.spice_number("30f") == pytest.approx(30e-15)
+    assert measure.spice_number("4") == 4
+    assert measure.spice_number("2.5e-15") == pytest.approx(2.5e-15)
+    assert measure.spice_number("1meg") == 1e6
+    with pytest.raises(measure.MeasureError):
+        measure.spice_number("ten")
+
+
+def small_array_weights(side):
+    text = open(os.path.join(CASES, "cdac_small.spice")).read()
+    capacitors = measure.subckt_capacitors(text, "cdac_array", 2e-15, 0.0)
+    return measure.cdac_weights(capacitors, side, 10e-15)
+
+
+def test_cdac_weights_from_capacitances():
+    weights = small_array_weights("p")
+    # bridge node: 16+16+8+4+2+1 + 15 dummy + 1 wire + 2 bridge = 65 units, bridge 2 units
+    assert weights[0] == pytest.approx(1.0)
+    assert weights[5] == pytest.approx(16.0)
+    assert weights[6] == pytest.approx(1 * 65 / 2)
+    assert weights[11] == pytest.approx(16 * 65 / 2)
+
+
+def test_cdac_weights_per_side():
+    weights = small_array_weights("n")
+    # N has no wire estimate on its bridge node and a 17-unit MSB capacitor
+    assert weights[11] == pytest.approx(17 * 64 / 2)
+
+
+def test_cdac_weights_refuse_missing_subcircuit():
+    with pytest.raises(measure.MeasureError):
+        measure.subckt_capacitors("* empty\n", "cdac_array", 2e-15, 0.0)
+
+
+def test_search_code_sums_kept_bits():
+    weights = [1, 2, 4, 8]
+    assert measure.search_code(weights, [0, 1, 0, 1], range(3), 0) == 5
+    assert measure.search_code(weights, [0, 1, 0, 1], range(3), 1) == 2
+
+
+def test_calibrated_weight_centres_and_cancels_offset():
+    # W = 100.3, offset +5: searches end at floor(W + 5) and floor(W - 5)
+    code_up = math.floor(100.3 + 5)
+    code_down = math.floor(100.3 - 5)
+    assert measure.calibrated_weight(code_up, code_down) == pytest.approx(100.5)
+    assert measure.calibrated_weight(code_down, code_up) == pytest.approx(100.5)
+
+
+def test_kit_mim_parameters(tmp_path):
+    folder = tmp_path / "sky130A/libs.tech/combined/continuous"
+    folder.mkdir(parents=True)
+    (folder / "parameters_cap_high.spice").write_text(
+        ".param sw_cap_mim_ca = {2e-15+corner_factor*2e-16} + x\n"
+        ".param sw_cap_mim_dw = {1.5e-07+corner_factor*1e-07} + y\n")
+    area, bias = measure.kit_mim_parameters(".include a/parameters_cap_high.spice", str(tmp_path))
+    assert area == pytest.approx(2.2e-15)
+    assert bias == pytest.approx(2.5e-7)
+    with pytest.raises(measure.MeasureError):
+        measure.kit_mim_parameters("* no corner\n", str(tmp_path))
+
+
+def test_lowest_in_window_interpolates_the_ends():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    falling = np.array([1.0, 0.5, -0.5, -1.0, -2.0])
+    # The lowest sample inside is -0.5, but the signal reaches -0.75 at the window's end.
+    # The -2 at t = 4 lies outside.
+    lowest, name = measure.lowest_in_window(time, {"falling": falling}, 0.5, 2.5)
+    assert lowest == pytest.approx(-0.75)
+    assert name == "falling"
+
+
+def test_lowest_in_window_picks_the_deeper_dip_in_both_orders():
+    time = np.linspace(0.0, 1.0, 11)
+    shallow = np.full_like(time, 0.2)
+    shallow[5] = -0.1
+    deep = np.full_like(time, 0.4)
+    deep[3] = -0.3
+    for order in (["shallow", "deep"], ["deep", "shallow"]):
+        waves = {"shallow": shallow, "deep": deep}
+        lowest, name = measure.lowest_in_window(time, {key: waves[key] for key in order}, 0.1, 0.9)
+        assert lowest == pytest.approx(-0.3)
+        assert name == "deep"
+
+
+def test_lowest_in_window_keeps_a_positive_minimum():
+    time = np.linspace(0.0, 1.0, 11)
+    lowest, _ = measure.lowest_in_window(time, {"a": 0.5 + time, "b": 0.25 + time}, 0.2, 1.0)
+    assert lowest == pytest.approx(0.45)
+
+
+def test_lowest_in_window_refuses_bad_input():
+    time = np.linspace(0.0, 1.0, 11)
+    good = np.zeros_like(time)
+    with pytest.raises(measure.MeasureError):
+        measure.lowest_in_window(time, {}, 0.1, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.lowest_in_window(time, {"a": good}, 0.5, 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.lowest_in_window(time, {"a": good}, 0.6, 0.4)
+    with pytest.raises(measure.MeasureError):
+        measure.lowest_in_window(time, {"a": good[:-1]}, 0.1, 0.9)
+    garbled = good.copy()
+    garbled[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.lowest_in_window(time, {"a": good, "b": garbled}, 0.1, 0.9)
+
+
+def test_clock_rise_counts_the_first_edge_as_rise_one():
+    from hogbit import bench
+
+    assert bench.clock_rise(0, 1) == pytest.approx(63.5e-9)
+    assert bench.clock_rise(1, 3) == pytest.approx(1188.5e-9)
+    assert bench.clock_rise(2, 0) - bench.clock_rise(1, 0) == pytest.approx(1e-6)
