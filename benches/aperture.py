@@ -33,15 +33,16 @@ def main():
         bench.fail(f"{sequencer} is missing; run make cosim")
 
     # Release time
-    # The top plates open some gate delays after rise 3, and that lag moves with the
-    # corner. We time it in a short run of frame 0 first, because a 2 ns step that
-    # leads the release by even a few hundred picoseconds is partly sampled.
+    # The top plates open some gate delays after rise 3. That lag changes with the
+    # corner and can differ by about 0.1 ns between frames of one run, so we run the
+    # steady input up to frame 1's release first. The second run follows it point for
+    # point until the step, which then starts on the release and not partly ahead of it.
     steady = bench.input_steps([HELD_CODE], env.vcm_in, env.vref, 0.0)
-    deck = bench.converter_deck(env, sequencer, bench.clock_rise(0, 4), steady,
+    deck = bench.converter_deck(env, sequencer, bench.clock_rise(1, 4), steady,
                                 saved=[RELEASE], output="timing.txt")
     bench.run_deck(env, deck, "aperture_timing")
     time, waves = bench.read_waves(env, "timing.txt", [RELEASE])
-    step_start = top_release(env, time, waves[RELEASE], 0) + bench.FRAME
+    step_start = top_release(env, time, waves[RELEASE], 1)
 
     # Two conversions, the second stepped at its release
     inputs = bench.input_steps([HELD_CODE, STEP_CODE], env.vcm_in, env.vref, step_start)

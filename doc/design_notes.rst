@@ -58,3 +58,103 @@ Staircase too slow
    takes as its largest time step, and ran for 8 minutes of CPU at tt. A 2 ns
    print step leaves the step to the truncation-error control and runs in
    about 6 minutes.
+
+Bootstrapped switch
+-------------------
+
+Gate pulled straight to ground
+   Pulling the gate down from vin + vdd through one NMOS with its gate at
+   vdd put 2.5 V across that NMOS (ff_hot, vin at 1.5 V). The boost
+   capacitor's bottom is now pulled to ground first, with the gate still
+   linked to its top, and the gate is released after that.
+
+Gate lagging the capacitor
+   A fast fall of the capacitor bottom left the gate up to 0.35 V behind the
+   capacitor top, putting 2.2 to 2.3 V on two devices. The pull-down's gate
+   now ramps over a few nanoseconds and the link PMOS was widened to 4 um,
+   which holds the lag under 0.06 V.
+
+Kick at the start of tracking
+   Releasing the capacitor bottom before the gate had taken its charge
+   kicked it to about -0.3 V and overstressed the link-control devices. The
+   bottom now stays grounded 1 to 3 ns into tracking, released by a NAND of
+   sample and delayed sample. An ordering by inverter thresholds failed at
+   ss_cold, where the inverter threshold and the pull-down's threshold meet.
+
+Crowbar at hold entry
+   The device that ties the capacitor bottom to vin fights the pull-down as
+   tracking ends. It is kept weak (0.42/1 um), so the bottom ends within
+   20 mV of ground.
+
+Edges coupled into small nodes
+   Long weak devices coupled sample edges into small nodes, up to 2.39 V
+   above and 0.3 V below ground. A MIM load on the ramp node, a series PMOS
+   for the slow pull-up and the later-falling input on top of each NAND
+   stack fixed it.
+
+Time step failures in the settle deck
+   At a 20 ps step ngspice stopped with "timestep too small" at the falling
+   edge of sample for about a third of the clock offsets tried. The deck uses
+   a 50 ps step, with no failure over 70 offsets across the corners.
+
+Capacitor DAC
+-------------
+
+Slow DAC deck
+   The first ``dac`` deck took 71 s, with a 0.05 ns step over 1.1 us and 26
+   drivers. A 0.5 ns step, a 600 ns timeline and indexed reads after
+   ``linearize`` brought it to about 6 s.
+
+Unit steps read at the wrong operating point
+   Unit steps taken with the top plates at their decision-1 extremes read
+   0.94 and 30.5 LSB at ss_cold, because the comparator's input capacitance
+   depends on voltage while alpha was taken at vcm_top. The deck now returns
+   the 16-unit bit before the unit steps, so they are taken near vcm_top.
+
+Bridge node below -0.3 V in a calibration pair
+   With 8 of the 15 dummy units lifted, the 1r pair still took a bridge node
+   to -0.306 V for about 1 ns at a code change, where one plate falls before
+   another rises (``hold`` at ss_cold). All 15 dummy units are now lift
+   units, which lifts both bridge nodes by 0.35 V in calibration frames.
+   ``hold`` at ff_hot then reads -0.16 V.
+
+Comparator
+----------
+
+Pair in triode at ff_hot
+   With its n-well at the source, the lvt pair went into triode at ff_hot
+   (margin -0.05 V). The well is tied to vdd, which raises the pair's
+   threshold from 0.27 to 0.50 V there, and the loads and latch pair use
+   L = 2 um.
+
+Tail current spread
+   A PMOS-diode reference moved the tail current by 2.3 times across corners.
+   Feeding the resistor from vdd into an NMOS diode brought that to 1.9
+   times, and the same diode biases the bleed current.
+
+Wrong decisions at ff_hot
+   With the NAND latch straight on the StrongARM outputs, the NAND about to
+   switch adds Miller charge to its own side only, which favours the previous
+   decision. Two kit inverters a side isolate them.
+
+Latch drain nodes above vdd
+   The drain nodes rose 0.6 V above vdd at the clock edge, as the long pair's
+   channel charge is pushed into its drains. A delayed drain-node reset, a
+   weaker tail and a narrower pair leave 0.04 to 0.18 V.
+
+Slow recovery from a full-scale decision
+   100 fF of output capacitance left the preamplifier unrecovered 25 ns after
+   a full-scale decision at ss_cold. The output capacitors went down to 32 fF.
+
+Latch noise at a balanced point
+   A ``.noise`` run at the balanced evaluation point gave a gain of only 0.37,
+   since that point does not regenerate. The ``noise`` deck integrates the
+   held pair's input-referred noise over the integration phase instead.
+
+Offset search depended on the time step
+   The bisection in ``offset`` moved with the time step at default settings.
+   The deck uses reltol 1e-4 and a 100 ps step, which agrees with a 5 ps step.
+
+ngspice control language
+   ``>`` and ``<`` inside ``let`` and ``if`` are read as redirection, so the
+   decks use ``gt`` and ``lt``.

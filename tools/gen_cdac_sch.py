@@ -10,8 +10,8 @@ UNIT_L = 4
 MSB_BITS = [(11, 16), (10, 8), (9, 4), (8, 2), (7, 1), (6, 1)]
 LSB_BITS = [(5, 16), (4, 16), (3, 8), (2, 4), (1, 2), (0, 1)]
 BRIDGE_UNITS = 2
-LIFT_UNITS = 8
-GROUNDED_DUMMY_UNITS = 7
+LIFT_UNITS = 15
+GROUNDED_DUMMY_UNITS = 0
 
 # Wire estimates in fF
 TOP_WIRE = 30
@@ -75,13 +75,15 @@ def side(lines, letter, x0):
         unit_row(lines, f"C{letter}{bit}", count, x0, y, bridge, f"bp_{letter}[{bit}]")
         y += ROW_PITCH
 
-    text(lines, x0, y - 70, f"Dummy, {LIFT_UNITS} lift units switched to vref after reset in calibration frames")
+    text(lines, x0, y - 70, f"Dummy, {LIFT_UNITS} lift units, switched to vref at rise 4 of calibration frames")
     unit_row(lines, f"Clift_{letter}", LIFT_UNITS, x0, y, bridge, f"lift_{letter}")
     y += ROW_PITCH
 
-    text(lines, x0, y - 70, f"Dummy, {GROUNDED_DUMMY_UNITS} units on vss")
-    unit_row(lines, f"Cdummy_{letter}", GROUNDED_DUMMY_UNITS, x0, y, bridge, "vss")
-    y += ROW_PITCH + 60
+    if GROUNDED_DUMMY_UNITS:
+        text(lines, x0, y - 70, f"Dummy, {GROUNDED_DUMMY_UNITS} units on vss")
+        unit_row(lines, f"Cdummy_{letter}", GROUNDED_DUMMY_UNITS, x0, y, bridge, "vss")
+        y += ROW_PITCH
+    y += 60
 
     text(lines, x0, y - 70, "Wire estimates", 0.4)
     x = x0
