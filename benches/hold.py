@@ -8,7 +8,6 @@ sys.path.insert(0, os.getcwd())
 from hogbit import bench, measure  # noqa: E402
 
 CAL_BIT = 6
-SEARCHED_BITS = range(CAL_BIT)
 INPUT_CODE = 1015
 BRIDGES = ["xcore.lsb_p", "xcore.lsb_n"]
 TOP_PLATES = ["xcore.top_p", "xcore.top_n"]
@@ -23,7 +22,7 @@ def main():
     # This sequencer measures only the 1r capacitor, with one pair. The request
     # is taken at the end of frame 0, so frame 0 still converts the input and
     # frames 1 and 2 are the up and down frames.
-    cal_start = [(0, 0), (200e-9, 0), (202e-9, env.vdd), (400e-9, env.vdd), (402e-9, 0)]
+    cal_start = bench.cal_start_pulse(env.vdd)
     inputs = bench.input_steps([INPUT_CODE], env.vcm_in, env.vref, 0.0)
     stop = 3.02 * bench.FRAME
     saved = ["cal_busy", "lift"] + bench.DAC_P + bench.DAC_N + bench.DATA + BRIDGES + TOP_PLATES
@@ -31,47 +30,20 @@ def main():
     bench.run_deck(env, deck, "hold")
     time, waves = bench.read_waves(env, "waves.txt", saved)
 
-    def levels_at(names, when, high):
-        levels = [measure.sample_at(time, waves[name], when) / high for name in names]
-        if any(0.1 < level < 0.9 for level in levels):
-            raise measure.MeasureError(f"a bit is between levels at {when:.4g} s")
-        return [int(level > 0.5) for level in levels]
-
-    # Sequencer state
     read_up = 2 * bench.FRAME - 0.3 * bench.CLOCK_PERIOD
     read_down = 3 * bench.FRAME - 0.3 * bench.CLOCK_PERIOD
-    if measure.sample_at(time, waves["cal_busy"], read_up) < 0.5:
-        bench.fail("the sequencer was not calibrating in the up frame")
     for when in (read_up, read_down):
         if measure.sample_at(time, waves["lift"], when) < env.vdd / 2:
             bench.fail(f"lift was low at {when:.4g} s in a calibration frame")
+    code_up, code_down, measured, expected = bench.calibration_pair(env, time, waves, CAL_BIT)
 
     # Frame 0 code
     # valid stays low because cal_busy rose during frame 0, but data still
     # carries the code through both calibration frames
     word = 0
-    for level in levels_at(bench.DATA, read_up, 1.0):
+    for level in bench.logic_levels(time, waves, bench.DATA, read_up, 1.0):
         word = 2 * word + level
     code_converted = word / 4.0
-
-    # Search results by bit index
-    up_bits = levels_at(bench.DAC_P, read_up, env.vdd)[::-1]
-    down_bits = levels_at(bench.DAC_N, read_down, env.vdd)[::-1]
-    if up_bits[CAL_BIT] != 1 or down_bits[CAL_BIT] != 1:
-        bench.fail("the 1r capacitor was not switched high in its frame")
-
-    # Weight from the netlist
-    header = open(env.header).read()
-    area, bias = measure.kit_mim_parameters(header, os.environ.get("PDK_ROOT", "/opt/pdk"))
-    capacitors = measure.subckt_capacitors(open(env.netlist).read(), "cdac_array", area, bias)
-    unit = area * (4 + bias * 1e6) ** 2
-    weights_p = measure.cdac_weights(capacitors, "p", unit)
-    weights_n = measure.cdac_weights(capacitors, "n", unit)
-
-    code_up = measure.search_code(weights_p, up_bits, SEARCHED_BITS, 0)
-    code_down = measure.search_code(weights_n, down_bits, SEARCHED_BITS, 0)
-    measured = measure.calibrated_weight(code_up, code_down)
-    expected = (weights_p[CAL_BIT] + weights_n[CAL_BIT]) / 2
 
     # Lowest nodes
     conversion = (bench.clock_rise(0, 4), bench.clock_rise(1, 0))

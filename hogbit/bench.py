@@ -4,6 +4,7 @@ import os
 import subprocess
 import sys
 
+from hogbit import measure
 from hogbit.measure import MeasureError, read_wrdata
 
 CLOCK_PERIOD = 62.5e-9
@@ -152,3 +153,49 @@ def read_waves(env, output, saved):
 def fail(message):
     print(f"bench failed: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def logic_levels(time, waves, names, when, high):
+    """Logic levels of several waveforms at one instant, in the order named."""
+    levels = [measure.sample_at(time, waves[name], when) / high for name in names]
+    if any(0.1 < level < 0.9 for level in levels):
+        raise MeasureError(f"a bit is between levels at {when:.4g} s")
+    return [int(level > 0.5) for level in levels]
+
+
+# A cal_start pulse inside frame 0: the sequencer takes the request at the
+# end of frame 0, so frames 1 and 2 are the up and down frames of the pair
+def cal_start_pulse(vdd):
+    return [(0, 0), (200e-9, 0), (202e-9, vdd), (400e-9, vdd), (402e-9, 0)]
+
+
+def calibration_pair(env, time, waves, cal_bit):
+    """One up/down pair on capacitor cal_bit, weighed with the netlist's capacitors.
+
+    Returns the two search codes, the weight they give and the capacitor's
+    own weight, all in LSB-segment units. Each search is read in the last
+    cycle of its frame.
+    """
+    read_up = 2 * FRAME - 0.3 * CLOCK_PERIOD
+    read_down = 3 * FRAME - 0.3 * CLOCK_PERIOD
+    if measure.sample_at(time, waves["cal_busy"], read_up) < 0.5:
+        raise MeasureError("the sequencer was not calibrating in the up frame")
+
+    # DAC names run from bit 11 down to bit 0
+    up_bits = logic_levels(time, waves, DAC_P, read_up, env.vdd)[::-1]
+    down_bits = logic_levels(time, waves, DAC_N, read_down, env.vdd)[::-1]
+    if up_bits[cal_bit] != 1 or down_bits[cal_bit] != 1:
+        raise MeasureError("the measured capacitor was not switched high in its frame")
+
+    header = open(env.header).read()
+    area, bias = measure.kit_mim_parameters(header, os.environ.get("PDK_ROOT", "/opt/pdk"))
+    capacitors = measure.subckt_capacitors(open(env.netlist).read(), "cdac_array", area, bias)
+    unit = area * (4 + bias * 1e6) ** 2
+    weights_p = measure.cdac_weights(capacitors, "p", unit)
+    weights_n = measure.cdac_weights(capacitors, "n", unit)
+
+    code_up = measure.search_code(weights_p, up_bits, range(cal_bit), 0)
+    code_down = measure.search_code(weights_n, down_bits, range(cal_bit), 0)
+    measured = measure.calibrated_weight(code_up, code_down)
+    expected = (weights_p[cal_bit] + weights_n[cal_bit]) / 2
+    return code_up, code_down, measured, expected
