@@ -1,9 +1,8 @@
 Hogbit comparator operating point, gain and decision time
 
-* Operating point figures come from the transient at the end of a reset phase, not from .op.
-* V_DSAT and V_TH are the kit model's own (vdsat, vth of the BSIM instances), read through @m device
-* parameters during the transient.
-* A 0.25 LSB input at the converter is 0.6 mV at the comparator (alpha = 0.81, 1 LSB = 2.93 mV).
+* Operating point figures come from the transient, not from .op, so a latch can never be left
+* metastable by a failed operating point. V_DSAT and V_TH are the kit model's own, read as @m device
+* parameters. A 0.25 LSB input at the converter is 0.6 mV here (alpha = 0.81, 1 LSB = 2.93 mV).
 
 .include $ROOT/spice/comparator.spice
 
@@ -14,7 +13,7 @@ Hogbit comparator operating point, gain and decision time
 vsupply vdd 0 {vdd}
 vcm cm 0 {vcm_top}
 
-* Clock: high first, so every evaluation starts from a clean reset
+* Clock high first, so every evaluation starts from a clean reset
 vclock clock_drive 0 pulse({vdd} 0 {period/2} 2n 2n {period/2 - 2n} {period})
 rclock clock_drive clock 100
 venable enable_drive 0 {vdd}

@@ -1,21 +1,20 @@
 Hogbit comparator noise, estimated from .noise
 
 * ngspice has no periodic noise analysis, so this is an estimate from .noise.
-* Preamplifier: taken at its operating point with the StrongARM in reset as its load. The latch samples
+* The preamplifier is taken at its operating point with a StrongARM in reset as its load. The latch samples
 * the preamplifier output, so we integrate the differential output noise over the whole band and divide
 * the rms value by the low-frequency gain.
-* Latch: the input pair first integrates its differential current on its drain nodes, until they have
-* fallen far enough for the cross-coupled NMOS pair to conduct and the outputs start to fall. We take the
-* input pair at the start of evaluation (latch_clk high, outputs held at vdd by the bench), find its
-* input-referred density with .noise, and integrate it up to 1/(2 T_int), the noise bandwidth of an
-* integrator of length T_int. T_int runs from the latch_clk edge until the output common mode is 100 mV
-* below vdd, taken from a transient of the whole comparator at a balanced input. The regenerative phase
-* that follows is left out, and a shorter T_int only raises the estimate.
-* The latch share is divided by the preamplifier gain and added in quadrature.
+* The latch input pair first integrates its differential current on its drain nodes, until they have
+* fallen far enough for the cross-coupled NMOS pair to conduct and the outputs start to fall. We hold the
+* outputs at vdd with latch_clk high, find the input-referred density of the pair with .noise, and
+* integrate it up to 1/(2 T_int), the noise bandwidth of an integrator of length T_int. T_int runs from
+* the latch_clk edge until the output common mode is 100 mV below vdd, in a transient of the whole
+* comparator at a balanced input. The regenerative phase after it is left out, and a shorter T_int only
+* raises the estimate. The latch share is divided by the preamplifier gain and added in quadrature.
 * The band starts at 100 Hz. Flicker noise below that drifts slower than any record we take and acts
 * as offset.
-* Converter-input referral: the top plate carries about 39.5 units against the 32 sampled units,
-* so alpha = 32/39.5 = 0.81, and 1 LSB is 3.0 V/1024 = 2.93 mV.
+* The top plate carries about 39.5 units against the 32 sampled units, so alpha = 32/39.5 = 0.81 refers
+* the result to the converter input, where 1 LSB is 3.0 V/1024 = 2.93 mV.
 
 .include $ROOT/spice/comparator.spice
 

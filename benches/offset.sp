@@ -1,9 +1,6 @@
 Hogbit comparator offset, bisection on the clocked comparator
 
-* Each trial is a short transient: one reset phase, one evaluation at a fixed differential input, and
-* the result read from the NAND latch at the registering clock edge. Bisection over 12 trials finds the
-* input at which comp flips. The offset is untrimmed and referred to the converter input through
-* alpha = 32/39.5 = 0.81.
+* Untrimmed offset, referred to the converter input through alpha = 32/39.5 = 0.81
 
 .include $ROOT/spice/comparator.spice
 
@@ -12,7 +9,7 @@ Hogbit comparator offset, bisection on the clocked comparator
 vsupply vdd 0 {vdd}
 vcm cm 0 {vcm_top}
 
-* Clock: the operating point is already a settled reset, so the first clock-high phase is cut to 5 ns.
+* The operating point is already a settled reset, so the first clock-high phase is cut to 5 ns.
 * The evaluation phase keeps its full length.
 vclock clock_drive 0 pulse({vdd} 0 5n 2n 2n {period/2 - 2n} {period})
 rclock clock_drive clock 100
@@ -33,16 +30,16 @@ ctop_n top_n 0 1.2p
 xcomp top_p top_n latch_clk comp vdd 0 comparator
 xcomp_load comp 0 0 vdd vdd comp_buffered sky130_fd_sc_hd__buf_2
 
-* At the default reltol of 1e-3 the flip point moves by up to 2 mV with the time step. At 1e-4 it agrees
-* with a 10 ps step run.
+* We tighten reltol from 1e-3 to 1e-4, which moves the flip point by up to 40 uV. With it a 100 ps step
+* agrees with a 5 ps one to the 20 uV resolution of the search.
 .options reltol=1e-4
 
 .control
 set num_threads=1
 save v(comp) v(vdd)
 set t_register = 37.25e-9
-set low = -40e-3
-set high = 40e-3
+set low = -20e-3
+set high = 20e-3
 
 * The search range must bracket the flip, comp low at the bottom and high at the top
 let input = $low/2
@@ -63,7 +60,8 @@ let comp_set = comp_at gt v(vdd)[0]/2
 set top_set = $&comp_set
 
 if ($bottom_set eq 0) and ($top_set eq 1)
-  repeat 12
+  * Bisection, one reset and one evaluation a trial, comp read at the registering edge
+  repeat 11
     let middle = ($low + $high)/2
     set middle = $&middle
     let input = middle/2
@@ -83,7 +81,7 @@ if ($bottom_set eq 0) and ($top_set eq 1)
   echo "comparator_offset_mv = $&comparator_offset_mv"
   echo "offset_mv = $&offset_mv"
 else
-  echo "error: the flip lies outside plus or minus 40 mV at the comparator, so offset_mv is not printed"
+  echo "error: the flip lies outside plus or minus 20 mV at the comparator, so offset_mv is not printed"
 end
 .endc
 .end

@@ -158,3 +158,18 @@ Offset search depended on the time step
 ngspice control language
    ``>`` and ``<`` inside ``let`` and ``if`` are read as redirection, so the
    decks use ``gt`` and ``lt``.
+
+Comparator decisions wandered in converter decks
+   In the 1r calibration pair at tt the comparator read +0.54 mV as negative
+   right after a +20 mV decision, and the mirror case in the next frame too.
+   The comparator itself holds less than 8 uV of memory at every corner
+   (``memory`` bench, floating plates, 50 ps steps). The converter decks ran
+   trapezoidal integration with steps of up to 2 ns, at which the latch's
+   flip point moves by about a millivolt. The decks now use Gear integration,
+   which gives the same decisions as 50 ps trapezoidal steps on that pair
+   for about the same run time.
+
+NAND latch starting metastable
+   The operating point leaves the NAND latch balanced near 0.8 V, and it
+   drifts to a rail during the run. The ``memory`` deck starts ``comp`` low
+   with ``.ic``.

@@ -1,4 +1,4 @@
-* Hogbit comparator: preamp, StrongARM latch and NAND set/reset latch
+* Hogbit comparator with preamp, StrongARM and NAND set/reset latch
 
 .subckt comparator top_p top_n latch_clk comp vdd vss
 xpre top_p top_n pre_p pre_n vdd vss preamp
@@ -11,7 +11,8 @@ xdrive_n arm_n_inv vss vss vdd vdd set_n sky130_fd_sc_hd__inv_1
 xisolate_p arm_p vss vss vdd vdd arm_p_inv sky130_fd_sc_hd__inv_1
 xdrive_p arm_p_inv vss vss vdd vdd reset_n sky130_fd_sc_hd__inv_1
 
-* arm_n falls when top_p is higher, which sets comp; both rest high, so comp holds between evaluations
+* arm_n falls when top_p is higher and sets comp. Both rest high, so comp holds from one evaluation
+* to the next.
 xset set_n comp_b vss vss vdd vdd comp sky130_fd_sc_hd__nand2_1
 xreset reset_n comp vss vss vdd vdd comp_b sky130_fd_sc_hd__nand2_1
 .ends

@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 620 -770 0 0 {name=l25 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 580 -800 0 1 {name=l26 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 620 -830 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 -800 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {4 x M8 for 35 uA at tt. Wide
+T {4 x M8 for 34 uA at tt. Wide
 enough for V_DSAT of 0.15 V at
 ss_cold} 540 -755 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -800 0 0 {name=M8
@@ -221,9 +221,9 @@ C {devices/lab_pin.sym} 1620 -430 0 0 {name=l37 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1580 -400 0 1 {name=l38 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1620 -370 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 -400 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {Reference diode at the loads
-length, so the bleed tracks the
-loads} 1540 -355 0 0 0.2 0.2 {}
+T {Reference diode at the length of
+the loads, so the bleed tracks
+them} 1540 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 -600 0 0 {name=R1
 W=0.35
 L=100
@@ -234,7 +234,7 @@ mult=1
 C {devices/lab_pin.sym} 2000 -630 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2000 -570 0 0 {name=l42 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1980 -600 0 1 {name=l43 sig_type=std_logic lab=vss}
-T {About 100 kOhm for a 9 uA
+T {About 100 kOhm for an 8.5 uA
 reference at tt} 1940 -555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=C1
 model=cap_mim_m3_1
@@ -245,10 +245,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1600 370 0 0 {name=l44 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1600 430 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {About 32 fF. It halves the preamp
-noise. More would not recover from
-a full-scale decision within a
-clock phase at ss_cold} 1540 445 0 0 0.2 0.2 {}
+T {About 32 fF. It cuts the preamp
+noise by 30%. More would not
+recover from a full-scale decision
+within a clock phase at ss_cold} 1540 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 400 0 0 {name=C2
 model=cap_mim_m3_1
 W=4
@@ -258,10 +258,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2000 370 0 0 {name=l46 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2000 430 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {About 32 fF. It halves the preamp
-noise. More would not recover from
-a full-scale decision within a
-clock phase at ss_cold} 1940 445 0 0 0.2 0.2 {}
+T {About 32 fF. It cuts the preamp
+noise by 30%. More would not
+recover from a full-scale decision
+within a clock phase at ss_cold} 1940 445 0 0 0.2 0.2 {}
 C {devices/capa.sym} 400 400 0 0 {name=C3
 m=1
 value=2f
