@@ -42,6 +42,11 @@ xboot sw_in bp bp bp bp bp bp sample vdd vss bootstrap_switch
 xdrv bp pg ng vref vss plate_driver
 cwire bp vss 20f
 
+* Driver gate wires, with the buffers' drain diffusion that the kit cell netlists leave out.
+* Left bare, the buffers' internal edge kicks pg and ng about 0.1 V past the rails.
+cwire_pg pg vss 4f
+cwire_ng ng vss 4f
+
 * Load of 16 units with their top plates on vcm_top
 xload0 vcm bp sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 xload1 vcm bp sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
@@ -61,8 +66,8 @@ xload14 vcm bp sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 xload15 vcm bp sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1
 
 .save v(sw_in) v(bp) v(sample) v(vdd) v(vss) v(vref) v(pg) v(ng)
-.save v(xboot.gate) v(xboot.boost_top) v(xboot.boost_bottom) v(xboot.link_gate) v(xboot.sample_n) v(xboot.sample_late)
-.save v(xboot.delay_ramp) v(xboot.delay_n) v(xboot.late_mid) v(xboot.ground_on) v(xboot.ground_pull) v(xboot.ground_mid)
+.save v(xboot.gate) v(xboot.boost_top) v(xboot.boost_bottom) v(xboot.link_gate) v(xboot.sample_n)
+.save v(xboot.start_mid) v(xboot.park_mid) v(xboot.delay_ramp) v(xboot.ground_on)
 
 .control
 set num_threads=1
@@ -70,20 +75,20 @@ tran 10p $&t_stop
 
 * Drain, gate and source of every transistor, bootstrap_switch then plate_driver
 * These lists follow the two schematics and must be edited with them.
-set drain = ( bp vdd xboot.gate sw_in xboot.boost_bottom xboot.link_gate xboot.link_gate xboot.link_gate xboot.gate
-+ xboot.sample_n xboot.sample_n xboot.delay_ramp xboot.delay_ramp xboot.delay_n xboot.delay_n
-+ xboot.sample_late xboot.sample_late xboot.sample_late xboot.late_mid
-+ xboot.ground_on xboot.ground_pull xboot.ground_pull xboot.ground_on xboot.ground_mid
+set drain = ( bp vdd sw_in xboot.boost_bottom xboot.boost_bottom
++ xboot.gate xboot.gate xboot.link_gate xboot.link_gate
++ xboot.link_gate xboot.start_mid xboot.start_mid xboot.gate xboot.park_mid xboot.park_mid
++ xboot.sample_n xboot.sample_n xboot.delay_ramp xboot.delay_ramp xboot.ground_on xboot.ground_on
 + bp bp )
-set gate = ( xboot.gate xboot.gate xboot.link_gate xboot.gate xboot.ground_on xboot.gate xboot.sample_late xboot.sample_late vdd
+set gate = ( xboot.gate xboot.gate xboot.gate xboot.sample_n xboot.ground_on
++ xboot.link_gate xboot.link_gate xboot.gate xboot.gate
++ vdd sample xboot.ground_on vdd xboot.sample_n xboot.sample_n
 + sample sample xboot.sample_n xboot.sample_n xboot.delay_ramp xboot.delay_ramp
-+ xboot.sample_n xboot.delay_n xboot.delay_n xboot.sample_n
-+ vss sample xboot.delay_ramp xboot.delay_ramp sample
 + pg ng )
-set source = ( sw_in xboot.boost_top xboot.boost_top xboot.boost_bottom vss xboot.boost_bottom xboot.boost_bottom vdd xboot.sample_late
+set source = ( sw_in xboot.boost_top xboot.boost_bottom vss vss
++ xboot.boost_top xboot.boost_bottom xboot.boost_bottom xboot.boost_top
++ xboot.start_mid vdd xboot.sample_n xboot.park_mid vdd xboot.delay_ramp
 + vdd vss vdd vss vdd vss
-+ vdd vdd xboot.late_mid vss
-+ xboot.ground_pull vdd vdd xboot.ground_mid vss
 + vref vss )
 
 let vgs_max_v = 0
@@ -102,6 +107,22 @@ end
 echo "vgs_max_v = $&vgs_max_v"
 echo "vgd_max_v = $&vgd_max_v"
 echo "vds_max_v = $&vds_max_v"
+
+* Headroom to the vdd + 0.1 V device limit
+let stress_margin_v = v(vdd)[0] + 0.1 - max(vgs_max_v, max(vgd_max_v, vds_max_v))
+echo "stress_margin_v = $&stress_margin_v"
+
+* Turn-off at the second hold entry, where the input sits at the top of its range
+let half_supply = v(vdd)[0] / 2
+let gate_over_input = v(xboot.gate) - v(sw_in)
+let turn_off_s = -1
+meas tran turn_off_s trig v(sample) val=$&half_supply fall=2 targ gate_over_input val=0.5 fall=1 td=180n
+if turn_off_s gt 0
+  let turn_off_ns = turn_off_s * 1e9
+  echo "turn_off_ns = $&turn_off_ns"
+else
+  echo "turn_off: the gate never fell below vin + 0.5 V after sample fell"
+end
 .endc
 
 .end

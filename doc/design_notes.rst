@@ -118,6 +118,37 @@ Bridge node below -0.3 V in a calibration pair
    units, which lifts both bridge nodes by 0.35 V in calibration frames.
    ``hold`` at ff_hot then reads -0.16 V.
 
+Switch stayed on after sample fell
+   The first cell released the gate 6 to 14 ns after ``sample`` fell, to keep
+   every device within vdd + 0.1 V, so an input step at the sampling instant
+   reached the bottom plates and pushed a floating top plate to -0.49 V,
+   where the off reset switch leaked (``aperture`` read 1 to 4 LSB). Grounding
+   the capacitor bottom fast with the gate still linked let the gate lag by
+   0.3 to 0.5 V, and a cascode pull-down from vss puts vin + V_T across the
+   cascode, too much at ss_cold above vin = 0.9 V. The gate is now steered by
+   a latch powered from the boost capacitor itself, which a MIM kick from
+   ``sample_n`` flips as sample falls: the gate drops onto the capacitor's
+   bottom, still at the input, so the switches turn off within 0.16 to
+   0.29 ns, and only then is the bottom pulled to ground. A start stack flips
+   it back as tracking begins and a park stack holds the gate low late in the
+   hold, and also sets the latch at power-up.
+
+Latch flip-back and park paths
+   Several first versions of the latch failed: two series NMOS with a
+   floating middle node were kicked 0.2 V below ground, a park device on the
+   sample line made a DC path that the kit buffer could not lift at ss_cold,
+   and cascode nodes held at vdd at the wrong time either slowed turn-off to
+   0.85 ns or pulled the gate to a V_GS of 1.97 V. Each device now takes its
+   second condition on its source (``sample_n`` or ``delay_ramp``), and the
+   cascode nodes are held only in the phase where they are safe.
+
+Buffer overshoot on plate-driver gates
+   In ``stress`` the kit buffers kicked pg and ng about 0.1 V past the rails,
+   because the kit cell netlists carry no drain junctions and the nets had no
+   wire load. Wire estimates of 4 to 6 fF on pg and ng, in the deck and in
+   ``hogbit_core``, bring the worst plate-driver voltage to 1.70 V at
+   ss_cold against 1.72 V.
+
 Comparator
 ----------
 

@@ -146,9 +146,11 @@ not built yet, and stands in ``signoff/pending`` until it is.
        plates while the bootstrapped switches stay on for half a clock.
      - high
      - ``sample`` now ends about 1 ns after ``sample_top`` through two kit
-       delay cells, instead of at the next falling edge.
-     - ``aperture`` bench: a full-scale step starting at the sampling
-       instant leaves the code unchanged.
+       delay cells, instead of at the next falling edge, and the
+       bootstrapped switch turns off within 0.3 ns of ``sample``.
+     - ``aperture`` bench: a full-scale step starting as the top plates
+       open leaves the code unchanged; ``stress`` prints the switch's
+       turn-off time.
    * - A3
      - Rescaling only the six MSB weights returns the bridge ratio to its
        uncalibrated value.

@@ -6,6 +6,8 @@ xbuf bit vss vss vdd vdd b sky130_fd_sc_hd__buf_1
 xpg b de vss vss vdd vdd pg sky130_fd_sc_hd__nand2_1
 xng b de_n vss vss vdd vdd ng sky130_fd_sc_hd__nor2_1
 xdrv bp pg ng vref vss plate_driver
+cw_pg pg vss 4f
+cw_ng ng vss 4f
 .ends
 
 * One LSB-segment or lift bottom plate, always driven
@@ -13,6 +15,7 @@ xdrv bp pg ng vref vss plate_driver
 xbuf bit vss vss vdd vdd b sky130_fd_sc_hd__buf_1
 xinv b vss vss vdd vdd g sky130_fd_sc_hd__inv_1
 xdrv bp g g vref vss plate_driver
+cw_gate g vss 6f
 .ends
 
 .subckt hogbit_core vinp vinn vref vcm_top clk clk_seq reset_top convert drive_en comp_en lift
