@@ -17,6 +17,7 @@ NOMINAL = [512, 256, 128, 64, 32, 32]
 def bench():
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not installed")
+    os.makedirs(BUILD, exist_ok=True)
     subprocess.run(
         ["verilator", "--binary", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "sequencer_tb",
          "--Mdir", BUILD, "-o", "sequencer_tb",

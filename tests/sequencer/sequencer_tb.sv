@@ -137,9 +137,9 @@ module sequencer_tb;
 
     if ($test$plusargs("calibrate")) begin
       @(posedge clk);
-      cal_start <= 1;
+      cal_start = 1;
       @(posedge clk);
-      cal_start <= 0;
+      cal_start = 0;
       wait (cal_busy);
       wait (!cal_busy);
       $display("weights %0.4f %0.4f %0.4f %0.4f %0.4f %0.4f offset %0.4f",
