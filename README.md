@@ -22,7 +22,60 @@ array. Its main figure is SNDR after calibration.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the `signoff run` of `make check` on a clean
+clone (8 cores), with each analog block as transistors from its schematic.
+No layout is drawn yet, so the two rows that name the extracted CDAC ran on
+its schematic. Corner figures are the worst of tt, ss_cold (1.62 V, -40 C),
+ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
+
+| Row | Limit | Figure | Corner | View | Run | Status |
+|---|---|---|---|---|---|---|
+| staircase_typical | at most 2 LSB | 0.57 LSB | tt | schematic | staircase | met |
+| staircase_corners | at most 3 LSB | 0.57 LSB | tt, ss_cold | schematic (extracted CDAC not drawn) | staircase | met on the schematic |
+| msb_weight | at most 1 LSB | 0.50 LSB | tt, ss_hot, ff_hot | schematic (extracted CDAC not drawn) | msb_weight | met on the schematic |
+| settling | at most 0.25 LSB | 0.0046 LSB | ff_hot | schematic | settle | met |
+| comparator_noise | at most 0.25 LSB rms | 0.168 LSB rms | ff_hot | schematic, estimate from .noise | noise | met |
+| comparator_noise_stretch | at most 0.18 LSB rms | 0.168 LSB rms | ff_hot | schematic, estimate from .noise | noise | met (stretch) |
+| comparator_offset | stretch, no limit | sigma 2.92 mV | tt, 30 samples | schematic | offset | printed |
+| power_analog | at most 0.7 mW | 0.114 mW | tt | schematic | staircase | met |
+| power_logic | at most 0.7 mW | none | | | flow | pending, flow not built |
+| power_total_mw (goal) | at most 0.7 mW | none | | | staircase, flow | pending, flow not built |
+| sndr | at least 57 dB | none | | model | sndr | pending, model not built |
+| calibration_gain | stretch, at least 8 dB | none | | model | sndr | pending, model not built |
+| model_agreement | at most 1 LSB | none | | model against schematic | staircase | pending, model not built |
+| logic_bench, logic_reset | 0 | none | | | logic | pending, not built |
+| flow_slack_slow, flow_slack_fast, flow_violations | slack at least 0, no violation | none | | | flow | pending, not built |
+
+The project's own rows, from the plan's budgets and the review cases:
+
+| Row | Limit | Figure | Corner | Run | Status |
+|---|---|---|---|---|---|
+| aperture | at most 1 LSB | 0 LSB | all | aperture | met |
+| switch_turn_off | at most 0.5 ns | 0.29 ns | ss_hot | stress | met |
+| device_voltage | margin at least 0 V | 0.020 V | ss_cold | stress | met |
+| dac_settling | at most 0.25 LSB | 0.0021 LSB | ff_hot | dac | met |
+| bridge_low_conversion | at least -0.3 V | -0.10 V | ss_cold | dac | met |
+| bridge_low_calibration | at least -0.3 V | -0.155 V | ff_hot | hold | met |
+| hold_1r_weight | at most 1 LSB | 0.37 LSB | ss_hot | hold | met |
+| comparator_pair_headroom | at least 0.05 V | 0.070 V | ff_hot | comparator | met |
+| comparator_tail_headroom | at least 0.05 V | 0.150 V | ss_cold | comparator | met |
+| latch_overdrive | at least 0.15 V | 0.164 V | ss_cold | comparator | met |
+| preamp_gain | at least 3 | 3.42 | ff_hot | comparator | met |
+| decision_time | at most 15 ns | 5.5 ns | ss_cold | comparator | met |
+| comp_held, comparator_decisions | 0 | 0 | all | comparator | met |
+| comparator_memory | at most 0.1 mV | 0.0073 mV | ss_cold | memory | met |
+| latch_device_voltage | at most 0.1 V above vdd | 0.176 V | ff_hot | comparator | missed, pending |
+
+The planted fault `bootstrap_unboosted` (the boost capacitor's bottom plates
+tied to vss) is caught by the settling row at every corner.
+
+The whole CI run took 14 minutes on 8 cores (92 minutes of CPU): the `spec`
+check took 756 s and `faults` 11 s by report.json, and the build and unit
+tests about a minute. That is within the 30-minute aim. It was not run on 2
+cores; spread evenly, 92 minutes of CPU would take about 50 minutes there,
+within 100. The longest runs are the staircase (about 9 minutes a corner
+while the other benches share the machine, over the plan's 6-minute
+budget), then aperture, msb_weight and hold at 3 to 4 minutes a corner.
 
 ## Running it
 
