@@ -42,7 +42,7 @@ define vlnggen
 endef
 
 # Benches of signoff/hogbit.toml, one corner at a time while designing
-BENCHES := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/hogbit.toml)
+BENCHES := $(shell awk '/^\[\[/ {bench = ($$0 == "[[bench]]")} bench && /^name = / {gsub(/"/, "", $$3); print $$3}' signoff/hogbit.toml)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
