@@ -30,9 +30,7 @@ def main():
     bench.run_deck(env, deck, "hold")
     time, waves = bench.read_waves(env, "waves.txt", saved)
 
-    read_up = 2 * bench.FRAME - 0.3 * bench.CLOCK_PERIOD
-    read_down = 3 * bench.FRAME - 0.3 * bench.CLOCK_PERIOD
-    for when in (read_up, read_down):
+    for when in (bench.READ_UP, bench.READ_DOWN):
         if measure.sample_at(time, waves["lift"], when) < env.vdd / 2:
             bench.fail(f"lift was low at {when:.4g} s in a calibration frame")
     code_up, code_down, measured, expected = bench.calibration_pair(env, time, waves, CAL_BIT)
@@ -41,7 +39,7 @@ def main():
     # valid stays low because cal_busy rose during frame 0, but data still
     # carries the code through both calibration frames
     word = 0
-    for level in bench.logic_levels(time, waves, bench.DATA, read_up, 1.0):
+    for level in bench.logic_levels(time, waves, bench.DATA, bench.READ_UP, 1.0):
         word = 2 * word + level
     code_converted = word / 4.0
 

@@ -116,7 +116,7 @@ Bridge node below -0.3 V in a calibration pair
    to -0.306 V for about 1 ns at a code change, where one plate falls before
    another rises (``hold`` at ss_cold). All 15 dummy units are now lift
    units, which lifts both bridge nodes by 0.35 V in calibration frames.
-   ``hold`` at ff_hot then reads -0.16 V.
+   ``hold`` then reads -0.155 V at worst (ff_hot).
 
 Switch stayed on after sample fell
    The first cell released the gate 6 to 14 ns after ``sample`` fell, to keep

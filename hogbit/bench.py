@@ -168,7 +168,12 @@ def logic_levels(time, waves, names, when, high):
 
 
 # A cal_start pulse inside frame 0: the sequencer takes the request at the
-# end of frame 0, so frames 1 and 2 are the up and down frames of the pair
+# end of frame 0, so frames 1 and 2 are the up and down frames of the pair.
+# Each search is read in the last cycle of its frame.
+READ_UP = 2 * FRAME - 0.3 * CLOCK_PERIOD
+READ_DOWN = 3 * FRAME - 0.3 * CLOCK_PERIOD
+
+
 def cal_start_pulse(vdd):
     return [(0, 0), (200e-9, 0), (202e-9, vdd), (400e-9, vdd), (402e-9, 0)]
 
@@ -177,17 +182,14 @@ def calibration_pair(env, time, waves, cal_bit):
     """One up/down pair on capacitor cal_bit, weighed with the netlist's capacitors.
 
     Returns the two search codes, the weight they give and the capacitor's
-    own weight, all in LSB-segment units. Each search is read in the last
-    cycle of its frame.
+    own weight, all in LSB-segment units.
     """
-    read_up = 2 * FRAME - 0.3 * CLOCK_PERIOD
-    read_down = 3 * FRAME - 0.3 * CLOCK_PERIOD
-    if measure.sample_at(time, waves["cal_busy"], read_up) < 0.5:
+    if measure.sample_at(time, waves["cal_busy"], READ_UP) < 0.5:
         raise MeasureError("the sequencer was not calibrating in the up frame")
 
     # DAC names run from bit 11 down to bit 0
-    up_bits = logic_levels(time, waves, DAC_P, read_up, env.vdd)[::-1]
-    down_bits = logic_levels(time, waves, DAC_N, read_down, env.vdd)[::-1]
+    up_bits = logic_levels(time, waves, DAC_P, READ_UP, env.vdd)[::-1]
+    down_bits = logic_levels(time, waves, DAC_N, READ_DOWN, env.vdd)[::-1]
     if up_bits[cal_bit] != 1 or down_bits[cal_bit] != 1:
         raise MeasureError("the measured capacitor was not switched high in its frame")
 
