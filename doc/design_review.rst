@@ -136,9 +136,11 @@ not built yet, and stands in ``signoff/pending`` until it is.
      - In a 1r calibration frame the search pulls a bridge node to -0.41 V,
        where the off reset switch and its junction leak about 1 LSB.
      - high
-     - Eight of the 15 dummy units on each bridge node are switched from
-       vss to vref at rise 4 of every calibration frame, lifting both nodes
-       by 0.19 V with no differential effect.
+     - All 15 dummy units on each bridge node are lift units, switched from
+       vss to vref at rise 4 of every calibration frame, which lifts both
+       nodes by about 0.35 V with no differential effect. A first cut lifted
+       eight of them (0.19 V), which still let a bridge node reach -0.306 V
+       at ss_cold.
      - ``hold`` bench: lowest bridge node and the 1r weight error over a
        transistor calibration pair.
    * - A2
