@@ -1,5 +1,6 @@
 """Eight-level DC staircase on the whole converter, one conversion a level."""
 
+import argparse
 import os
 import sys
 
@@ -11,6 +12,10 @@ LEVELS = measure.staircase_levels(8, 0.9)
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--comp-delay", type=float, default=0.0,
+                        help="extra delay of comp into the sequencer, in seconds")
+    options = parser.parse_args()
     env = bench.Environment()
     sequencer = os.path.join(env.root, "build/cosim/hogbit_cosim.so")
     if not os.path.exists(sequencer):
@@ -22,7 +27,8 @@ def main():
     conversions = len(LEVELS)
     stop = (conversions + 0.1) * bench.FRAME
     saved = ["valid"] + bench.DATA
-    deck = bench.converter_deck(env, sequencer, stop, inputs, saved=saved)
+    deck = bench.converter_deck(env, sequencer, stop, inputs, saved=saved,
+                                comp_delay=options.comp_delay)
     bench.run_deck(env, deck, "staircase")
     time, waves = bench.read_waves(env, "waves.txt", saved)
 

@@ -69,8 +69,13 @@ def input_steps(levels, vcm, vref, first_change, edge=2e-9):
     return positive[1:], negative[1:]
 
 
-def converter_deck(env, sequencer, stop, inputs, cal_start=None, saved=(), output="waves.txt"):
-    """Deck text: the core with every control from the sequencer through bridges."""
+def converter_deck(env, sequencer, stop, inputs, cal_start=None, saved=(), output="waves.txt",
+                   comp_delay=0.0):
+    """Deck text: the core with every control from the sequencer through bridges.
+
+    comp_delay holds comp back from the sequencer by that much more than the
+    clock, as a slow clock tree or comparator route would.
+    """
     positive, negative = inputs
     vdd = env.vdd
     cal = pwl(cal_start) if cal_start else "0"
@@ -107,8 +112,11 @@ def converter_deck(env, sequencer, stop, inputs, cal_start=None, saved=(), outpu
         "xcore " + " ".join(core_ports) + " hogbit_core",
         "",
         "* Sequencer",
-        "aclk [comp cal rst clk_seq] [comp_l cal_l rst_l clk_l] to_logic",
+        "aclk [cal rst clk_seq] [cal_l rst_l clk_l] to_logic",
         f".model to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)",
+        "acomp [comp] [comp_l] comp_to_logic",
+        f".model comp_to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} "
+        f"rise_delay={10e-12 + comp_delay:.6g} fall_delay={10e-12 + comp_delay:.6g})",
         "aseq [comp_l cal_l rst_l clk_l] [" + " ".join(outputs) + "] sequencer",
         f'.model sequencer d_cosim simulation="{sequencer}"',
         "adrive [" + " ".join(f"{name}_d" for name in driven) + "] [" + " ".join(driven) + "] to_core",
