@@ -34,8 +34,11 @@ not built yet, and stands in ``signoff/pending`` until it is.
      - Outputs precharged high, so the NAND latch holds ``comp`` across the
        registering edge.
      - ``comparator`` bench counts ``comp`` changes in clk-high phases
-       (``comp_glitches``). The staircase rerun with a late ``comp`` bridge
-       is *not yet run*.
+       (``comp_glitches``). The staircase at tt on the schematic, run once
+       with ``comp`` reaching the sequencer 2 ns after the clock
+       (``benches/staircase.py --comp-delay 2e-9``), gave the same eight
+       codes as the plain run: 51, 182, 314, 446, 577, 709, 841 and 972
+       (error_lsb 0.572 in both).
    * - R3
      - Weights counted in LSB-segment steps make full scale 1040 codes with
        one unit of bridge parasitic, and the offset was dropped, so a
