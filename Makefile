@@ -55,10 +55,18 @@ check: test
 	  signoff run $$config || exit 1; \
 	done
 
+# Every bench runs to the end; a row whose part is not built yet (signoff/pending)
+# is told apart from a bench that failed
 tt: all
+	@rm -rf build/tt && mkdir -p build/tt
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/hogbit.toml $$bench --corner tt || exit 1; \
+	  echo "signoff sim signoff/hogbit.toml $$bench --corner tt"; \
+	  signoff sim signoff/hogbit.toml $$bench --corner tt > build/tt/$$bench.log 2>&1; \
+	  echo $$? > build/tt/$$bench.rc; \
+	  grep -E '^(row|$$bench tt:)' build/tt/$$bench.log; \
 	done
+	@echo
+	@python3 tools/tt_summary.py build/tt signoff/pending
 
 cal layout sndr:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

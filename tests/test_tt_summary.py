@@ -1,0 +1,46 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+
+import tt_summary  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "tt")
+
+
+def test_pending_row_is_not_a_failure():
+    pending = tt_summary.pending_rows(os.path.join(CASES, "pending"))
+    text = open(os.path.join(CASES, "staircase.log")).read()
+    lines, failures = tt_summary.summarise({"staircase": (1, text)}, pending)
+    assert failures == 0
+    assert any("model_agreement not measured yet" in line for line in lines)
+
+
+def test_row_not_measured_outside_pending_fails():
+    pending = tt_summary.pending_rows(os.path.join(CASES, "pending"))
+    text = open(os.path.join(CASES, "settle.log")).read()
+    lines, failures = tt_summary.summarise({"settle": (1, text)}, pending)
+    assert failures == 1
+    assert "FAILED" in lines[0]
+
+
+def test_bench_without_rows_fails():
+    lines, failures = tt_summary.summarise({"hold": (1, "Traceback\n")}, {})
+    assert failures == 1
+    assert "bench failed" in lines[0]
+
+
+def test_missed_row_fails_unless_pending():
+    text = "row latch_device_voltage, missed on the schematic: 0.17 V (at most 0.1) at tt\n"
+    pending = tt_summary.pending_rows(os.path.join(CASES, "pending"))
+    assert tt_summary.summarise({"comparator": (1, text)}, pending)[1] == 0
+    assert tt_summary.summarise({"comparator": (1, text)}, {})[1] == 1
+
+
+def test_whole_folder(capsys):
+    assert tt_summary.main(CASES, os.path.join(CASES, "pending")) == 1
+    assert "3 benches at tt, 2 failed" in capsys.readouterr().out
+
+
+def test_empty_folder_fails(tmp_path):
+    assert tt_summary.main(str(tmp_path), os.path.join(CASES, "pending")) == 1
