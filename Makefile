@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist cosim test check tt cal layout sndr clean
+.PHONY: all netlist cosim test check tt crossings cal layout sndr clean
 
 all: netlist cosim
 
@@ -67,6 +67,21 @@ tt: all
 	done
 	@echo
 	@python3 tools/tt_summary.py build/tt signoff/pending
+
+# Range crossings, outside CI: the shortest bench of each block at every crossing
+# corner of benches/crossings.toml. Runs of one bench share a folder, so each
+# bench walks its corners in turn; `make -j5 crossings` runs the benches side by side.
+CROSSING_CORNERS := $(shell awk '/^name = / {gsub(/"/, "", $$3); print $$3}' benches/crossings.toml)
+CROSSING_BENCHES := settle stress dac comparator noise
+
+crossings: $(CROSSING_BENCHES:%=crossings-%)
+
+crossings-%: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+	  signoff sim benches/crossings.toml $* --corner $$corner > build/crossings/$*.$$corner.log 2>&1; \
+	  echo "$* $$corner: exit $$?"; \
+	done
 
 cal layout sndr:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
