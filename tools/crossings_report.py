@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Write doc/crossings.rst from the logs of `make crossings`.
+
+Usage: crossings_report.py OUTPUT LABEL:FOLDER [LABEL:FOLDER ...]
+"""
+
+import pathlib
+import re
+import sys
+
+ROW = re.compile(r"^row (\S+), (met|missed|not measured)(?: on the (\w+))?: (.*?)(?: \((at (?:most|least) [^)]*)\))?(?: at (\S+))?$")
+CORNERS = pathlib.Path(__file__).resolve().parent.parent / "benches" / "crossings.toml"
+
+INTRO = """\
+Range crossings
+===============
+
+The signed-off corners pair slow transistors with low supply and fast
+transistors with high supply. Each block's shortest bench was also run once
+at the crossings that the supply and temperature ranges allow, with slow or
+fast transistors against the opposite passives, and with the typical process
+at both ends of temperature and supply. These runs are not part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+{corners}
+
+Each bench ran as ``signoff sim benches/crossings.toml BENCH --corner
+CORNER`` (``make -j2 crossings``), with the benches settle (bootstrap_switch),
+stress (bootstrap_switch and plate_driver), dac (cdac_array, plate_driver and
+top_reset), comparator and noise (preamp and strongarm). Every row of
+signoff/hogbit.toml that the bench prints is judged at the crossing with its
+own limit. This file is written by ``tools/crossings_report.py`` from the run
+logs; edit the script, not the tables.
+"""
+
+
+def corners():
+    text = CORNERS.read_text()
+    blocks = text.split("[[corner]]")[1:]
+    rows = []
+    for block in blocks:
+        values = dict(re.findall(r'^(\w+) = "?([^"\n]*)"?$', block, re.M))
+        rows.append((values["name"], values["process"], values["vdd"] + " V",
+                     values["temp"] + " C", values.get("res", "typical")))
+    return rows
+
+
+def read_rows(folder):
+    found = []
+    logs = sorted(pathlib.Path(folder).glob("*.log"))
+    if not logs:
+        raise SystemExit(f"no logs in {folder}")
+    for log in logs:
+        bench, corner = log.stem.split(".", 1)
+        lines = [line for line in log.read_text().splitlines() if line.startswith("row ")]
+        if not lines:
+            found.append((corner, bench, "(none)", "bench failed, no row printed", "", "no"))
+        for line in lines:
+            match = ROW.match(line)
+            if not match:
+                raise SystemExit(f"{log}: can't read '{line}'")
+            name, state, _, figure, limit, _ = match.groups()
+            held = {"met": "yes", "missed": "**no**", "not measured": "**not measured**"}[state]
+            found.append((corner, bench, name, figure, limit or "", held))
+    order = [corner[0] for corner in corners()]
+    found.sort(key=lambda row: (order.index(row[0]) if row[0] in order else 99, row[1]))
+    return found
+
+
+def table(rows, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {widths}", ""]
+    for row in rows:
+        lines.append("   * - " + row[0])
+        lines.extend("     - " + cell for cell in row[1:])
+    return "\n".join(lines)
+
+
+def main(output, runs):
+    corner_lines = []
+    for row in corners():
+        corner_lines.append("   * - " + row[0])
+        corner_lines.extend("     - " + cell for cell in row[1:])
+    parts = [INTRO.format(corners="\n".join(corner_lines))]
+    for run in runs:
+        label, folder = run.split(":", 1)
+        heading = label.strip()
+        parts.append(heading + "\n" + "-" * len(heading) + "\n")
+        header = ("Corner", "Bench", "Row", "Figure", "Limit", "Held")
+        parts.append(table([header] + read_rows(folder), "22 10 24 18 14 8") + "\n")
+    pathlib.Path(output).write_text("\n".join(parts))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 3:
+        raise SystemExit(__doc__)
+    main(sys.argv[1], sys.argv[2:])
