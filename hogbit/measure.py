@@ -194,7 +194,12 @@ def spice_number(text):
 
 
 def subckt_capacitors(netlist_text, name, mim_area, mim_bias):
-    """Two-terminal capacitances of one subcircuit: (node, node, farads) triples."""
+    """Two-terminal capacitances of one subcircuit: (node, node, farads) triples.
+
+    Reads the schematic (MIM units and plain capacitors) and Magic's extraction
+    alike: its MIM instances and its wiring capacitors (Cw...). Resistors and
+    other elements are skipped.
+    """
     lines = []
     inside = False
     for raw in netlist_text.splitlines():
@@ -203,10 +208,10 @@ def subckt_capacitors(netlist_text, name, mim_area, mim_bias):
             lines[-1] += " " + line[1:]
             continue
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt":
-            inside = words[1].lower() == name
+            inside = len(words) > 1 and words[1].lower() == name
             continue
         if words[0].lower().startswith(".ends"):
             inside = False
@@ -220,6 +225,8 @@ def subckt_capacitors(netlist_text, name, mim_area, mim_bias):
         words = line.split()
         element = words[0].lower()
         if element.startswith("x") and "cap_mim_m3_1" in line.lower():
+            if len(words) < 4:
+                raise MeasureError(f"MIM without two nodes: {line}")
             parameters = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line.lower()))
             if "w" not in parameters or "l" not in parameters:
                 raise MeasureError(f"MIM without w and l: {line}")
@@ -230,7 +237,7 @@ def subckt_capacitors(netlist_text, name, mim_area, mim_bias):
             capacitors.append((words[1], words[2], value))
         elif element.startswith("c"):
             value_words = [word for word in words[3:] if "=" not in word]
-            if not value_words:
+            if len(words) < 4 or not value_words:
                 raise MeasureError(f"capacitor without a value: {line}")
             copies = 1.0
             found = re.search(r"\bm\s*=\s*(\S+)", line.lower())
@@ -242,29 +249,35 @@ def subckt_capacitors(netlist_text, name, mim_area, mim_bias):
     return capacitors
 
 
-def cdac_weights(capacitors, side, unit):
-    """Weights of the twelve bits and the MSB sum of one side, in LSB-segment units.
+def between(capacitors, first, second):
+    """All capacitance between two nets, in whichever order the netlist names them."""
+    return math.fsum(c for a, b, c in capacitors if {a, b} == {first, second} and first != second)
 
-    A capacitor C on the top plate moves it C*C_BB/C_B times as far as the same
-    capacitor on the bridge node, where C_BB is all capacitance at the bridge
-    node. The top plate's own load cancels from this ratio.
+
+def cdac_weights(capacitors, side, unit):
+    """Weights of the twelve bits of one side, in LSB-segment units.
+
+    For the charge system of the top plate T and the bridge node B, a bottom
+    plate j moves T as much as a capacitance C_Tj * C_BB / C_TB + C_Bj on B,
+    where C_Tj and C_Bj are all capacitance from its net to T and to B, C_TB
+    all capacitance between T and B, and C_BB all capacitance at B. The top
+    plate's own load cancels from this ratio. Extracted wiring counts as it
+    comes: coupling of an LSB plate into T weighs C_BB / C_TB, about 32 times
+    its value on B.
     """
     top, bridge = f"top_{side}", f"lsb_{side}"
-    coupling = sum(c for a, b, c in capacitors if {a, b} == {top, bridge})
-    bridge_total = sum(c for a, b, c in capacitors if bridge in (a, b))
+    coupling = between(capacitors, top, bridge)
+    bridge_total = math.fsum(c for a, b, c in capacitors if bridge in (a, b) and a != b)
     if coupling <= 0:
         raise MeasureError(f"no bridge capacitor between {top} and {bridge}")
     weights = []
     for bit in range(12):
         plate = f"bp_{side}[{bit}]"
-        node = top if bit >= 6 else bridge
-        value = sum(c for a, b, c in capacitors if {a, b} == {node, plate})
-        if value <= 0:
-            raise MeasureError(f"no capacitor from {plate} to {node}")
-        if bit >= 6:
-            weights.append(value * bridge_total / (coupling * unit))
-        else:
-            weights.append(value / unit)
+        on_top, on_bridge = between(capacitors, top, plate), between(capacitors, bridge, plate)
+        own = on_top if bit >= 6 else on_bridge
+        if own <= 0:
+            raise MeasureError(f"no capacitor from {plate} to {top if bit >= 6 else bridge}")
+        weights.append((on_top * bridge_total / coupling + on_bridge) / unit)
     return weights
 
 

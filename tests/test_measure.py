@@ -143,6 +143,45 @@ def test_cdac_weights_refuse_missing_subcircuit():
         measure.subckt_capacitors("* empty\n", "cdac_array", 2e-15, 0.0)
 
 
+def extracted_weights(text):
+    capacitors = measure.subckt_capacitors(text, "cdac_array", 2e-15, 0.0)
+    return measure.cdac_weights(capacitors, "p", 10e-15)
+
+
+def test_cdac_weights_from_an_extraction():
+    text = open(os.path.join(CASES, "cdac_extracted.spice")).read()
+    weights = extracted_weights(text)
+    # C_TB 20 fF; C_BB = 20 bridge + 470 LSB + 150 lift + 10 substrate + 1 from bp_p[9] = 651 fF
+    ratio = 651 / 20
+    # 0.5 fF from bp_p[5] into top_p counts C_BB / C_TB times: 1.63 units on 16
+    assert weights[5] == pytest.approx((0.5 * ratio + 160) / 10)
+    assert weights[5] - weights[4] == pytest.approx(1.6275)
+    assert weights[11] == pytest.approx(162 * ratio / 10)
+    assert weights[9] == pytest.approx((40 * ratio + 1) / 10)
+    assert weights[0] == pytest.approx(1.0)
+
+
+def test_cdac_weights_of_an_extraction_in_either_node_order():
+    text = open(os.path.join(CASES, "cdac_extracted.spice")).read()
+    swapped = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("Cw"):
+            words[1], words[2] = words[2], words[1]
+        swapped.append(" ".join(words))
+    assert extracted_weights("\n".join(swapped)) == pytest.approx(extracted_weights(text))
+
+
+def test_cdac_weights_refuse_a_garbled_extraction():
+    text = open(os.path.join(CASES, "cdac_extracted.spice")).read()
+    with pytest.raises(measure.MeasureError):
+        extracted_weights(text.replace("Cw2 bp_p[5] top_p 0.5f", "Cw2 bp_p[5] top_p 0.5x1f"))
+    with pytest.raises(measure.MeasureError):
+        extracted_weights(text.replace("Cw4 bp_p[9] lsb_p 1f", "Cw4 bp_p[9] lsb_p"))
+    with pytest.raises(measure.MeasureError):
+        extracted_weights(text.replace("X6 top_p lsb_p", "X6 top_p vss"))
+
+
 def test_search_code_sums_kept_bits():
     weights = [1, 2, 4, 8]
     assert measure.search_code(weights, [0, 1, 0, 1], range(3), 0) == 5
