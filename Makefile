@@ -1,13 +1,14 @@
 # Hogbit build and benches
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist cosim test check tt cal layout sndr clean
+.PHONY: all netlist cosim gds test check tt cal layout sndr clean
 
-all: netlist cosim
+all: netlist cosim gds
 
 netlist: $(NETLISTS)
 
@@ -16,6 +17,12 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem "$${HOME:?HOME must be set}/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@
+
+# Drawn CDAC array; KLayout's Python module comes with the kit's tools
+gds: build/gds/cdac_array.gds
+
+build/gds/cdac_array.gds: tools/draw_cdac.py
+	$(PYTHON_EXE) tools/draw_cdac.py $@
 
 # Sequencer for d_cosim. vlnggen names the library after a .v file and
 # orders the output vectors itself, so the order is checked after each build.
@@ -60,7 +67,12 @@ tt: all
 	  signoff sim signoff/hogbit.toml $$bench --corner tt || exit 1; \
 	done
 
-cal layout sndr:
+# DRC, LVS, extraction and the array's own rows, then the picture in doc/
+layout: all
+	signoff run signoff/cdac.toml
+	$(PYTHON_EXE) tools/draw_cdac.py build/gds/cdac_array.gds --png doc/cdac_array.png
+
+cal sndr:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -5,6 +5,7 @@ Usage: $PYTHON_EXE tools/draw_cdac.py build/gds/cdac_array.gds [--png doc/cdac_a
 """
 
 import argparse
+import os
 import pathlib
 
 import klayout.db as db
@@ -310,6 +311,19 @@ def main():
     arguments = parser.parse_args()
     pathlib.Path(arguments.gds).parent.mkdir(parents=True, exist_ok=True)
     draw(arguments.gds)
+    if arguments.png:
+        picture(arguments.gds, arguments.png)
+
+
+def picture(gds, png):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 800, 700)
 
 
 if __name__ == "__main__":
