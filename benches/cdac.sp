@@ -139,30 +139,12 @@ let weight_p3 = 32 * step_p3 / unit_p
 let weight_p4 = 32 * step_p4 / unit_p
 let weight_p5 = 32 * step_p5 / unit_p
 let gain_p = (weight_p0 + weight_p1 + weight_p2 + weight_p3 + weight_p4 + weight_p5) / 47
-let error_p0 = abs(weight_p0 / gain_p - 1)
-if error_p0 > lsb_error_lsb
-  let lsb_error_lsb = error_p0
-end
-let error_p1 = abs(weight_p1 / gain_p - 2)
-if error_p1 > lsb_error_lsb
-  let lsb_error_lsb = error_p1
-end
-let error_p2 = abs(weight_p2 / gain_p - 4)
-if error_p2 > lsb_error_lsb
-  let lsb_error_lsb = error_p2
-end
-let error_p3 = abs(weight_p3 / gain_p - 8)
-if error_p3 > lsb_error_lsb
-  let lsb_error_lsb = error_p3
-end
-let error_p4 = abs(weight_p4 / gain_p - 16)
-if error_p4 > lsb_error_lsb
-  let lsb_error_lsb = error_p4
-end
-let error_p5 = abs(weight_p5 / gain_p - 16)
-if error_p5 > lsb_error_lsb
-  let lsb_error_lsb = error_p5
-end
+let lsb_error_lsb = max(lsb_error_lsb, abs(weight_p0 / gain_p - 1))
+let lsb_error_lsb = max(lsb_error_lsb, abs(weight_p1 / gain_p - 2))
+let lsb_error_lsb = max(lsb_error_lsb, abs(weight_p2 / gain_p - 4))
+let lsb_error_lsb = max(lsb_error_lsb, abs(weight_p3 / gain_p - 8))
+let lsb_error_lsb = max(lsb_error_lsb, abs(weight_p4 / gain_p - 16))
+let lsb_error_lsb = max(lsb_error_lsb, abs(weight_p5 / gain_p - 16))
 echo "# P weights, LSB: $&weight_p0 $&weight_p1 $&weight_p2 $&weight_p3 $&weight_p4 $&weight_p5"
 let unit_n = (step_n6 + step_n7) / 2
 let weight_n0 = 32 * step_n0 / unit_n
@@ -172,30 +154,12 @@ let weight_n3 = 32 * step_n3 / unit_n
 let weight_n4 = 32 * step_n4 / unit_n
 let weight_n5 = 32 * step_n5 / unit_n
 let gain_n = (weight_n0 + weight_n1 + weight_n2 + weight_n3 + weight_n4 + weight_n5) / 47
-let error_n0 = abs(weight_n0 / gain_n - 1)
-if error_n0 > lsb_error_lsb
-  let lsb_error_lsb = error_n0
-end
-let error_n1 = abs(weight_n1 / gain_n - 2)
-if error_n1 > lsb_error_lsb
-  let lsb_error_lsb = error_n1
-end
-let error_n2 = abs(weight_n2 / gain_n - 4)
-if error_n2 > lsb_error_lsb
-  let lsb_error_lsb = error_n2
-end
-let error_n3 = abs(weight_n3 / gain_n - 8)
-if error_n3 > lsb_error_lsb
-  let lsb_error_lsb = error_n3
-end
-let error_n4 = abs(weight_n4 / gain_n - 16)
-if error_n4 > lsb_error_lsb
-  let lsb_error_lsb = error_n4
-end
-let error_n5 = abs(weight_n5 / gain_n - 16)
-if error_n5 > lsb_error_lsb
-  let lsb_error_lsb = error_n5
-end
+let lsb_error_lsb = max(lsb_error_lsb, abs(weight_n0 / gain_n - 1))
+let lsb_error_lsb = max(lsb_error_lsb, abs(weight_n1 / gain_n - 2))
+let lsb_error_lsb = max(lsb_error_lsb, abs(weight_n2 / gain_n - 4))
+let lsb_error_lsb = max(lsb_error_lsb, abs(weight_n3 / gain_n - 8))
+let lsb_error_lsb = max(lsb_error_lsb, abs(weight_n4 / gain_n - 16))
+let lsb_error_lsb = max(lsb_error_lsb, abs(weight_n5 / gain_n - 16))
 echo "# N weights, LSB: $&weight_n0 $&weight_n1 $&weight_n2 $&weight_n3 $&weight_n4 $&weight_n5"
 print lsb_error_lsb
 
