@@ -149,6 +149,42 @@ Buffer overshoot on plate-driver gates
    ``hogbit_core``, bring the worst plate-driver voltage to 1.70 V at
    ss_cold against 1.72 V.
 
+CDAC layout
+-----------
+
+Figures in this section come from Magic's capacitance extraction of each
+drawing (``signoff extract``), which does not depend on the corner, and the
+final ones from the ``cdac`` bench of ``signoff/cdac.toml`` at tt.
+
+Top plates coupled through alternating straps
+   P and N rows alternate in the MSB block, and in the first drawing their
+   met4 straps were 1.6 um apart, which gave 14.6 fF from top_p to top_n
+   against 2 fF. A grounded met4 shield now runs in every row gap between a
+   P and an N strap, fed through a met2 line in the spine channel from the
+   ring's vss track. The coupling is 1.26 fF, and each top plate gained about
+   30 fF to vss (43.2 fF in all, against 60 fF).
+
+Bridge track beside bottom-plate tracks
+   The bridge units reach lsb_p and lsb_n through a met1 track to their
+   collector. In the first drawing it ran 80 um in the slot next to MSB
+   tracks and picked up 14.8 fF from bp_p[9] (0.43 units on a 4-unit bit)
+   and 36 fF to vss. The track now starts at the bridge's own column, with an
+   empty slot on each side and the lift and vss tracks beyond them. bp_p[9]
+   couples 0.44 fF into lsb_p, and the bridge node's parasitic is 1.0 to 1.4
+   units over the corners.
+
+LSB plates beside the top-plate spines
+   The units in the column next to each top-plate spine still coupled 0.02
+   to 0.03 fF each into it past the met4 shield, because the fringe reached
+   their met3 rims below it. Bit 3 has four units there and read 0.109 fF
+   into top_p and 0.116 fF into top_n, over the 0.1 fF budget. A met3 strip
+   under each shield, tied to it by via3, now takes that fringe, and the
+   largest LSB-segment or lift coupling into a top plate is 0.042 fF.
+
+Metal3 pads below minimum area
+   The shield feeder's met3 pads of 0.4 x 0.4 um broke the 0.24 um2 minimum
+   area in both DRC decks. They are 0.5 um square.
+
 Comparator
 ----------
 

@@ -8,6 +8,7 @@ covers it. R1 to R15 are from the first review of the plan. A1 to A4 are from
 a second reading of the plan and the specification, taken up with the first
 whole-converter build. A test marked *not yet run* belongs to a part that is
 not built yet, and stands in ``signoff/pending`` until it is.
+R18 and R24 to R26 come from the second review and concern the drawn CDAC.
 
 .. list-table::
    :header-rows: 1
@@ -165,3 +166,32 @@ not built yet, and stands in ``signoff/pending`` until it is.
        conversion moves both, and the 23-unit start code is subtracted.
      - ``tests/test_sequencer.py``: a calibrated mid-scale input reads 512
        with offsets of both signs.
+   * - R18
+     - Coupling from an LSB-segment plate or track into a top plate adds
+       0.94 LSB per fF to that uncalibrated bit, and a lift net's coupling
+       goes into the offset unless P and N match.
+     - medium
+     - LSB-segment and lift tracks run only under their own segment; a
+       grounded met4 and met3 wall stands between each top-plate spine and
+       the LSB units.
+     - ``cdac`` bench of ``signoff/cdac.toml`` on the extracted array:
+       ``lsb_top_coupling``, ``lift_balance`` and ``lsb_weight`` rows.
+   * - R24
+     - The unit mismatch was taken as 0.11%; the kit gives 2.8% over the
+       square root of the area in um2, 0.7% for a 4 x 4 um unit.
+     - note
+     - The schematic's comment uses 0.7%. Every unit is its own instance in
+       the schematic and in the extraction, so each gets its own draw.
+     - ``make netlist`` gives 192 cap_mim_m3_1 instances; the benches'
+       extracted netlist keeps all 256 units (with the dummies) apart.
+   * - R25
+     - On the schematic the 16-unit capacitor equals the sum of the lower
+       MSB capacitors, so msb_weight read exactly half a step.
+     - note
+     - None; the extracted array's parasitics make the residue arbitrary.
+     - ``msb_weight`` on the extracted array at every corner.
+   * - R26
+     - The CDAC schematic was written by a generator script.
+     - low
+     - Drawn in xschem with vector instances; the generator is retired.
+     - LVS of the drawn array against it in ``signoff/cdac.toml``.

@@ -77,6 +77,62 @@ within 100. The longest runs are the staircase (about 9 minutes a corner
 while the other benches share the machine, over the plan's 6-minute
 budget), then aperture, msb_weight and hold at 3 to 4 minutes a corner.
 
+## CDAC layout
+
+The capacitor array is the one drawn block, because its ratios set the
+linearity. `tools/draw_cdac.py` draws it with KLayout's Python module from
+the kit's layers (met3 bottom plate, capm top plate, via3 up to met4). It is
+a 16 x 16 grid of cap_mim_m3_1 units of 4 x 4 um, 102 x 102 um of units and
+13,650 um2 with the bottom-plate collectors.
+
+![CDAC array](doc/cdac_array.png)
+
+The picture is written by `make layout`
+(`$PYTHON_EXE tools/draw_cdac.py build/gds/cdac_array.gds --png doc/cdac_array.png`).
+
+The outer ring of units is grounded dummies, with both plates on vss. The
+MSB block takes columns 5 to 10 of rows 2 to 13. Its rows alternate between
+the sides (P on rows 3, 5, 7, 8, 10 and 12), so both sides share the array's
+centre. Each MSB capacitor of 2 units or more sits in point-symmetric pairs,
+and P's 1 and 1r units are the two centre units of their rows, with N's one
+row further out. The bridges and the four inner dummies sit at the row ends.
+P's LSB segment and lift units fill columns 1 to 4 and row 1, and N's are
+their point image in columns 11 to 14 and row 14.
+
+Top plates are joined by met4 straps along each row and one spine per net.
+The top_p and top_n spines run in 6 um channels either side of the MSB
+block, and lsb_p and lsb_n beside the ring. Grounded met4 shields lie
+between every P and N strap, and a grounded met4 and met3 wall between each
+top-plate spine and the LSB units. The top plates end inside the array and
+are labelled on their spines, so the level above reaches them from met5.
+Each bottom-plate net has one met1 track per row, P leaving to the left and
+N to the right, to met3 collectors outside the ring that carry the port
+labels. Every track of a capacitor starts at the far end of its region, so
+all of a capacitor's tracks have one length. LSB-segment and lift tracks run
+only under their own segment, the ring and the collectors, and no track
+reaches the other side's top-plate spine or straps.
+
+`signoff/cdac.toml` runs DRC, LVS and Magic's capacitance extraction on the
+array, and the `cdac` bench on the extracted netlist at tt, ss_cold and
+ff_hot. The bench steps each bottom plate through 100 ohm with 2 ns edges
+for the LSB-segment weights, and reads the wiring capacitances from AC
+currents into probe sources. Figures from `signoff run signoff/cdac.toml`
+(extracted, worst of the three corners):
+
+| Row | Limit | Figure | Corner |
+|---|---|---|---|
+| lsb_weight (largest LSB-segment weight error, segment gain taken out) | at most 0.25 LSB | 0.034 LSB | ff_hot |
+| top_ground (top plate to vss and substrate) | at most 60 fF | 43.2 fF | all |
+| bridge_parasitic (bridge node, beyond the bridge and its segment) | at most 2 units | 1.39 units | ff_hot |
+| top_coupling (top_p to top_n) | at most 2 fF | 1.26 fF | all |
+| lsb_top_coupling (an LSB-segment or lift plate into a top plate) | at most 0.1 fF | 0.042 fF | all |
+| lift_balance (lift_p into top_p less lift_n into top_n) | at most 0.1 fF | 0.015 fF | all |
+
+By report.json, DRC takes 4 s, LVS 1 s, extraction 1 s and the layout fault
+2 s. The planted fault `cdac_unit_wrong_bit` wires one unit of the 8-unit
+capacitor to the 4-unit capacitor's track, and LVS reports 7 and 5 units
+where the schematic has 8 and 4.
+
 ## Running it
 
 `make tt` builds the netlists and the sequencer library and runs every bench
@@ -95,8 +151,10 @@ build machines with ngspice, xschem, Verilator and the SKY130 kit. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
 means that everything that failed is on the pending list.
 
-`make cal CORNER=...`, `make layout` and `make sndr SEEDS=20` are not built
-yet and stop with a message.
+`make layout` draws the CDAC array into `build/gds/`, runs
+`signoff run signoff/cdac.toml` and redraws `doc/cdac_array.png`.
+`make cal CORNER=...` and `make sndr SEEDS=20` are not built yet and stop
+with a message.
 
 ## Layout of the sources
 
@@ -107,7 +165,7 @@ yet and stop with a message.
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks and the whole-converter command benches |
 | `hogbit/` | measurement and deck-writing code used by the benches |
-| `tools/` | the generator of `xschem/cdac_array.sch` |
+| `tools/` | the CDAC layout script |
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `doc/` | design review and design notes |
