@@ -52,16 +52,17 @@ P_REGION = [
     [0, 5, 4, "lift"],
 ]
 
+
 def positions():
     """x and y of each column's and row's capm lower-left corner."""
     place, where = [], 0.0
     for index in range(16):
         place.append(where)
-        where += UNIT + (WIDE_COLUMN_GAPS.get(index, GAP))
+        where += UNIT + WIDE_COLUMN_GAPS.get(index, GAP)
     rows, where = [], 0.0
     for index in range(16):
         rows.append(where)
-        where += UNIT + (WIDE_ROW_GAPS.get(index, GAP))
+        where += UNIT + WIDE_ROW_GAPS.get(index, GAP)
     return place, rows
 
 
@@ -261,7 +262,8 @@ def draw(path):
             order = [10 - slot for slot in order]
         used = taken.setdefault((row, leaving), [])
         slot = next((index for index in order if index not in used), None)
-        assert slot is not None, (row, net, leaving, used, order)
+        if slot is None:
+            raise SystemExit(f"no free track slot for {net} in row {row}")
         used.append(slot)
         y = ys[row] - 0.5 + TRACK_PITCH * slot
         if leaving == "both":
@@ -301,7 +303,6 @@ def draw(path):
             drawing.label(MET3, x, (low + high) / 2, net)
 
     drawing.layout.write(str(path))
-    return drawing
 
 
 def main():
