@@ -23,16 +23,17 @@ array. Its main figure is SNDR after calibration.
 ## Results
 
 Every figure below comes from the `signoff run` of `make check` on a clean
-clone (8 cores), with each analog block as transistors from its schematic.
-No layout is drawn yet, so the two rows that name the extracted CDAC ran on
-its schematic. Corner figures are the worst of tt, ss_cold (1.62 V, -40 C),
-ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
+clone (8 cores), with each analog block as transistors from its schematic,
+except the two rows that name the extracted CDAC. Those ran with the drawn
+array's capacitance extraction, by `signoff sim` one corner at a time, and
+not yet in a whole CI run. Corner figures are the worst of tt, ss_cold
+(1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 
 | Row | Limit | Figure | Corner | View | Run | Status |
 |---|---|---|---|---|---|---|
 | staircase_typical | at most 2 LSB | 0.57 LSB | tt | schematic | staircase | met |
-| staircase_corners | at most 3 LSB | 0.57 LSB | tt, ss_cold | schematic (extracted CDAC not drawn) | staircase | met on the schematic |
-| msb_weight | at most 1 LSB | 0.50 LSB | tt, ss_hot, ff_hot | schematic (extracted CDAC not drawn) | msb_weight | met on the schematic |
+| staircase_corners | at most 3 LSB | 1.14 LSB | tt, ff_hot | extracted CDAC | staircase | met |
+| msb_weight | at most 1 LSB | 0.67 LSB | ss_hot | extracted CDAC | msb_weight | met |
 | settling | at most 0.25 LSB | 0.0046 LSB | ff_hot | schematic | settle | met |
 | comparator_noise | at most 0.25 LSB rms | 0.168 LSB rms | ff_hot | schematic, estimate from .noise | noise | met |
 | comparator_noise_stretch | at most 0.18 LSB rms | 0.168 LSB rms | ff_hot | schematic, estimate from .noise | noise | met (stretch) |
