@@ -26,12 +26,16 @@ Every figure below comes from the `signoff run` of `make check` on a clean
 clone (8 cores), with each analog block as transistors from its schematic,
 except the two rows that name the extracted CDAC. Those ran with the drawn
 array's capacitance extraction, by `signoff sim` one corner at a time, and
-not yet in a whole CI run. Corner figures are the worst of tt, ss_cold
-(1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
+not yet in a whole CI run. Every bench that holds the array (settle, dac,
+aperture, hold and the whole-converter benches) now simulates its
+extraction; of those only staircase, msb_weight and hold at tt have been
+rerun, and the other figures below predate the drawn array. Corner figures
+are the worst of tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and
+ff_hot (1.98 V, 85 C).
 
 | Row | Limit | Figure | Corner | View | Run | Status |
 |---|---|---|---|---|---|---|
-| staircase_typical | at most 2 LSB | 0.57 LSB | tt | schematic | staircase | met |
+| staircase_typical | at most 2 LSB | 1.14 LSB (0.57 LSB before the array was drawn) | tt | extracted CDAC | staircase | met |
 | staircase_corners | at most 3 LSB | 1.14 LSB | tt, ff_hot | extracted CDAC | staircase | met |
 | msb_weight | at most 1 LSB | 0.67 LSB | ss_hot | extracted CDAC | msb_weight | met |
 | settling | at most 0.25 LSB | 0.0046 LSB | ff_hot | schematic | settle | met |
