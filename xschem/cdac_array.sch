@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {cap_mim_m3_1 units of 4 x 4 um (about 34 fF), each its own instance, so every unit gets its own mismatch draw.
+T {cap_mim_m3_1 units of 4 x 4 um (about 34 fF), large enough for kT/C near 0.05 LSB, each its own instance
+so that every unit gets its own mismatch draw.
 The kit gives a unit 2.8% over the square root of its area in um2, 0.7% for 4 x 4 um.
 No wire loads here: the drawn array is simulated from its extraction.} 0 -460 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p0 lab=top_p}
@@ -41,7 +42,7 @@ T {1} 460 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=Cp6 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l11 sig_type=std_logic lab=top_p}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l12 sig_type=std_logic lab=bp_p[6]}
-T {1 (1r)} 580 50 0 0 0.2 0.2 {}
+T {1r} 580 50 0 0 0.2 0.2 {}
 T {Bridge, 2 units. Its top plate is on top_p, so the bottom-plate parasitic
 loads the bridge node and not the comparator input} 0 130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 240 0 0 {name=Cbp[1:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
@@ -101,7 +102,7 @@ T {1} 1360 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=Cn6 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l39 sig_type=std_logic lab=top_n}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l40 sig_type=std_logic lab=bp_n[6]}
-T {1 (1r)} 1480 50 0 0 0.2 0.2 {}
+T {1r} 1480 50 0 0 0.2 0.2 {}
 T {Bridge, 2 units. Its top plate is on top_n, so the bottom-plate parasitic
 loads the bridge node and not the comparator input} 900 130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 240 0 0 {name=Cbn[1:0] model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
