@@ -63,7 +63,7 @@ let cycles = 10
 save v(clock) v(latch_clk) v(comp) v(top_p) v(top_n) v(xcomp.pre_p) v(xcomp.pre_n) v(xcomp.xpre.tail) v(xcomp.xarm.src) v(xcomp.xarm.fn) v(xcomp.xarm.fp) v(vdd)
 save @m.xcomp.xpre.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcomp.xpre.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xcomp.xpre.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xcomp.xarm.xm1.msky130_fd_pr__nfet_01v8[vth] @m.xcomp.xarm.xm2.msky130_fd_pr__nfet_01v8[vth]
+save @m.xcomp.xarm.xm1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xcomp.xarm.xm2.msky130_fd_pr__nfet_01v8_lvt[vth]
 tran 10p 640n
 
 let half = v(vdd)[0]/2
@@ -90,8 +90,8 @@ let t_late = 2*period - 1e-9
 meas tran src_v find v(xcomp.xarm.src) at=$&t_late
 meas tran latch_in_p find v(xcomp.pre_p) at=$&t_late
 meas tran latch_in_n find v(xcomp.pre_n) at=$&t_late
-meas tran latch_vth_p find @m.xcomp.xarm.xm1.msky130_fd_pr__nfet_01v8[vth] at=$&t_late
-meas tran latch_vth_n find @m.xcomp.xarm.xm2.msky130_fd_pr__nfet_01v8[vth] at=$&t_late
+meas tran latch_vth_p find @m.xcomp.xarm.xm1.msky130_fd_pr__nfet_01v8_lvt[vth] at=$&t_late
+meas tran latch_vth_n find @m.xcomp.xarm.xm2.msky130_fd_pr__nfet_01v8_lvt[vth] at=$&t_late
 let latch_overdrive_v = min(latch_in_p - src_v - latch_vth_p, latch_in_n - src_v - latch_vth_n)
 
 * Drain-source peak of the latch input pair, against the device limit of vdd + 0.1 V

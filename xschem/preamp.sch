@@ -74,10 +74,10 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l10 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {L = 2 as in the latch pair, for
-the lowest V_TH. W sets V_OV near
-0.16 V at ss_cold, the latch
-overdrive floor} 340 45 0 0 0.2 0.2 {}
+T {L = 2 as in the latch pair.
+With the bleed, W sets V_GS, the
+latch input common mode and the
+pair's drain voltage} 340 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M4
 L=2
 W=1.5
@@ -96,19 +96,19 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l13 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 780 0 0 1 {name=l14 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {L = 2 as in the latch pair, for
-the lowest V_TH. W sets V_OV near
-0.16 V at ss_cold, the latch
-overdrive floor} 740 45 0 0 0.2 0.2 {}
+T {L = 2 as in the latch pair.
+With the bleed, W sets V_GS, the
+latch input common mode and the
+pair's drain voltage} 740 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5
 L=2
-W=1.44
+W=1.6
 nf=1
-ad=0.4176
-as=0.4176
-pd=3.46
-ps=3.46
-nrd=0.2014 nrs=0.2014
+ad=0.464
+as=0.464
+pd=3.78
+ps=3.78
+nrd=0.1813 nrs=0.1813
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -118,18 +118,19 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1180 0 0 1 {name=l18 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {Sinks 0.6 of the pair current,
-which lifts the gain to 3.4 at
-ff_hot} 1140 45 0 0 0.2 0.2 {}
+T {Sinks two thirds of the pair
+current. The loads' V_GS then
+leaves the pair 0.10 V of margin
+at ff_hot, and the gain is 3.9} 1140 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M6
 L=2
-W=1.44
+W=1.6
 nf=1
-ad=0.4176
-as=0.4176
-pd=3.46
-ps=3.46
-nrd=0.2014 nrs=0.2014
+ad=0.464
+as=0.464
+pd=3.78
+ps=3.78
+nrd=0.1813 nrs=0.1813
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -139,9 +140,10 @@ C {devices/lab_pin.sym} 1620 -30 0 0 {name=l21 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1580 0 0 1 {name=l22 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {Sinks 0.6 of the pair current,
-which lifts the gain to 3.4 at
-ff_hot} 1540 45 0 0 0.2 0.2 {}
+T {Sinks two thirds of the pair
+current. The loads' V_GS then
+leaves the pair 0.10 V of margin
+at ff_hot, and the gain is 3.9} 1540 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -800 0 0 {name=M7
 L=1
 W=24

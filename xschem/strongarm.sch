@@ -11,7 +11,7 @@ C {devices/opin.sym} 200 -880 0 0 {name=p4 lab=outn}
 C {devices/ipin.sym} 40 -840 0 0 {name=p5 lab=latch_clk}
 C {devices/iopin.sym} 40 -800 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} 40 -760 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M1
 L=2
 W=2
 nf=1
@@ -22,19 +22,19 @@ ps=4.58
 nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l1 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l2 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l3 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {L = 2 as in the preamp loads, so
-the input common mode tracks V_TH.
-W = 2 limits the channel charge
-that the pair pushes into fn and
-fp} 340 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M2
+T {lvt at the loads' length: its
+V_TH sits about 0.1 V below the
+loads', which leaves the overdrive
+0.24 V at ss_cold. W = 2 limits the
+channel charge pushed into fn, fp} 340 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M2
 L=2
 W=2
 nf=1
@@ -45,27 +45,27 @@ ps=4.58
 nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l5 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 780 0 0 1 {name=l6 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l7 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {L = 2 as in the preamp loads, so
-the input common mode tracks V_TH.
-W = 2 limits the channel charge
-that the pair pushes into fn and
-fp} 740 45 0 0 0.2 0.2 {}
+T {lvt at the loads' length: its
+V_TH sits about 0.1 V below the
+loads', which leaves the overdrive
+0.24 V at ss_cold. W = 2 limits the
+channel charge pushed into fn, fp} 740 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M0
-L=0.5
-W=1
+L=0.15
+W=0.42
 nf=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -75,10 +75,10 @@ C {devices/lab_pin.sym} 620 370 0 0 {name=l9 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 580 400 0 1 {name=l10 sig_type=std_logic lab=latch_clk}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {Weak tail, so the source falls
-slowly enough for M9 and M10 to
-take the channel charge of the
-pair} 540 445 0 0 0.2 0.2 {}
+T {Smallest device: its channel
+charge, dumped into src as it
+turns off, pulled src to -0.13 V
+and the pair's V_DS past the limit} 540 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=M3
 L=0.15
 W=1
@@ -335,3 +335,59 @@ value=2f
 C {devices/lab_pin.sym} 800 770 0 0 {name=l63 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 800 830 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {wire estimate} 740 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M15
+L=0.15
+W=0.42
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 770 0 0 {name=l65 sig_type=std_logic lab=src}
+C {devices/lab_pin.sym} 580 800 0 1 {name=l66 sig_type=std_logic lab=clock_inverted}
+C {devices/lab_pin.sym} 620 830 0 0 {name=l67 sig_type=std_logic lab=src}
+C {devices/lab_pin.sym} 620 800 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {Dummy of M0 on clock_inverted.
+It takes back half the charge
+that M0 leaves on src at turn-off} 540 845 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 800 0 0 {name=C3
+m=1
+value=1f
+}
+C {devices/lab_pin.sym} 1200 770 0 0 {name=l69 sig_type=std_logic lab=src}
+C {devices/lab_pin.sym} 1200 830 0 0 {name=l70 sig_type=std_logic lab=vss}
+T {wire estimate} 1140 845 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 800 0 0 {name=C4
+m=1
+value=1f
+}
+C {devices/lab_pin.sym} 1600 770 0 0 {name=l71 sig_type=std_logic lab=fn}
+C {devices/lab_pin.sym} 1600 830 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {wire estimate} 1540 845 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 800 0 0 {name=C5
+m=1
+value=1f
+}
+C {devices/lab_pin.sym} 2000 770 0 0 {name=l73 sig_type=std_logic lab=fp}
+C {devices/lab_pin.sym} 2000 830 0 0 {name=l74 sig_type=std_logic lab=vss}
+T {wire estimate} 1940 845 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2400 800 0 0 {name=C6
+m=1
+value=2f
+}
+C {devices/lab_pin.sym} 2400 770 0 0 {name=l75 sig_type=std_logic lab=clock_inverted}
+C {devices/lab_pin.sym} 2400 830 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {wire estimate} 2340 845 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2800 800 0 0 {name=C7
+m=1
+value=2f
+}
+C {devices/lab_pin.sym} 2800 770 0 0 {name=l77 sig_type=std_logic lab=clock_delayed}
+C {devices/lab_pin.sym} 2800 830 0 0 {name=l78 sig_type=std_logic lab=vss}
+T {wire estimate} 2740 845 0 0 0.2 0.2 {}
