@@ -56,59 +56,59 @@ sigma. L = 1 gives the highest
 V_TH at ff_hot, and the n-well on
 vdd adds body effect. Both keep
 the pair out of triode there} 740 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M3
 L=2
-W=1.5
+W=1.1
 nf=1
-ad=0.435
-as=0.435
-pd=3.58
-ps=3.58
-nrd=0.1933 nrs=0.1933
+ad=0.319
+as=0.319
+pd=2.78
+ps=2.78
+nrd=0.2636 nrs=0.2636
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l10 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {L = 2 as in the latch pair.
-With the bleed, W sets V_GS, the
-latch input common mode and the
-pair's drain voltage} 340 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M4
+T {lvt, as the latch pair, at its
+length, so the latch sees V_TH plus
+0.19 V at ss_cold. The low V_GS
+leaves the pair 0.11 V at ff_hot} 340 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M4
 L=2
-W=1.5
+W=1.1
 nf=1
-ad=0.435
-as=0.435
-pd=3.58
-ps=3.58
-nrd=0.1933 nrs=0.1933
+ad=0.319
+as=0.319
+pd=2.78
+ps=2.78
+nrd=0.2636 nrs=0.2636
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l13 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 780 0 0 1 {name=l14 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {L = 2 as in the latch pair.
-With the bleed, W sets V_GS, the
-latch input common mode and the
-pair's drain voltage} 740 45 0 0 0.2 0.2 {}
+T {lvt, as the latch pair, at its
+length, so the latch sees V_TH plus
+0.19 V at ss_cold. The low V_GS
+leaves the pair 0.11 V at ff_hot} 740 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5
 L=2
-W=1.6
+W=1.44
 nf=1
-ad=0.464
-as=0.464
-pd=3.78
-ps=3.78
-nrd=0.1813 nrs=0.1813
+ad=0.4176
+as=0.4176
+pd=3.46
+ps=3.46
+nrd=0.2014 nrs=0.2014
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -118,19 +118,19 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1180 0 0 1 {name=l18 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {Sinks two thirds of the pair
-current. The loads' V_GS then
-leaves the pair 0.10 V of margin
-at ff_hot, and the gain is 3.9} 1140 45 0 0 0.2 0.2 {}
+T {Sinks 0.6 of the pair current.
+More starves the low output after
+a full-scale input, which then
+recovers too slowly at ss_cold} 1140 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M6
 L=2
-W=1.6
+W=1.44
 nf=1
-ad=0.464
-as=0.464
-pd=3.78
-ps=3.78
-nrd=0.1813 nrs=0.1813
+ad=0.4176
+as=0.4176
+pd=3.46
+ps=3.46
+nrd=0.2014 nrs=0.2014
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -140,10 +140,10 @@ C {devices/lab_pin.sym} 1620 -30 0 0 {name=l21 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1580 0 0 1 {name=l22 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {Sinks two thirds of the pair
-current. The loads' V_GS then
-leaves the pair 0.10 V of margin
-at ff_hot, and the gain is 3.9} 1540 45 0 0 0.2 0.2 {}
+T {Sinks 0.6 of the pair current.
+More starves the low output after
+a full-scale input, which then
+recovers too slowly at ss_cold} 1540 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -800 0 0 {name=M7
 L=1
 W=24

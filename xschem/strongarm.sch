@@ -29,11 +29,11 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l1 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l2 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l3 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {lvt at the loads' length: its
-V_TH sits about 0.1 V below the
-loads', which leaves the overdrive
-0.24 V at ss_cold. W = 2 limits the
-channel charge pushed into fn, fp} 340 45 0 0 0.2 0.2 {}
+T {lvt at the loads' length, so the
+input common mode tracks V_TH.
+W = 2 limits the channel charge
+that the pair pushes into fn and
+fp} 340 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M2
 L=2
 W=2
@@ -52,11 +52,11 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l5 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 780 0 0 1 {name=l6 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l7 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {lvt at the loads' length: its
-V_TH sits about 0.1 V below the
-loads', which leaves the overdrive
-0.24 V at ss_cold. W = 2 limits the
-channel charge pushed into fn, fp} 740 45 0 0 0.2 0.2 {}
+T {lvt at the loads' length, so the
+input common mode tracks V_TH.
+W = 2 limits the channel charge
+that the pair pushes into fn and
+fp} 740 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M0
 L=0.15
 W=0.42
