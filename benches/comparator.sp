@@ -3,15 +3,21 @@ Hogbit comparator operating point, gain and decision time
 * Operating point figures come from the transient, not from .op, so a latch can never be left
 * metastable by a failed operating point. V_DSAT and V_TH are the kit model's own, read as @m device
 * parameters. A 0.25 LSB input at the converter is 0.6 mV here (alpha = 0.81, 1 LSB = 2.93 mV).
+* Under mismatch the comparator's own offset of a few mV would swamp that input, so the deck first
+* finds the threshold with the test sequence switched off and then runs the sequence around it.
 
 .include $ROOT/spice/comparator.spice
 
 .param period = 62.5n
-.param small = 0.6m
-.param large = 1.2
+.param pattern = 0
+.param threshold = 0
+.param small = {0.6m*pattern}
+.param large = {1.2*pattern}
 
 vsupply vdd 0 {vdd}
 vcm cm 0 {vcm_top}
+vthreshold_p threshold_p cm {threshold/2}
+vthreshold_n threshold_n cm {-threshold/2}
 
 * Clock high first, so every evaluation starts from a clean reset
 vclock clock_drive 0 pulse({vdd} 0 {period/2} 2n 2n {period/2 - 2n} {period})
@@ -24,7 +30,7 @@ xlatch_clock clock_buffered enable_n 0 0 vdd vdd latch_clk sky130_fd_sc_hd__nor2
 
 * Differential input, one value per cycle, changed early in the clock-high phase
 * Evaluations: -large, +small, -small, +small, +small, -small, +large, -small, -large, +small
-vtop_p drive_p cm pwl(
+vtop_p drive_p threshold_p pwl(
 + 0 {-large/2}
 + {1*period + 3n} {-large/2} {1*period + 5n} {small/2}
 + {2*period + 3n} {small/2} {2*period + 5n} {-small/2}
@@ -34,7 +40,7 @@ vtop_p drive_p cm pwl(
 + {7*period + 3n} {large/2} {7*period + 5n} {-small/2}
 + {8*period + 3n} {-small/2} {8*period + 5n} {-large/2}
 + {9*period + 3n} {-large/2} {9*period + 5n} {small/2})
-vtop_n drive_n cm pwl(
+vtop_n drive_n threshold_n pwl(
 + 0 {large/2}
 + {1*period + 3n} {large/2} {1*period + 5n} {-small/2}
 + {2*period + 3n} {-small/2} {2*period + 5n} {small/2}
@@ -59,6 +65,57 @@ xcomp_load comp 0 0 vdd vdd comp_buffered sky130_fd_sc_hd__buf_2
 set num_threads=1
 let period = 62.5e-9
 let cycles = 10
+
+* Threshold search, one reset and one evaluation a trial, comp read before the next clock rise.
+* Two bracket trials at plus and minus 20 mV, then bisection to 20 uV.
+save v(comp) v(vdd)
+set low = -20e-3
+set high = 20e-3
+set bottom_set = 0
+set top_set = 1
+set step = 0
+repeat 13
+  if $step eq 0
+    set trial = $low
+  else
+    if $step eq 1
+      set trial = $high
+    else
+      let middle = ($low + $high)/2
+      set trial = $&middle
+    end
+  end
+  alterparam threshold = $trial
+  reset
+  tran 100p 61.5n
+  meas tran comp_trial find v(comp) at=61.5e-9
+  let trial_set = comp_trial gt v(vdd)[0]/2
+  if $step eq 0
+    set bottom_set = $&trial_set
+  else
+    if $step eq 1
+      set top_set = $&trial_set
+    else
+      if trial_set
+        set high = $trial
+      else
+        set low = $trial
+      end
+    end
+  end
+  destroy all
+  let next = $step + 1
+  set step = $&next
+end
+if ($bottom_set ne 0) or ($top_set ne 1)
+  echo "error: the comparator threshold lies outside plus or minus 20 mV, so no figure is printed"
+  quit 1
+end
+let threshold_v = ($low + $high)/2
+let threshold_mv = threshold_v*1e3
+alterparam threshold = $&threshold_v
+alterparam pattern = 1
+reset
 
 save v(clock) v(latch_clk) v(comp) v(top_p) v(top_n) v(xcomp.pre_p) v(xcomp.pre_n) v(xcomp.xpre.tail) v(xcomp.xarm.src) v(xcomp.xarm.fn) v(xcomp.xarm.fp) v(vdd)
 save @m.xcomp.xpre.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcomp.xpre.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -146,6 +203,7 @@ while k le cycles
   let k = k + 1
 end
 
+echo "threshold_mv = $&threshold_mv"
 echo "pair_margin_v = $&pair_margin_v"
 echo "tail_margin_v = $&tail_margin_v"
 echo "latch_overdrive_v = $&latch_overdrive_v"

@@ -13,8 +13,8 @@ Hogbit comparator noise, estimated from .noise
 * raises the estimate. The latch share is divided by the preamplifier gain and added in quadrature.
 * The band starts at 100 Hz. Flicker noise below that drifts slower than any record we take and acts
 * as offset.
-* The top plate carries about 39.5 units against the 32 sampled units, so alpha = 32/39.5 = 0.81 refers
-* the result to the converter input, where 1 LSB is 3.0 V/1024 = 2.93 mV.
+* The attenuation alpha from the sampled MSB plates to the top plates, taken at the same corner in this
+* deck, refers the result to the converter input, where 1 LSB is 3.0 V/1024 = 2.93 mV.
 
 .include $ROOT/spice/comparator.spice
 
@@ -59,6 +59,29 @@ xlatch_clock clock_buffered enable_n 0 0 vdd vdd latch_clk sky130_fd_sc_hd__nor2
 xcomp cm cm latch_clk comp vdd 0 comparator
 xcomp_load comp 0 0 vdd vdd comp_buffered sky130_fd_sc_hd__buf_2
 
+* Attenuation from the MSB bottom plates to the top plates. The top plates carry the array (by its
+* ports only, so the drawn and extracted array fit the same lines), the reset switches held off and
+* the comparator input. Bottom plates sit on low-impedance sources, as the plate drivers hold them
+* in a conversion, and the six MSB plates of each side carry the AC drive.
+valpha_msb_p alpha_msb_p_drive 0 dc 0 ac 0.5
+valpha_msb_n alpha_msb_n_drive 0 dc 0 ac -0.5
+ralpha_msb_p alpha_msb_p_drive alpha_msb_p 100
+ralpha_msb_n alpha_msb_n_drive alpha_msb_n 100
+ralpha_low 0 alpha_low 100
+xalpha_array alpha_top_p alpha_top_n alpha_lsb_p alpha_lsb_n
++ alpha_msb_p alpha_msb_p alpha_msb_p alpha_msb_p alpha_msb_p alpha_msb_p
++ alpha_low alpha_low alpha_low alpha_low alpha_low alpha_low
++ alpha_msb_n alpha_msb_n alpha_msb_n alpha_msb_n alpha_msb_n alpha_msb_n
++ alpha_low alpha_low alpha_low alpha_low alpha_low alpha_low
++ alpha_low alpha_low 0 cdac_array
+ralpha_vcm cm alpha_vcm 100
+ralpha_sample 0 alpha_sample 100
+xalpha_reset alpha_top_p alpha_top_n alpha_lsb_p alpha_lsb_n alpha_vcm alpha_sample 0 top_reset
+ralpha_clock 0 alpha_clock 100
+xalpha_comparator alpha_top_p alpha_top_n alpha_clock alpha_comp vdd 0 comparator
+ralpha_hold_p alpha_top_p cm 1e12 noisy=0
+ralpha_hold_n alpha_top_n cm 1e12 noisy=0
+
 * Poly resistor against an ideal one, kT/C on 1 pF each
 vpoly poly_drive 0 dc 0 ac 1
 xpoly poly_drive poly 0 sky130_fd_pr__res_high_po W=0.35 L=100
@@ -68,6 +91,16 @@ cideal ideal 0 1p
 
 .control
 set num_threads=1
+
+* Attenuation at this corner and sample, from the AC drive of the MSB bottom plates
+ac lin 1 100k 100k
+let alpha = mag(v(alpha_top_p) - v(alpha_top_n))/mag(v(alpha_msb_p) - v(alpha_msb_n))
+if (alpha le 0.5) or (alpha ge 1)
+  echo "error: attenuation $&alpha is outside 0.5 to 1, so the array or its ports are wrong"
+  quit 1
+end
+set alpha = $&alpha
+echo "alpha = $alpha"
 
 * Preamplifier gain and noise
 op
@@ -113,7 +146,7 @@ set ideal_out = $&onoise_total
 let preamp_noise = $preamp_out/$preamp_gain
 let latch_noise = $latch_noise
 let comparator_noise = sqrt(preamp_noise^2 + (latch_noise/$preamp_gain)^2)
-let noise_lsb = comparator_noise/0.81/2.93e-3
+let noise_lsb = comparator_noise/$alpha/2.93e-3
 let preamp_noise_mv = preamp_noise*1e3
 let latch_noise_mv = latch_noise*1e3
 let comparator_noise_mv = comparator_noise*1e3

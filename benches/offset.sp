@@ -1,6 +1,6 @@
 Hogbit comparator offset, bisection on the clocked comparator
 
-* Untrimmed offset, referred to the converter input through alpha = 32/39.5 = 0.81
+* Untrimmed offset, referred to the converter input through the attenuation alpha of the array
 
 .include $ROOT/spice/comparator.spice
 
@@ -30,12 +30,45 @@ ctop_n top_n 0 1.2p
 xcomp top_p top_n latch_clk comp vdd 0 comparator
 xcomp_load comp 0 0 vdd vdd comp_buffered sky130_fd_sc_hd__buf_2
 
+* Attenuation from the MSB bottom plates to the top plates. The top plates carry the array (by its
+* ports only, so the drawn and extracted array fit the same lines), the reset switches held off and
+* the comparator input. Bottom plates sit on low-impedance sources, as the plate drivers hold them
+* in a conversion, and the six MSB plates of each side carry the AC drive.
+valpha_msb_p alpha_msb_p_drive 0 dc 0 ac 0.5
+valpha_msb_n alpha_msb_n_drive 0 dc 0 ac -0.5
+ralpha_msb_p alpha_msb_p_drive alpha_msb_p 100
+ralpha_msb_n alpha_msb_n_drive alpha_msb_n 100
+ralpha_low 0 alpha_low 100
+xalpha_array alpha_top_p alpha_top_n alpha_lsb_p alpha_lsb_n
++ alpha_msb_p alpha_msb_p alpha_msb_p alpha_msb_p alpha_msb_p alpha_msb_p
++ alpha_low alpha_low alpha_low alpha_low alpha_low alpha_low
++ alpha_msb_n alpha_msb_n alpha_msb_n alpha_msb_n alpha_msb_n alpha_msb_n
++ alpha_low alpha_low alpha_low alpha_low alpha_low alpha_low
++ alpha_low alpha_low 0 cdac_array
+ralpha_vcm cm alpha_vcm 100
+ralpha_sample 0 alpha_sample 100
+xalpha_reset alpha_top_p alpha_top_n alpha_lsb_p alpha_lsb_n alpha_vcm alpha_sample 0 top_reset
+ralpha_clock 0 alpha_clock 100
+xalpha_comparator alpha_top_p alpha_top_n alpha_clock alpha_comp vdd 0 comparator
+ralpha_hold_p alpha_top_p cm 1e12 noisy=0
+ralpha_hold_n alpha_top_n cm 1e12 noisy=0
+
 * We tighten reltol from 1e-3 to 1e-4, which moves the flip point by up to 40 uV. With it a 100 ps step
 * agrees with a 5 ps one to the 20 uV resolution of the search.
 .options reltol=1e-4
 
 .control
 set num_threads=1
+
+* Attenuation at this corner and sample, from the AC drive of the MSB bottom plates
+ac lin 1 100k 100k
+let alpha = mag(v(alpha_top_p) - v(alpha_top_n))/mag(v(alpha_msb_p) - v(alpha_msb_n))
+if (alpha le 0.5) or (alpha ge 1)
+  echo "error: attenuation $&alpha is outside 0.5 to 1, so the array or its ports are wrong"
+  quit 1
+end
+set alpha = $&alpha
+echo "alpha = $alpha"
 save v(comp) v(vdd)
 set t_register = 37.25e-9
 set low = -20e-3
@@ -77,7 +110,7 @@ if ($bottom_set eq 0) and ($top_set eq 1)
     end
   end
   let comparator_offset_mv = ($low + $high)/2*1e3
-  let offset_mv = comparator_offset_mv/0.81
+  let offset_mv = comparator_offset_mv/$alpha
   echo "comparator_offset_mv = $&comparator_offset_mv"
   echo "offset_mv = $&offset_mv"
 else
