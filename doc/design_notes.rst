@@ -204,3 +204,72 @@ NAND latch starting metastable
    The operating point leaves the NAND latch balanced near 0.8 V, and it
    drifts to a rail during the run. The ``memory`` deck starts ``comp`` low
    with ``.ic``.
+
+Latch pair drain-source above the limit
+   The ``comparator`` bench put the StrongARM pair's V_DS at vdd + 0.176 V at
+   ff_hot, vdd + 0.116 V at ss_hot and vdd + 0.098 V at tt, against
+   vdd + 0.1 V. The peak came at the reset edge that follows a full-scale
+   decision. The 1/0.5 um tail turned off within 0.1 ns and left its channel
+   charge on the pair's source node, which fell to -0.13 V, while the drain
+   node of the side that had not discharged floated near vdd and was kicked
+   up by the output reset. The tail is now the smallest device
+   (0.42/0.15 um, an eighth of the channel charge at about the same
+   strength), and a dummy of the same size on ``clock_inverted``, with drain
+   and source on the source node, takes back about half of what is left.
+   The inner nodes carry wire estimates. The bench now reads vdd + 0.035 V
+   at ff_hot, vdd + 0.030 V at ss_hot, vdd + 0.011 V at tt and vdd - 0.011 V
+   at ss_cold, and at most vdd + 0.038 V over five mismatch samples at each
+   corner (schematic). Note that other latch devices still exceed
+   vdd + 0.1 V in the same run, which no row covers yet: the drain-node
+   reset PMOS sees up to vdd + 0.18 V from gate to drain at ff_hot, as the
+   drain nodes are kicked above vdd at the start of evaluation, and the
+   delay inverter that drives it sees vdd + 0.12 V from drain to source.
+   Wider reset devices bring those within the limit but take the pair's
+   V_DS back to vdd + 0.07 V, so they were left for a later pass.
+
+Thin headroom at the corners
+   The first build left the preamplifier pair 0.070 V of margin at ff_hot
+   (row 0.05 V) and the latch pair an overdrive of 0.164 V at ss_cold
+   (row 0.15 V). Both follow the load V_GS, which is also the latch's input
+   common mode. It rises with the tail current from ss_cold to ff_hot, so a
+   lower V_GS helps the pair and hurts the latch. The loads and the latch
+   pair are now both nfet_01v8_lvt at L = 2 um. The latch still tracks its
+   input common mode, and the lower V_GS leaves room for the pair. The load
+   width of 1.1 um sets the balance between the two. ``comparator``
+   (schematic) now reads a pair margin of 0.112 V at ff_hot (0.091 V in the
+   worst of five mismatch samples) and a latch overdrive of 0.195 V at
+   ss_cold (0.179 V in the worst sample). The gain went from 3.4 to 4.3 at
+   ff_hot.
+
+Slow recovery with a larger bleed
+   A first attempt lowered the load V_GS with a larger bleed, two thirds of
+   the pair current instead of 0.6. In mismatch sample 3 at ss_cold
+   (``comparator`` with five samples, schematic) the output that a
+   full-scale input had starved was still 45 mV from its settled value at
+   the next evaluation, and three small decisions after a large one came
+   out wrong. The bleed went back to 0.6 of the pair current and the lvt
+   loads give the headroom instead. The same sample then recovers to 98% of
+   its settled output.
+
+Comparator test sequence under mismatch
+   The comparator's own offset (sigma 2.5 mV at its input, ``offset`` at tt)
+   would swamp the 0.6 mV inputs of the ``comparator`` sequence in a
+   mismatch sample. The deck first bisects for the sample's threshold to
+   20 uV with the sequence switched off, from a settled reset, and then runs
+   the whole sequence about that threshold. The offset itself is held by
+   the offset row and the calibration range. What these rows check is that
+   the comparator resolves 0.25 LSB in time and recovers from full scale
+   wherever its threshold lies, and memory of a large decision still counts
+   against the 0.6 mV.
+
+Fixed attenuation in the noise and offset decks
+   ``noise`` and ``offset`` referred their results to the converter input
+   with alpha = 0.81, while alpha moves with the corner. Each deck now takes
+   alpha from an AC run in the same deck. The six MSB bottom plates of each
+   side are driven in antiphase and the top plates carry the array (by its
+   ports, so the extracted array fits the same lines), the reset switches
+   held off and the comparator's input. The schematic gives 0.847 at tt,
+   0.869 at ss_cold, 0.850 at ss_hot and 0.773 at ff_hot, where the MIM
+   capacitors are at their low corner. With it ``noise`` reads 0.157 LSB rms
+   at ff_hot, a little over the 0.15 LSB design target, and 0.08 to
+   0.11 LSB at the other corners.
