@@ -239,7 +239,9 @@ Thin headroom at the corners
    (schematic) now reads a pair margin of 0.112 V at ff_hot (0.091 V in the
    worst of five mismatch samples) and a latch overdrive of 0.195 V at
    ss_cold (0.179 V in the worst sample). The gain went from 3.4 to 4.3 at
-   ff_hot.
+   ff_hot. The lvt loads match less well, so the offset sigma at the
+   comparator input rose from 2.4 to 3.0 mV (``offset``, 30 samples at tt),
+   within the 4 mV budget.
 
 Slow recovery with a larger bleed
    A first attempt lowered the load V_GS with a larger bleed, two thirds of
@@ -252,7 +254,7 @@ Slow recovery with a larger bleed
    its settled output.
 
 Comparator test sequence under mismatch
-   The comparator's own offset (sigma 2.5 mV at its input, ``offset`` at tt)
+   The comparator's own offset (sigma 3.0 mV at its input, ``offset`` at tt)
    would swamp the 0.6 mV inputs of the ``comparator`` sequence in a
    mismatch sample. The deck first bisects for the sample's threshold to
    20 uV with the sequence switched off, from a settled reset, and then runs
@@ -272,4 +274,5 @@ Fixed attenuation in the noise and offset decks
    0.869 at ss_cold, 0.850 at ss_hot and 0.773 at ff_hot, where the MIM
    capacitors are at their low corner. With it ``noise`` reads 0.157 LSB rms
    at ff_hot, a little over the 0.15 LSB design target, and 0.08 to
-   0.11 LSB at the other corners.
+   0.11 LSB at the other corners. ``offset`` reads a sigma of 3.55 mV at the
+   converter input (30 samples at tt, alpha 0.844 to 0.849).
