@@ -2,7 +2,8 @@ Hogbit comparator operating point, gain and decision time
 
 * Operating point figures come from the transient, not from .op, so a latch can never be left
 * metastable by a failed operating point. V_DSAT and V_TH are the kit model's own, read as @m device
-* parameters. A 0.25 LSB input at the converter is 0.6 mV here (alpha = 0.81, 1 LSB = 2.93 mV).
+* parameters. A 0.25 LSB input at the converter is 0.57 mV here at the lowest alpha (0.773 at ff_hot,
+* from the noise deck; 1 LSB = 2.93 mV), so the small input is 0.55 mV.
 * Under mismatch the comparator's own offset of a few mV would swamp that input, so the deck first
 * finds the threshold with the test sequence switched off and then runs the sequence around it.
 
@@ -11,7 +12,7 @@ Hogbit comparator operating point, gain and decision time
 .param period = 62.5n
 .param pattern = 0
 .param threshold = 0
-.param small = {0.6m*pattern}
+.param small = {0.55m*pattern}
 .param large = {1.2*pattern}
 
 vsupply vdd 0 {vdd}
@@ -58,7 +59,7 @@ ctop_n top_n 0 1.2p
 xcomp top_p top_n latch_clk comp vdd 0 comparator
 xcomp_load comp 0 0 vdd vdd comp_buffered sky130_fd_sc_hd__buf_2
 
-* A 0.6 mV decision needs a tighter reltol than the default 1e-3
+* A 0.55 mV decision needs a tighter reltol than the default 1e-3
 .options reltol=1e-4
 
 .control

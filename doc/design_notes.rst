@@ -255,14 +255,14 @@ Slow recovery with a larger bleed
 
 Comparator test sequence under mismatch
    The comparator's own offset (sigma 3.0 mV at its input, ``offset`` at tt)
-   would swamp the 0.6 mV inputs of the ``comparator`` sequence in a
+   would swamp the 0.55 mV inputs of the ``comparator`` sequence in a
    mismatch sample. The deck first bisects for the sample's threshold to
    20 uV with the sequence switched off, from a settled reset, and then runs
    the whole sequence about that threshold. The offset itself is held by
    the offset row and the calibration range. What these rows check is that
    the comparator resolves 0.25 LSB in time and recovers from full scale
    wherever its threshold lies, and memory of a large decision still counts
-   against the 0.6 mV.
+   against the 0.55 mV.
 
 Fixed attenuation in the noise and offset decks
    ``noise`` and ``offset`` referred their results to the converter input
