@@ -275,4 +275,6 @@ Fixed attenuation in the noise and offset decks
    capacitors are at their low corner. With it ``noise`` reads 0.157 LSB rms
    at ff_hot, a little over the 0.15 LSB design target, and 0.08 to
    0.11 LSB at the other corners. ``offset`` reads a sigma of 3.55 mV at the
-   converter input (30 samples at tt, alpha 0.844 to 0.849).
+   converter input (30 samples at tt, alpha 0.844 to 0.849). The small
+   input of the ``comparator`` sequence went from 0.6 to 0.55 mV, which is
+   0.25 LSB at the ff_hot alpha.
