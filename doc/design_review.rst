@@ -8,7 +8,7 @@ covers it. R1 to R15 are from the first review of the plan. A1 to A4 are from
 a second reading of the plan and the specification, taken up with the first
 whole-converter build. A test marked *not yet run* belongs to a part that is
 not built yet, and stands in ``signoff/pending`` until it is.
-R18 and R24 to R26 come from the second review and concern the drawn CDAC.
+R16 to R27 come from the review of the first whole-converter build.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,24 @@ R18 and R24 to R26 come from the second review and concern the drawn CDAC.
        conversion moves both, and the 23-unit start code is subtracted.
      - ``tests/test_sequencer.py``: a calibrated mid-scale input reads 512
        with offsets of both signs.
-   * - R18
+   * - R16
+     - If both sides moved in a calibration frame, adding os/2 to the code
+       would leave mid-scale near 510 with a 3 sigma offset.
+     - none as built
+     - A calibration frame moves one side only, so os counts twice the
+       conversion offset and os/2 is right.
+     - ``tests/test_sequencer.py`` holds mid-scale at 512 with offsets of
+       both signs on an ideal array. ``make cal`` at a mismatch seed with an
+       offset of at least 1.5 sigma, and the logic bench around the model,
+       are *not yet run*.
+   * - R17
+     - Alpha taken from the array alone misses the comparator input and the
+       switch junctions, so offset and noise are referred 11 to 15% low.
+     - medium
+     - The model takes alpha, or the top-plate parasitic, from a deck with
+       the real comparator and switches attached.
+     - ``sndr`` prints alpha; ``model_agreement`` on the staircase. Both
+       *not yet run*.
      - Coupling from an LSB-segment plate or track into a top plate adds
        0.94 LSB per fF to that uncalibrated bit, and a lift net's coupling
        goes into the offset unless P and N match.
@@ -181,6 +198,24 @@ R18 and R24 to R26 come from the second review and concern the drawn CDAC.
        the LSB units.
      - ``cdac`` bench of ``signoff/cdac.toml`` on the extracted array:
        ``lsb_top_coupling``, ``lift_balance`` and ``lsb_weight`` rows.
+   * - R20
+     - With the DAC bits allowed 10 ns after the clock, a 512 LSB step
+       leaves 0.71 LSB at the latch instant, and a DAC deck timed from the
+       clock edge gives the model a residual 40 times too small.
+     - low
+     - The flow requires the DAC bits within 3 ns of clk, and the converter
+       decks' bridges carry the flow's worst clock-to-output delay.
+     - The flow's clock-to-output delay and the dac deck timed from it are
+       *not yet run*.
+   * - R21
+     - ``noise`` and ``offset`` referred their results to the input with a
+       fixed alpha of 0.81, against 0.795 to 0.891 measured.
+     - low
+     - Each deck measures alpha in an AC run on the real array, the
+       top-plate reset switches and the comparator input, and prints it.
+     - ``noise`` and ``offset`` print ``alpha`` at every corner (0.773 at
+       ff_hot to 0.869 at ss_cold, schematic array); ``tests/test_decks.py``
+       checks the deck's arithmetic on a small known array.
    * - R24
      - The unit mismatch was taken as 0.11%; the kit gives 2.8% over the
        square root of the area in um2, 0.7% for a 4 x 4 um unit.
