@@ -1,19 +1,21 @@
 dac: CDAC settling, unit steps and bridge-node low point
 
-.subckt driven_plate control bp vref vdd
+.subckt driven_plate control bp vref vdd units=1
 rsource control control_pin 100
 xpg control_pin 0 0 vdd vdd pg sky130_fd_sc_hd__inv_2
-xng control_pin 0 0 vdd vdd ng sky130_fd_sc_hd__inv_2
-xdriver bp pg ng vref 0 plate_driver
+xng control_pin 0 0 vref vref ng sky130_fd_sc_hd__inv_2
+xdriver bp pg ng vref 0 plate_driver m={units}
 .ends
+
+* Reference source resistance; signoff sim ... --at reference_ohms=R raises it
+.param reference_ohms = 100
 
 * Supplies and references
 vsupply vdd 0 {vdd}
 vreference vref_source 0 {vref}
-rreference vref_source vref 100
+rreference vref_source vref {reference_ohms}
 vcommon vcm_source 0 {vcm_top}
 rcommon vcm_source vcm_top 100
-vbias preamp_bias 0 1.1
 
 * Static control levels
 vlow low 0 0
@@ -40,34 +42,34 @@ xarray top_p top_n lsb_p lsb_n
 + lift_p lift_n 0 cdac_array
 
 * Drivers, P side
-xd_p11 control_p11 bp_p11 vref vdd driven_plate
-xd_p10 low bp_p10 vref vdd driven_plate
-xd_p9 low bp_p9 vref vdd driven_plate
-xd_p8 low bp_p8 vref vdd driven_plate
-xd_p7 control_p7 bp_p7 vref vdd driven_plate
-xd_p6 low bp_p6 vref vdd driven_plate
-xd_p5 clear_p bp_p5 vref vdd driven_plate
-xd_p4 low bp_p4 vref vdd driven_plate
-xd_p3 low bp_p3 vref vdd driven_plate
-xd_p2 clear_p bp_p2 vref vdd driven_plate
-xd_p1 clear_p bp_p1 vref vdd driven_plate
-xd_p0 control_p0 bp_p0 vref vdd driven_plate
-xd_lift_p low lift_p vref vdd driven_plate
+xd_p11 control_p11 bp_p11 vref vdd driven_plate units=16
+xd_p10 low bp_p10 vref vdd driven_plate units=8
+xd_p9 low bp_p9 vref vdd driven_plate units=4
+xd_p8 low bp_p8 vref vdd driven_plate units=2
+xd_p7 control_p7 bp_p7 vref vdd driven_plate units=1
+xd_p6 low bp_p6 vref vdd driven_plate units=1
+xd_p5 clear_p bp_p5 vref vdd driven_plate units=16
+xd_p4 low bp_p4 vref vdd driven_plate units=16
+xd_p3 low bp_p3 vref vdd driven_plate units=8
+xd_p2 clear_p bp_p2 vref vdd driven_plate units=4
+xd_p1 clear_p bp_p1 vref vdd driven_plate units=2
+xd_p0 control_p0 bp_p0 vref vdd driven_plate units=1
+xd_lift_p low lift_p vref vdd driven_plate units=15
 
 * Drivers, N side
-xd_n11 control_n11 bp_n11 vref vdd driven_plate
-xd_n10 high bp_n10 vref vdd driven_plate
-xd_n9 high bp_n9 vref vdd driven_plate
-xd_n8 high bp_n8 vref vdd driven_plate
-xd_n7 control_n7 bp_n7 vref vdd driven_plate
-xd_n6 high bp_n6 vref vdd driven_plate
-xd_n5 low bp_n5 vref vdd driven_plate
-xd_n4 clear_n bp_n4 vref vdd driven_plate
-xd_n3 clear_n bp_n3 vref vdd driven_plate
-xd_n2 low bp_n2 vref vdd driven_plate
-xd_n1 low bp_n1 vref vdd driven_plate
-xd_n0 control_n0 bp_n0 vref vdd driven_plate
-xd_lift_n low lift_n vref vdd driven_plate
+xd_n11 control_n11 bp_n11 vref vdd driven_plate units=16
+xd_n10 high bp_n10 vref vdd driven_plate units=8
+xd_n9 high bp_n9 vref vdd driven_plate units=4
+xd_n8 high bp_n8 vref vdd driven_plate units=2
+xd_n7 control_n7 bp_n7 vref vdd driven_plate units=1
+xd_n6 high bp_n6 vref vdd driven_plate units=1
+xd_n5 low bp_n5 vref vdd driven_plate units=16
+xd_n4 clear_n bp_n4 vref vdd driven_plate units=16
+xd_n3 clear_n bp_n3 vref vdd driven_plate units=8
+xd_n2 low bp_n2 vref vdd driven_plate units=4
+xd_n1 low bp_n1 vref vdd driven_plate units=2
+xd_n0 control_n0 bp_n0 vref vdd driven_plate units=1
+xd_lift_n low lift_n vref vdd driven_plate units=15
 
 * Reset switches
 rsample control_sample sample_pin 100
@@ -79,11 +81,11 @@ xreset top_p_switch top_n lsb_p lsb_n_switch vcm_top sample_top 0 top_reset
 vprobe_top top_p top_p_switch dc 0 ac 1
 vprobe_lsb lsb_n lsb_n_switch dc 0 ac 1
 
-* Comparator input pair stand-in
-xload_p preamp_bias top_p preamp_bias preamp_bias sky130_fd_pr__pfet_01v8_lvt W=8 L=3
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
-xload_n preamp_bias top_n preamp_bias preamp_bias sky130_fd_pr__pfet_01v8_lvt W=8 L=3
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
+* Preamplifier on the top plates, loaded by a StrongARM in reset
+xpreamp top_p top_n preamp_p preamp_n vdd 0 preamp
+vlatch_clock latch_clock_drive 0 0
+rlatch_clock latch_clock_drive latch_clock 100
+xlatch preamp_p preamp_n latch_p latch_n latch_clock vdd 0 strongarm
 
 * Reference unit for alpha
 xunit unit_top 0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
@@ -93,8 +95,8 @@ vprobe_unit unit_top 0 dc 0 ac 1
 roff_pg high off_pg_pin 100
 roff_ng low off_ng_pin 100
 xoff_pg off_pg_pin 0 0 vdd vdd off_pg sky130_fd_sc_hd__buf_2
-xoff_ng off_ng_pin 0 0 vdd vdd off_ng sky130_fd_sc_hd__buf_2
-xoff off_bp off_pg off_ng vref 0 plate_driver
+xoff_ng off_ng_pin 0 0 vref vref off_ng sky130_fd_sc_hd__buf_2
+xoff off_bp off_pg off_ng vref 0 plate_driver m=16
 vsweep off_bp 0 dc 0
 
 .control

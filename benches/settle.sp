@@ -48,10 +48,10 @@ rng_n ng_n_src ng_n_a 100
 * Kit buffers
 xbuf_sample sample_a vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
 xbuf_top sample_top_a vss vss vdd vdd sample_top sky130_fd_sc_hd__buf_2
-xbuf_ng_p ng_p_a vss vss vdd vdd ng_p sky130_fd_sc_hd__buf_2
+xbuf_ng_p ng_p_a vss vss vref vref ng_p sky130_fd_sc_hd__buf_2
 xbuf_pg_p pg_p_a vss vss vdd vdd pg_p sky130_fd_sc_hd__buf_2
 xbuf_pg_n pg_n_a vss vss vdd vdd pg_n sky130_fd_sc_hd__buf_2
-xbuf_ng_n ng_n_a vss vss vdd vdd ng_n sky130_fd_sc_hd__buf_2
+xbuf_ng_n ng_n_a vss vss vref vref ng_n sky130_fd_sc_hd__buf_2
 
 * Bootstrapped switches
 xboot_p inp bp_p bp_p bp_p bp_p bp_p bp_p sample vdd vss bootstrap_switch
@@ -60,18 +60,18 @@ cwire_p bp_p vss 20f
 cwire_n bp_n vss 20f
 
 * MSB plate drivers, P side low and N side high before and after tracking
-xdrv_p11 bp_p pg_p ng_p vref vss plate_driver
-xdrv_p10 bp_p pg_p ng_p vref vss plate_driver
-xdrv_p9 bp_p pg_p ng_p vref vss plate_driver
-xdrv_p8 bp_p pg_p ng_p vref vss plate_driver
-xdrv_p7 bp_p pg_p ng_p vref vss plate_driver
-xdrv_p6 bp_p pg_p ng_p vref vss plate_driver
-xdrv_n11 bp_n pg_n ng_n vref vss plate_driver
-xdrv_n10 bp_n pg_n ng_n vref vss plate_driver
-xdrv_n9 bp_n pg_n ng_n vref vss plate_driver
-xdrv_n8 bp_n pg_n ng_n vref vss plate_driver
-xdrv_n7 bp_n pg_n ng_n vref vss plate_driver
-xdrv_n6 bp_n pg_n ng_n vref vss plate_driver
+xdrv_p11 bp_p pg_p ng_p vref vss plate_driver m=16
+xdrv_p10 bp_p pg_p ng_p vref vss plate_driver m=8
+xdrv_p9 bp_p pg_p ng_p vref vss plate_driver m=4
+xdrv_p8 bp_p pg_p ng_p vref vss plate_driver m=2
+xdrv_p7 bp_p pg_p ng_p vref vss plate_driver m=1
+xdrv_p6 bp_p pg_p ng_p vref vss plate_driver m=1
+xdrv_n11 bp_n pg_n ng_n vref vss plate_driver m=16
+xdrv_n10 bp_n pg_n ng_n vref vss plate_driver m=8
+xdrv_n9 bp_n pg_n ng_n vref vss plate_driver m=4
+xdrv_n8 bp_n pg_n ng_n vref vss plate_driver m=2
+xdrv_n7 bp_n pg_n ng_n vref vss plate_driver m=1
+xdrv_n6 bp_n pg_n ng_n vref vss plate_driver m=1
 
 * Capacitor array
 * The LSB plates sit at the start code, 23 units high, as their drivers hold them.

@@ -34,12 +34,12 @@ rsample sample_src sample_a 100
 rng ng_src ng_a 100
 rpg pg_src pg_a 100
 xbuf_sample sample_a vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
-xbuf_ng ng_a vss vss vdd vdd ng sky130_fd_sc_hd__buf_2
+xbuf_ng ng_a vss vss vref vref ng sky130_fd_sc_hd__buf_2
 xbuf_pg pg_a vss vss vdd vdd pg sky130_fd_sc_hd__buf_2
 
 * Cells under test
 xboot sw_in bp bp bp bp bp bp sample vdd vss bootstrap_switch
-xdrv bp pg ng vref vss plate_driver
+xdrv bp pg ng vref vss plate_driver m=16
 cwire bp vss 20f
 
 * Driver gate wires, with the buffers' drain diffusion that the kit cell netlists leave out.

@@ -1,20 +1,24 @@
 * Hogbit converter core
 
-* One MSB bottom plate: both devices off while drive_en is low, so the plate floats as it tracks
-.subckt hogbit_msb_slice bit de de_n bp vref vdd vss
+* One MSB bottom plate: both devices off while drive_en is low, so the plate floats as it tracks.
+* A plate of m units gets m unit drivers, so every plate switches with one time constant.
+* ng swings to vref, not vdd, so both devices see 1.5 V of drive at every corner and the
+* pull-down injects less channel charge into a plate left floating. pg stays on vdd, so the
+* off PMOS is reverse biased and does not leak into a tracking plate.
+.subckt hogbit_msb_slice bit de de_n bp vref vdd vss units=1
 xbuf bit vss vss vdd vdd b sky130_fd_sc_hd__buf_1
 xpg b de vss vss vdd vdd pg sky130_fd_sc_hd__nand2_1
-xng b de_n vss vss vdd vdd ng sky130_fd_sc_hd__nor2_1
-xdrv bp pg ng vref vss plate_driver
+xng b de_n vss vss vref vref ng sky130_fd_sc_hd__nor2_1
+xdrv bp pg ng vref vss plate_driver m={units}
 cw_pg pg vss 4f
 cw_ng ng vss 4f
 .ends
 
-* One LSB-segment or lift bottom plate, always driven
-.subckt hogbit_lsb_slice bit bp vref vdd vss
+* One LSB-segment or lift bottom plate, always driven, its gates swinging to vref
+.subckt hogbit_lsb_slice bit bp vref vdd vss units=1
 xbuf bit vss vss vdd vdd b sky130_fd_sc_hd__buf_1
-xinv b vss vss vdd vdd g sky130_fd_sc_hd__inv_1
-xdrv bp g g vref vss plate_driver
+xinv b vss vss vref vref g sky130_fd_sc_hd__inv_1
+xdrv bp g g vref vss plate_driver m={units}
 cw_gate g vss 6f
 .ends
 
@@ -60,34 +64,34 @@ xsp vinp bp_p11 bp_p10 bp_p9 bp_p8 bp_p7 bp_p6 sample vdd vss bootstrap_switch
 xsn vinn bp_n11 bp_n10 bp_n9 bp_n8 bp_n7 bp_n6 sample vdd vss bootstrap_switch
 
 * MSB bottom plates
-xmp11 dac_p11 de de_n bp_p11 vref vdd vss hogbit_msb_slice
-xmp10 dac_p10 de de_n bp_p10 vref vdd vss hogbit_msb_slice
-xmp9 dac_p9 de de_n bp_p9 vref vdd vss hogbit_msb_slice
-xmp8 dac_p8 de de_n bp_p8 vref vdd vss hogbit_msb_slice
-xmp7 dac_p7 de de_n bp_p7 vref vdd vss hogbit_msb_slice
-xmp6 dac_p6 de de_n bp_p6 vref vdd vss hogbit_msb_slice
-xmn11 dac_n11 de de_n bp_n11 vref vdd vss hogbit_msb_slice
-xmn10 dac_n10 de de_n bp_n10 vref vdd vss hogbit_msb_slice
-xmn9 dac_n9 de de_n bp_n9 vref vdd vss hogbit_msb_slice
-xmn8 dac_n8 de de_n bp_n8 vref vdd vss hogbit_msb_slice
-xmn7 dac_n7 de de_n bp_n7 vref vdd vss hogbit_msb_slice
-xmn6 dac_n6 de de_n bp_n6 vref vdd vss hogbit_msb_slice
+xmp11 dac_p11 de de_n bp_p11 vref vdd vss hogbit_msb_slice units=16
+xmp10 dac_p10 de de_n bp_p10 vref vdd vss hogbit_msb_slice units=8
+xmp9 dac_p9 de de_n bp_p9 vref vdd vss hogbit_msb_slice units=4
+xmp8 dac_p8 de de_n bp_p8 vref vdd vss hogbit_msb_slice units=2
+xmp7 dac_p7 de de_n bp_p7 vref vdd vss hogbit_msb_slice units=1
+xmp6 dac_p6 de de_n bp_p6 vref vdd vss hogbit_msb_slice units=1
+xmn11 dac_n11 de de_n bp_n11 vref vdd vss hogbit_msb_slice units=16
+xmn10 dac_n10 de de_n bp_n10 vref vdd vss hogbit_msb_slice units=8
+xmn9 dac_n9 de de_n bp_n9 vref vdd vss hogbit_msb_slice units=4
+xmn8 dac_n8 de de_n bp_n8 vref vdd vss hogbit_msb_slice units=2
+xmn7 dac_n7 de de_n bp_n7 vref vdd vss hogbit_msb_slice units=1
+xmn6 dac_n6 de de_n bp_n6 vref vdd vss hogbit_msb_slice units=1
 
 * LSB segment and lift
-xlp5 dac_p5 bp_p5 vref vdd vss hogbit_lsb_slice
-xlp4 dac_p4 bp_p4 vref vdd vss hogbit_lsb_slice
-xlp3 dac_p3 bp_p3 vref vdd vss hogbit_lsb_slice
-xlp2 dac_p2 bp_p2 vref vdd vss hogbit_lsb_slice
-xlp1 dac_p1 bp_p1 vref vdd vss hogbit_lsb_slice
-xlp0 dac_p0 bp_p0 vref vdd vss hogbit_lsb_slice
-xln5 dac_n5 bp_n5 vref vdd vss hogbit_lsb_slice
-xln4 dac_n4 bp_n4 vref vdd vss hogbit_lsb_slice
-xln3 dac_n3 bp_n3 vref vdd vss hogbit_lsb_slice
-xln2 dac_n2 bp_n2 vref vdd vss hogbit_lsb_slice
-xln1 dac_n1 bp_n1 vref vdd vss hogbit_lsb_slice
-xln0 dac_n0 bp_n0 vref vdd vss hogbit_lsb_slice
-xlift_p lift bp_lift_p vref vdd vss hogbit_lsb_slice
-xlift_n lift bp_lift_n vref vdd vss hogbit_lsb_slice
+xlp5 dac_p5 bp_p5 vref vdd vss hogbit_lsb_slice units=16
+xlp4 dac_p4 bp_p4 vref vdd vss hogbit_lsb_slice units=16
+xlp3 dac_p3 bp_p3 vref vdd vss hogbit_lsb_slice units=8
+xlp2 dac_p2 bp_p2 vref vdd vss hogbit_lsb_slice units=4
+xlp1 dac_p1 bp_p1 vref vdd vss hogbit_lsb_slice units=2
+xlp0 dac_p0 bp_p0 vref vdd vss hogbit_lsb_slice units=1
+xln5 dac_n5 bp_n5 vref vdd vss hogbit_lsb_slice units=16
+xln4 dac_n4 bp_n4 vref vdd vss hogbit_lsb_slice units=16
+xln3 dac_n3 bp_n3 vref vdd vss hogbit_lsb_slice units=8
+xln2 dac_n2 bp_n2 vref vdd vss hogbit_lsb_slice units=4
+xln1 dac_n1 bp_n1 vref vdd vss hogbit_lsb_slice units=2
+xln0 dac_n0 bp_n0 vref vdd vss hogbit_lsb_slice units=1
+xlift_p lift bp_lift_p vref vdd vss hogbit_lsb_slice units=15
+xlift_n lift bp_lift_n vref vdd vss hogbit_lsb_slice units=15
 
 * Capacitor array and top-plate reset
 xcdac top_p top_n lsb_p lsb_n
