@@ -4,6 +4,8 @@ import os
 import subprocess
 import sys
 
+import numpy as np
+
 from hogbit import measure
 from hogbit.measure import MeasureError, read_wrdata
 
@@ -39,7 +41,26 @@ class Environment:
         self.vref = float(os.environ["SIGNOFF_VREF"])
         self.vcm_in = float(os.environ["SIGNOFF_VCM_IN"])
         self.vcm_top = float(os.environ["SIGNOFF_VCM_TOP"])
+        self.reference_ohms = reference_ohms(os.environ.get("SIGNOFF_REFERENCE_OHMS", "100"))
         self.root = os.getcwd()
+
+
+def reference_ohms(text):
+    """Source resistance of vref and vcm_top, raised with signoff sim ... --at reference_ohms=R."""
+    try:
+        ohms = float(text)
+    except ValueError:
+        raise MeasureError(f"reference_ohms: '{text}' is not a number") from None
+    if not 0 < ohms < float("inf"):
+        raise MeasureError(f"reference_ohms: {text} is not a positive resistance")
+    return ohms
+
+
+def highest_in_window(time, signals, start, stop):
+    """Highest value of several waveforms between two times, and the name that reached it."""
+    highest, name = measure.lowest_in_window(
+        time, {key: -np.asarray(wave, dtype=float) for key, wave in signals.items()}, start, stop)
+    return -highest, name
 
 
 def clock_rise(frame, rise):
@@ -88,10 +109,12 @@ def converter_deck(env, sequencer, stop, inputs, cal_start=None, saved=(), outpu
         f".include {env.root}/spice/comparator.spice",
         f".include {env.root}/spice/hogbit_core.spice",
         "",
-        "* Supplies and references",
+        "* Supply, and references through their source resistance",
         f"vdd vdd 0 {vdd}",
-        f"vref vref 0 {env.vref}",
-        f"vcm vcm_top 0 {env.vcm_top}",
+        f"vref vref_source 0 {env.vref}",
+        f"rref vref_source vref {env.reference_ohms:g}",
+        f"vcm vcm_source 0 {env.vcm_top}",
+        f"rcm vcm_source vcm_top {env.reference_ohms:g}",
         "",
         "* Clock and input through 100 ohm with 2 ns edges",
         f"vclk clk_source 0 pulse(0 {vdd} {CLOCK_DELAY} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
