@@ -11,6 +11,7 @@ CAL_BIT = 6
 INPUT_CODE = 1015
 BRIDGES = ["xcore.lsb_p", "xcore.lsb_n"]
 TOP_PLATES = ["xcore.top_p", "xcore.top_n"]
+BRIDGE_HIGH_ABOVE_VDD = 0.1
 
 
 def main():
@@ -53,16 +54,20 @@ def main():
     conversion_bridge_low, conversion_bridge_node = measure.lowest_in_window(time, bridges, *conversion)
     conversion_top_low, conversion_top_node = measure.lowest_in_window(time, tops, *conversion)
 
+    bridge_high, bridge_high_node = bench.highest_in_window(time, bridges, *calibration)
+
     print(f"# frame 0 code {code_converted:.2f}")
     print(f"# c_up {code_up:.3f}  c_down {code_down:.3f}  offset {(code_up - code_down) / 2:+.3f} LSB")
     print(f"# 1r weight {measured:.4f} LSB from the pair, {expected:.4f} LSB from the netlist")
     print(f"# lowest in calibration at {bridge_node} and {top_node}")
     print(f"# lowest in conversion at {conversion_bridge_node} and {conversion_top_node}")
+    print(f"# highest bridge node in calibration {bridge_high:.4f} V at {bridge_high_node}")
     print(f"bridge_min_v = {bridge_low:.4f}")
     print(f"top_min_v = {top_low:.4f}")
     print(f"weight_error_lsb = {abs(measured - expected):.4f}")
     print(f"conversion_bridge_min_v = {conversion_bridge_low:.4f}")
     print(f"conversion_top_min_v = {conversion_top_low:.4f}")
+    print(f"bridge_high_margin_v = {env.vdd + BRIDGE_HIGH_ABOVE_VDD - bridge_high:.4f}")
 
 
 if __name__ == "__main__":
