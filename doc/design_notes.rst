@@ -149,6 +149,101 @@ Buffer overshoot on plate-driver gates
    ``hogbit_core``, bring the worst plate-driver voltage to 1.70 V at
    ss_cold against 1.72 V.
 
+Plate drivers and references
+----------------------------
+
+Top plate dragged below its settled value
+   At the first trial of a near-full-scale conversion top_p fell to -0.45 V
+   against a settled -0.11 V (``hold``, tt, schematic, first build), and
+   ``hold`` read -0.41 to -0.50 V over the corners in conversion and -0.35
+   to -0.39 V in the 1r calibration pair. Every plate had the same driver, a 2/0.15 PMOS
+   at V_SG = vref and a 1/0.15 NMOS at V_GS = vdd. The 8, 4, 2 and 1-unit
+   plates fell within a few hundred picoseconds, and the floating top plate
+   dragged the 16-unit plate down with them faster than its pull-up could
+   hold it. A 6 um pull-up alone still left -0.26 V at tt and -0.31 V at
+   ss_cold in a scratch run of the first conversion, because the small
+   plates stayed far faster than the large one. The plate driver is now the
+   driver of one unit, and the core puts as many copies on a plate as it
+   has units, so every plate switches with one time constant. Its pull-down
+   is a long 0.42/1 NMOS whose gate swings to vref, so both devices see
+   1.5 V of drive at every corner. Swinging a fixed load half way, it takes
+   1.02 times as long as the 0.6/0.15 pull-up at ss_cold, 1.8 times at tt,
+   2.2 at ss_hot and 2.6 at ff_hot (a DC sweep of the two devices, outside
+   the benches). A pull-down that is faster than the pull-up drags the top
+   plate down, while a slower one only lets it overshoot upward. ``hold``
+   now reads -0.11 to -0.17 V in conversion and -0.08 to -0.21 V in the
+   calibration pair, held to -0.3 V by the rows top_low_conversion and
+   top_low_calibration.
+
+Top plate dip at the start of a calibration frame
+   With a 0.42/0.7 pull-down driven from vdd, top_p fell to -0.35 V at rise 0
+   of the first calibration frame (``hold``, tt and ss_cold, schematic).
+   There the drivers move every P-side MSB plate to the frame's start code
+   while the top-plate reset, a 1 um NMOS, is still pulling the top plate
+   to vcm_top. A slower pull-down (0.42/1 with its gate at vref) keeps it
+   above -0.22 V at every corner, lowest at ss_hot, where the reset switch is
+   weakest.
+
+Charge injected into a floating plate
+   A 0.42/1.2 pull-down with its gate at vdd left 0.004 V of device_voltage
+   margin at ff_hot (``stress``, schematic). As drive_en falls, its channel
+   charge goes into the plate, which floats until sample rises, and took it
+   to -0.096 V while pg sat at vdd. That put 2.076 V across the pull-up's
+   gate and drain. With the gate of the pull-down at vref and L = 1 um the
+   plate reaches -0.057 V and the plate driver's largest voltage at ff_hot
+   is 2.037 V against 2.08 V. pg stays on vdd, because a pull-up whose gate only reaches
+   vref leaked 119 nA into each 16-unit plate at ff_hot (``dac``,
+   driver_off_leak_na) and moved the sampled input by 0.021 LSB
+   (``settle``, ff_hot). The smallest device_voltage margin is now 0.023 V
+   at ss_cold, in the bootstrapped switch's link devices (gate to
+   boost_bottom), which the plate driver does not set.
+
+DAC settling with the preamplifier as load
+   With the preamplifier and a StrongARM in reset on the top plates in place
+   of a PMOS gate stand-in, dac_settle_lsb rose from 0.0005 to 0.17 LSB at
+   ss_hot (``dac``, schematic, both with the unit drivers). The top plate that
+   ends at -0.12 V turns its side of the lvt pair fully on, and the
+   preamplifier's inner nodes settle over several nanoseconds and pull the
+   top plate through the pair's gate capacitance. The row's 0.25 LSB holds at
+   every corner, with the least margin at ss_hot.
+
+References through 100 ohm
+   The converter decks now feed vref and vcm_top through 100 ohm, as the
+   block decks did. The first MSB step draws about 0.9 pC, and the vref pin
+   dips by 100 to 230 mV for a nanosecond or two before it recovers, long
+   before the latch fires. We placed no decoupling on chip. The plates
+   settle through the source resistance itself, and a capacitor on vref
+   would only stretch the recovery of that dip to 100 ohm times its value.
+   The ``dac`` deck holds dac_settling up to 2 kohm at tt and ss_hot and
+   reads 0.254 LSB at 3 kohm at tt. Its error is not monotonic in the
+   resistance (0.17, 0.15 and 0.03 LSB at 100 ohm, 1 and 2 kohm at ss_hot),
+   because the reference's recovery and the preamplifier's slow pull on the
+   top plate partly cancel.
+
+Sequencer out of reset with wrong codes at ss_hot
+   After the drivers' ng gates moved to vref, ``hold`` at ss_hot read a
+   frame-0 code of 0 and a 1r weight of 0.5 LSB (weight_error_lsb 31.9),
+   twice through ``signoff sim``. The sequencer's DAC outputs left reset at
+   P code 3 instead of the 23-unit start code, and the trials then ran
+   during sampling. The same deck run by hand with the same .spiceinit
+   converted correctly, so we did not pin the cause down. The operating
+   point leaves the comparator's NAND latch balanced near 0.8 V, on the
+   0.81 V threshold of the comp bridge at ss_hot. The converter decks now
+   start comp low with ``.ic``, as the ``memory`` deck does, and ``hold``
+   at ss_hot converts again.
+
+1r decision at ss_hot depends on the time step
+   In the 1r pair at ss_hot the second decision of each frame sees a
+   settled residue of +0.46 mV (about 0.4 LSB). With the references through
+   100 ohm the converter deck reads it with the wrong sign in both frames,
+   so weight_error_lsb is 0.87 LSB, where one right decision gives 0.37 LSB
+   and two give 0.13 LSB (``hold``, ss_hot, schematic, with a 0.42/1.2
+   pull-down driven from vdd and again with the final driver). With that
+   earlier driver the up frame read the right sign when the largest step
+   was cut from 2 ns to 0.1 ns, and the deck read 0.37 LSB with a 0.001 ohm
+   reference (``--at reference_ohms=0.001``). The row's 1 LSB holds, so the
+   step stays at 2 ns, which keeps the staircase within its time budget.
+
 Comparator
 ----------
 

@@ -37,7 +37,7 @@ ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 | comparator_noise | at most 0.25 LSB rms | 0.168 LSB rms | ff_hot | schematic, estimate from .noise | noise | met |
 | comparator_noise_stretch | at most 0.18 LSB rms | 0.168 LSB rms | ff_hot | schematic, estimate from .noise | noise | met (stretch) |
 | comparator_offset | stretch, no limit | sigma 2.92 mV | tt, 30 samples | schematic | offset | printed |
-| power_analog | at most 0.7 mW | 0.114 mW | tt | schematic | staircase | met |
+| power_analog | at most 0.7 mW | 0.115 mW | tt | schematic | staircase | met |
 | power_logic | at most 0.7 mW | none | | | flow | pending, flow not built |
 | power_total_mw (goal) | at most 0.7 mW | none | | | staircase, flow | pending, flow not built |
 | sndr | at least 57 dB | none | | model | sndr | pending, model not built |
@@ -52,11 +52,14 @@ The project's own rows, from the plan's budgets and the review cases:
 |---|---|---|---|---|---|
 | aperture | at most 1 LSB | 0 LSB | all | aperture | met |
 | switch_turn_off | at most 0.5 ns | 0.29 ns | ss_hot | stress | met |
-| device_voltage | margin at least 0 V | 0.020 V | ss_cold | stress | met |
-| dac_settling | at most 0.25 LSB | 0.0021 LSB | ff_hot | dac | met |
+| device_voltage | margin at least 0 V | 0.023 V | ss_cold | stress | met |
+| dac_settling | at most 0.25 LSB | 0.171 LSB | ss_hot | dac | met |
 | bridge_low_conversion | at least -0.3 V | -0.10 V | ss_cold | dac | met |
-| bridge_low_calibration | at least -0.3 V | -0.155 V | ff_hot | hold | met |
-| hold_1r_weight | at most 1 LSB | 0.37 LSB | ss_hot | hold | met |
+| bridge_low_calibration | at least -0.3 V | -0.095 V | tt | hold | met |
+| hold_1r_weight | at most 1 LSB | 0.87 LSB | ss_hot | hold | met |
+| top_low_conversion | at least -0.3 V | -0.169 V | ss_cold | hold | met |
+| top_low_calibration | at least -0.3 V | -0.211 V | ss_hot | hold | met |
+| bridge_high_calibration | margin to vdd + 0.1 V at least 0 V | 0.67 V | ss_hot | hold | met |
 | comparator_pair_headroom | at least 0.05 V | 0.070 V | ff_hot | comparator | met |
 | comparator_tail_headroom | at least 0.05 V | 0.150 V | ss_cold | comparator | met |
 | latch_overdrive | at least 0.15 V | 0.164 V | ss_cold | comparator | met |
@@ -65,6 +68,33 @@ The project's own rows, from the plan's budgets and the review cases:
 | comp_held, comparator_decisions | 0 | 0 | all | comparator | met |
 | comparator_memory | at most 0.1 mV | 0.0073 mV | ss_cold | memory | met |
 | latch_device_voltage | at most 0.1 V above vdd | 0.176 V | ff_hot | comparator | missed, pending |
+
+The rows of the plate drivers and the reference path (device_voltage,
+dac_settling, bridge_low_conversion, the five hold rows, aperture at tt and
+ss_cold, and staircase_typical and power_analog at tt) were rerun after the
+plate-driver change with `signoff sim`, one bench and corner at a time, and
+not yet in a whole run. The staircase at tt now reads 0.71 LSB, because the
+level at 446.17 converts to 445 where it converted to 446 before.
+
+## Reference inputs
+
+Every testbench feeds vref and vcm_top through 100 ohm, like the other
+inputs. The macro has no decoupling of its own on vref. Each plate settles
+through the source resistance, and the vref pin dips by 0.1 to 0.23 V for a
+nanosecond or two after an MSB step, well before the latch fires. A
+capacitor on the pin would only stretch that recovery to the source
+resistance times its value. The macro tolerates a reference source resistance of
+2 kohm: the `dac` testbench (schematic) holds dac_settling (0.25 LSB within
+31 ns) up to 2 kohm at tt (0.045 LSB) and ss_hot (0.027 LSB), and misses
+it at 3 kohm at tt (0.254 LSB) and 5 kohm (0.99 LSB). The run was
+
+```
+signoff sim signoff/hogbit.toml dac --corner tt --at reference_ohms=100,1000,2000,3000,5000,10000
+```
+
+and the same at ss_hot up to 3 kohm. The converter testbenches take the
+same `reference_ohms` parameter. No converter testbench has been run above
+100 ohm yet.
 
 The planted fault `bootstrap_unboosted` (the boost capacitor's bottom plates
 tied to vss) is caught by the settling row at every corner.
