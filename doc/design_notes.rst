@@ -210,8 +210,9 @@ DAC settling with the preamplifier as load
 References through 100 ohm
    The converter decks now feed vref and vcm_top through 100 ohm, as the
    block decks did. The first MSB step draws about 0.9 pC, and the vref pin
-   dips by 100 to 230 mV for a nanosecond or two before it recovers, long
-   before the latch fires. We placed no decoupling on chip. The plates
+   dips by 100 to 170 mV for a nanosecond or two before it recovers, long
+   before the latch fires (a run of the first conversion of ``hold`` at each
+   corner). We placed no decoupling on chip. The plates
    settle through the source resistance itself, and a capacitor on vref
    would only stretch the recovery of that dip to 100 ohm times its value.
    The ``dac`` deck holds dac_settling up to 2 kohm at tt and ss_hot and
@@ -243,6 +244,16 @@ Sequencer out of reset with wrong codes at ss_hot
    was cut from 2 ns to 0.1 ns, and the deck read 0.37 LSB with a 0.001 ohm
    reference (``--at reference_ohms=0.001``). The row's 1 LSB holds, so the
    step stays at 2 ns, which keeps the staircase within its time budget.
+
+Staircase levels on a code edge
+   Two staircase levels at tt convert within about 0.2 LSB of a code edge,
+   51.2 and 446.17. After the plate-driver change the deck read 51 and 445
+   there (error_lsb 0.71 LSB), against 51 and 446 in the first build
+   (0.57 LSB). With a 0.001 ohm reference it read 50 and 446 (0.86 LSB), and
+   with steps of at most 0.5 ns a run of the first four levels read 50 and
+   446. These two codes follow the deck's time step and small reference
+   transients, and every reading holds the 2 LSB row. At ss_cold the
+   staircase gives the first build's codes (0.57 LSB).
 
 Comparator
 ----------

@@ -30,8 +30,8 @@ ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C).
 
 | Row | Limit | Figure | Corner | View | Run | Status |
 |---|---|---|---|---|---|---|
-| staircase_typical | at most 2 LSB | 0.57 LSB | tt | schematic | staircase | met |
-| staircase_corners | at most 3 LSB | 0.57 LSB | tt, ss_cold | schematic (extracted CDAC not drawn) | staircase | met on the schematic |
+| staircase_typical | at most 2 LSB | 0.71 LSB | tt | schematic | staircase | met |
+| staircase_corners | at most 3 LSB | 0.71 LSB | tt | schematic (extracted CDAC not drawn) | staircase | met on the schematic |
 | msb_weight | at most 1 LSB | 0.50 LSB | tt, ss_hot, ff_hot | schematic (extracted CDAC not drawn) | msb_weight | met on the schematic |
 | settling | at most 0.25 LSB | 0.0046 LSB | ff_hot | schematic | settle | met |
 | comparator_noise | at most 0.25 LSB rms | 0.168 LSB rms | ff_hot | schematic, estimate from .noise | noise | met |
@@ -71,20 +71,23 @@ The project's own rows, from the plan's budgets and the review cases:
 
 The rows of the plate drivers and the reference path (device_voltage,
 dac_settling, bridge_low_conversion, the five hold rows, aperture at tt and
-ss_cold, and staircase_typical and power_analog at tt) were rerun after the
-plate-driver change with `signoff sim`, one bench and corner at a time, and
-not yet in a whole run. The staircase at tt now reads 0.71 LSB, because the
-level at 446.17 converts to 445 where it converted to 446 before.
+ss_cold, the staircase at tt and ss_cold, and msb_weight at tt, 0.50 LSB as
+before) were rerun after the plate-driver change with `signoff sim`, one
+bench and corner at a time, and not yet in a whole run. The staircase at tt now reads 0.71 LSB, because the
+level at 446.17 converts to 445 where it converted to 446 before. That level
+and the one at 51.2 sit within about 0.2 LSB of a code edge and follow the
+deck's time step (see the design notes). At ss_cold the staircase still
+reads 0.57 LSB.
 
 ## Reference inputs
 
 Every testbench feeds vref and vcm_top through 100 ohm, like the other
 inputs. The macro has no decoupling of its own on vref. Each plate settles
-through the source resistance, and the vref pin dips by 0.1 to 0.23 V for a
-nanosecond or two after an MSB step, well before the latch fires. A
-capacitor on the pin would only stretch that recovery to the source
-resistance times its value. The macro tolerates a reference source resistance of
-2 kohm: the `dac` testbench (schematic) holds dac_settling (0.25 LSB within
+through the source resistance, and the vref pin dips by 0.10 to 0.17 V for
+a nanosecond or two after the first MSB step, well before the latch fires.
+A capacitor on the pin would only stretch that recovery to the source
+resistance times its value. The macro tolerates a reference source
+resistance of 2 kohm: the `dac` testbench (schematic) holds dac_settling (0.25 LSB within
 31 ns) up to 2 kohm at tt (0.045 LSB) and ss_hot (0.027 LSB), and misses
 it at 3 kohm at tt (0.254 LSB) and 5 kohm (0.99 LSB). The run was
 
