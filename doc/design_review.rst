@@ -198,7 +198,15 @@ R16 to R27 come from the review of the first whole-converter build.
        the LSB units.
      - ``cdac`` bench of ``signoff/cdac.toml`` on the extracted array:
        ``lsb_top_coupling``, ``lift_balance`` and ``lsb_weight`` rows.
-   * - R20
+   * - R19
+     - Lifting 15 units in a 1r down frame from an all-low P segment would
+       take a bridge node to 1.79 V.
+     - none as built
+     - The idle side holds its start code with the LSB segment all high,
+       and the moving side starts all high and only falls.
+     - ``hold`` prints ``bridge_high_margin_v`` over the 1r calibration
+       pair, held to vdd + 0.1 V by the row ``bridge_high_calibration`` at
+       every corner.
      - With the DAC bits allowed 10 ns after the clock, a 512 LSB step
        leaves 0.71 LSB at the latch instant, and a DAC deck timed from the
        clock edge gives the model a residual 40 times too small.
@@ -216,6 +224,23 @@ R16 to R27 come from the review of the first whole-converter build.
      - ``noise`` and ``offset`` print ``alpha`` at every corner (0.773 at
        ff_hot to 0.869 at ss_cold, schematic array); ``tests/test_decks.py``
        checks the deck's arithmetic on a small known array.
+   * - R22
+     - The converter decks drove vref and vcm_top from ideal sources, and
+       the reference impedance that the macro tolerates was stated nowhere.
+     - medium
+     - Every bench feeds vref and vcm_top through 100 ohm. No on-chip
+       decoupling is needed, because each plate settles through the
+       reference resistance well before the latch fires.
+     - ``staircase``, ``msb_weight``, ``hold``, ``aperture`` and ``dac`` at
+       every corner with the 100 ohm reference; ``dac`` swept over the
+       reference resistance gives the tolerated impedance in the README.
+   * - R23
+     - ``dac.sp`` loaded the top plates with a PMOS stand-in biased from an
+       ideal 1.1 V source.
+     - low
+     - The real preamp loads the top plates, itself loaded by a StrongARM
+       in reset.
+     - ``dac`` at every corner (``dac_settling`` row).
    * - R24
      - The unit mismatch was taken as 0.11%; the kit gives 2.8% over the
        square root of the area in um2, 0.7% for a 4 x 4 um unit.
@@ -235,3 +260,13 @@ R16 to R27 come from the review of the first whole-converter build.
      - low
      - Drawn in xschem with vector instances; the generator is retired.
      - LVS of the drawn array against it in ``signoff/cdac.toml``.
+   * - R27
+     - The plate drivers' NMOS pull-downs were much stronger than their
+       PMOS pull-ups, so a floating top plate dipped to -0.46 V at the first
+       trial of a near-full-scale conversion.
+     - medium
+     - Each plate has one unit driver per capacitor unit, with a weak long
+       NMOS and its gate driven from vref, so every plate switches with one
+       time constant and the pull-down and pull-up are near balanced.
+     - ``hold`` at every corner: rows ``top_low_conversion`` and
+       ``top_low_calibration`` hold the lowest top plate to -0.3 V.
