@@ -16,6 +16,7 @@ Hogbit comparator operating point, gain and decision time
 .param large = {1.2*pattern}
 
 vsupply vdd 0 {vdd}
+vground vss 0 0
 vcm cm 0 {vcm_top}
 vthreshold_p threshold_p cm {threshold/2}
 vthreshold_n threshold_n cm {-threshold/2}
@@ -56,7 +57,7 @@ rtop_n drive_n top_n 100
 ctop_p top_p 0 1.2p
 ctop_n top_n 0 1.2p
 
-xcomp top_p top_n latch_clk comp vdd 0 comparator
+xcomp top_p top_n latch_clk comp vdd vss comparator
 xcomp_load comp 0 0 vdd vdd comp_buffered sky130_fd_sc_hd__buf_2
 
 * A 0.55 mV decision needs a tighter reltol than the default 1e-3
@@ -119,6 +120,7 @@ alterparam pattern = 1
 reset
 
 save v(clock) v(latch_clk) v(comp) v(top_p) v(top_n) v(xcomp.pre_p) v(xcomp.pre_n) v(xcomp.xpre.tail) v(xcomp.xarm.src) v(xcomp.xarm.fn) v(xcomp.xarm.fp) v(vdd)
+save v(vss) v(xcomp.xpre.pbias) v(xcomp.xpre.nbias) v(xcomp.arm_p) v(xcomp.arm_n) v(xcomp.xarm.clock_inverted) v(xcomp.xarm.clock_delayed)
 save @m.xcomp.xpre.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcomp.xpre.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xcomp.xpre.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xcomp.xarm.xm1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xcomp.xarm.xm2.msky130_fd_pr__nfet_01v8_lvt[vth]
@@ -156,6 +158,63 @@ let latch_overdrive_v = min(latch_in_p - src_v - latch_vth_p, latch_in_n - src_v
 let pair_vds = max(v(xcomp.xarm.fn), v(xcomp.xarm.fp)) - v(xcomp.xarm.src)
 meas tran latch_vds_max_v max pair_vds
 let latch_vds_excess_v = latch_vds_max_v - supply_v
+
+* Device voltages of every preamp and StrongARM transistor over the whole run.
+* These lists follow the two schematics and must be edited with them.
+set device = ( xpre.m1 xpre.m2 xpre.m3 xpre.m4 xpre.m5 xpre.m6 xpre.m7 xpre.m8 xpre.m9 xpre.m10
++ xarm.m0 xarm.m1 xarm.m2 xarm.m3 xarm.m4 xarm.m5 xarm.m6 xarm.m7 xarm.m8
++ xarm.m9 xarm.m10 xarm.m11 xarm.m12 xarm.m13 xarm.m14 xarm.m15 )
+set drain = ( xcomp.pre_n xcomp.pre_p xcomp.pre_n xcomp.pre_p xcomp.pre_n xcomp.pre_p
++ xcomp.xpre.tail xcomp.xpre.pbias xcomp.xpre.pbias xcomp.xpre.nbias
++ xcomp.xarm.src xcomp.xarm.fn xcomp.xarm.fp xcomp.arm_n xcomp.arm_p xcomp.arm_n xcomp.arm_p
++ xcomp.arm_n xcomp.arm_p xcomp.xarm.fn xcomp.xarm.fp
++ xcomp.xarm.clock_inverted xcomp.xarm.clock_inverted xcomp.xarm.clock_delayed xcomp.xarm.clock_delayed
++ xcomp.xarm.src )
+set gate = ( top_p top_n xcomp.pre_n xcomp.pre_p xcomp.xpre.nbias xcomp.xpre.nbias
++ xcomp.xpre.pbias xcomp.xpre.pbias xcomp.xpre.nbias xcomp.xpre.nbias
++ latch_clk xcomp.pre_p xcomp.pre_n xcomp.arm_p xcomp.arm_n xcomp.arm_p xcomp.arm_n
++ latch_clk latch_clk xcomp.xarm.clock_delayed xcomp.xarm.clock_delayed
++ latch_clk latch_clk xcomp.xarm.clock_inverted xcomp.xarm.clock_inverted
++ xcomp.xarm.clock_inverted )
+set source = ( xcomp.xpre.tail xcomp.xpre.tail vss vss vss vss
++ vdd vdd vss vss
++ vss xcomp.xarm.src xcomp.xarm.src xcomp.xarm.fn xcomp.xarm.fp vdd vdd
++ vdd vdd vdd vdd
++ vdd vss vdd vss
++ xcomp.xarm.src )
+
+* A device whose nodes are missing from the run leaves checked short, and no figure is printed
+let device_worst_v = 0
+let checked = 0
+set device_worst = none
+let k = 1
+while k le $#device
+  set d = $drain[$&k]
+  set g = $gate[$&k]
+  set s = $source[$&k]
+  let gs_peak = vecmax(abs(v($g) - v($s)))
+  let gd_peak = vecmax(abs(v($g) - v($d)))
+  let ds_peak = vecmax(abs(v($d) - v($s)))
+  let checked = checked + 0*(gs_peak + gd_peak + ds_peak + vecmax(v($d)) + vecmax(v($g)) + vecmax(v($s))) + 1
+  if gs_peak gt device_worst_v
+    let device_worst_v = gs_peak
+    set device_worst = "$device[$&k] gate to source"
+  end
+  if gd_peak gt device_worst_v
+    let device_worst_v = gd_peak
+    set device_worst = "$device[$&k] gate to drain"
+  end
+  if ds_peak gt device_worst_v
+    let device_worst_v = ds_peak
+    set device_worst = "$device[$&k] drain to source"
+  end
+  let k = k + 1
+end
+if checked ne $#device
+  echo "error: device voltages missing for some preamp or StrongARM transistors, so no figure is printed"
+  quit 1
+end
+let stress_margin_v = v(vdd)[0] + 0.1 - device_worst_v
 
 * Preamp gain from the ends of reset phases 2 and 3 (+small, then -small). Phase 2 follows the large
 * input of the first evaluation, so a slow recovery from it shows up here as lost gain.
@@ -209,6 +268,8 @@ echo "pair_margin_v = $&pair_margin_v"
 echo "tail_margin_v = $&tail_margin_v"
 echo "latch_overdrive_v = $&latch_overdrive_v"
 echo "latch_vds_excess_v = $&latch_vds_excess_v"
+echo "stress_margin_v = $&stress_margin_v"
+echo "# stress_margin_v is set by $device_worst at $&device_worst_v V"
 echo "preamp_gain = $&preamp_gain"
 echo "small_input_mv = $&small_input_mv"
 echo "decision_ns = $&decision_ns"

@@ -77,3 +77,79 @@ def test_alpha_refuses_array_without_msb_drive(bench, tmp_path):
 def test_alpha_refuses_missing_array(tmp_path):
     alpha, _ = run_alpha(os.path.join(ROOT, "benches/offset.sp"), os.path.join(CASES, "no_such_array.spice"), tmp_path)
     assert alpha is None
+
+
+# Stand-ins for the comparator's two cells: every node a source, held at 0.9 V except the
+# two that the case drives, against a 1.8 V supply
+DEVICE_NODES = {
+    "preamp": ["tail", "pbias", "nbias"],
+    "strongarm": ["src", "fn", "fp", "clock_inverted", "clock_delayed"],
+}
+
+
+def device_stand_ins(peaks, missing=None):
+    cells = []
+    for cell, ports in (("preamp", "inp inn outp outn vdd vss"),
+                        ("strongarm", "inp inn outp outn latch_clk vdd vss")):
+        lines = [f".subckt {cell} {ports}"]
+        for node in DEVICE_NODES[cell]:
+            if node == missing:
+                continue
+            if node in peaks:
+                lines.append(f"v{node} {node} vss pwl(0 0.9 {peaks[node][0]}n 0.9 "
+                             f"{peaks[node][0] + 1}n {peaks[node][1]} {peaks[node][0] + 2}n 0.9)")
+            else:
+                lines.append(f"v{node} {node} vss 0.9")
+        cells.append("\n".join(lines + [".ends"]))
+    comparator = """.subckt comparator top_p top_n latch_clk comp vdd vss
+xpre top_p top_n pre_p pre_n vdd vss preamp
+xarm pre_p pre_n arm_p arm_n latch_clk vdd vss strongarm
+vpre_p pre_p vss 0.9
+vpre_n pre_n vss 0.9
+varm_p arm_p vss 0.9
+varm_n arm_n vss 0.9
+.ends"""
+    return "\n".join(cells) + "\n" + comparator
+
+
+def run_device_voltages(peaks, tmp_path, missing=None):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    control = deck_section(os.path.join(ROOT, "benches/comparator.sp"),
+                           "* Device voltages of every preamp", "let stress_margin_v")
+    deck = (f"device voltage test\n{device_stand_ins(peaks, missing)}\n"
+            "vsupply vdd 0 1.8\nvground vss 0 0\nvtop_p top_p 0 0.9\nvtop_n top_n 0 0.9\n"
+            "vclock latch_clk 0 0.9\nxcomp top_p top_n latch_clk comp vdd vss comparator\n"
+            f".control\nset num_threads=1\ntran 0.1n 20n\n{control}\n"
+            'echo "stress_margin_v = $&stress_margin_v"\n'
+            'echo "# stress_margin_v is set by $device_worst at $&device_worst_v V"\n.endc\n.end\n')
+    (tmp_path / "devices.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "devices.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    margin = re.findall(r"^stress_margin_v = (\S+)$", result.stdout, re.M)
+    device = re.findall(r"^# stress_margin_v is set by (.+) at \S+ V$", result.stdout, re.M)
+    return (float(margin[0]) if margin else None), (device[0] if device else None), result.stdout + result.stderr
+
+
+def test_device_voltage_known_peak(tmp_path):
+    # clock_delayed at -0.5 V puts 2.3 V from gate to source on the drain-node reset PMOS
+    margin, device, log = run_device_voltages({"clock_delayed": (5, -0.5)}, tmp_path)
+    assert margin == pytest.approx(1.8 + 0.1 - 2.3, abs=1e-3), log
+    assert device == "xarm.m9 gate to source"
+
+
+@pytest.mark.parametrize("tail, expected_margin, expected_device", [
+    (3.5, 1.9 - 2.6, "xpre.m1 gate to source"),
+    (2.9, 1.9 - 2.3, "xarm.m9 gate to source"),
+])
+def test_device_voltage_picks_worst_in_both_orders(tail, expected_margin, expected_device, tmp_path):
+    # The preamp tail is listed before the StrongARM clock, and either one may set the figure
+    margin, device, log = run_device_voltages({"tail": (3, tail), "clock_delayed": (9, -0.5)}, tmp_path)
+    assert margin == pytest.approx(expected_margin, abs=1e-3), log
+    assert device == expected_device
+
+
+def test_device_voltage_refuses_missing_node(tmp_path):
+    margin, device, log = run_device_voltages({"clock_delayed": (5, -0.5)}, tmp_path, missing="fp")
+    assert margin is None
+    assert device is None
+    assert "error: device voltages missing" in log
