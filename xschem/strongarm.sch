@@ -201,13 +201,13 @@ T {Output reset well within a clock
 phase} 1540 -755 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=M9
 L=0.15
-W=1
+W=5
 nf=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=1.45
+as=1.45
+pd=10.58
+ps=10.58
+nrd=0.058 nrs=0.058
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
@@ -217,17 +217,19 @@ C {devices/lab_pin.sym} 1220 -370 0 0 {name=l37 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 1180 -400 0 1 {name=l38 sig_type=std_logic lab=clock_delayed}
 C {devices/lab_pin.sym} 1220 -430 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 -400 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {Drain-node reset, held on 0.2 to
-0.5 ns after the tail turns on} 1140 -355 0 0 0.2 0.2 {}
+T {Drain-node reset, held on for
+about 1 ns after the tail turns on.
+W = 5 holds fn within 0.07 V of vdd
+while the pair's channel forms} 1140 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=M10
 L=0.15
-W=1
+W=5
 nf=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=1.45
+as=1.45
+pd=10.58
+ps=10.58
+nrd=0.058 nrs=0.058
 sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
@@ -237,8 +239,10 @@ C {devices/lab_pin.sym} 1620 -370 0 0 {name=l41 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 1580 -400 0 1 {name=l42 sig_type=std_logic lab=clock_delayed}
 C {devices/lab_pin.sym} 1620 -430 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1620 -400 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {Drain-node reset, held on 0.2 to
-0.5 ns after the tail turns on} 1540 -355 0 0 0.2 0.2 {}
+T {Drain-node reset, held on for
+about 1 ns after the tail turns on.
+W = 5 holds fp within 0.07 V of vdd
+while the pair's channel forms} 1540 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -800 0 0 {name=M11
 L=0.15
 W=0.84
@@ -261,7 +265,7 @@ T {Minimum length in the falling
 path, so the drain-node reset
 starts at once} 1940 -755 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -400 0 0 {name=M12
-L=0.5
+L=0.15
 W=0.42
 nf=1
 ad=0.1218
@@ -278,8 +282,10 @@ C {devices/lab_pin.sym} 2020 -430 0 0 {name=l49 sig_type=std_logic lab=clock_inv
 C {devices/lab_pin.sym} 1980 -400 0 1 {name=l50 sig_type=std_logic lab=latch_clk}
 C {devices/lab_pin.sym} 2020 -370 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 -400 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {L = 0.5 in the rising path sets
-the hold-off of M9 and M10} 1940 -355 0 0 0.2 0.2 {}
+T {Minimum length, so clock_inverted
+stays near vss while latch_clk
+falls. At L = 0.5 it was pulled
+0.1 V below vss at tt} 1940 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -800 0 0 {name=M13
 L=0.5
 W=0.42
@@ -298,17 +304,17 @@ C {devices/lab_pin.sym} 2420 -770 0 0 {name=l53 sig_type=std_logic lab=clock_del
 C {devices/lab_pin.sym} 2380 -800 0 1 {name=l54 sig_type=std_logic lab=clock_inverted}
 C {devices/lab_pin.sym} 2420 -830 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2420 -800 0 0 {name=l56 sig_type=std_logic lab=vdd}
-T {L = 0.5 in the rising path sets
-the hold-off of M9 and M10} 2340 -755 0 0 0.2 0.2 {}
+T {L = 0.5 and C8 in the rising
+path set the hold-off of M9 and M10} 2340 -755 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -400 0 0 {name=M14
 L=0.15
-W=0.42
+W=1
 nf=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -320,7 +326,9 @@ C {devices/lab_pin.sym} 2420 -370 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 -400 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {Minimum length in the falling
 path, so the drain-node reset
-starts at once} 2340 -355 0 0 0.2 0.2 {}
+starts at once. W = 1 pulls
+clock_delayed down before the
+kick from clock_inverted lifts it} 2340 -355 0 0 0.2 0.2 {}
 C {devices/capa.sym} 400 800 0 0 {name=C1
 m=1
 value=2f
@@ -337,13 +345,13 @@ C {devices/lab_pin.sym} 800 830 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {wire estimate} 740 845 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M15
 L=0.15
-W=0.42
+W=1.26
 nf=1
-ad=0.1218
-as=0.1218
-pd=1.42
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.3654
+as=0.3654
+pd=3.1
+ps=3.1
+nrd=0.2302 nrs=0.2302
 sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
@@ -353,9 +361,10 @@ C {devices/lab_pin.sym} 620 770 0 0 {name=l65 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 580 800 0 1 {name=l66 sig_type=std_logic lab=clock_inverted}
 C {devices/lab_pin.sym} 620 830 0 0 {name=l67 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {Dummy of M0 on clock_inverted.
-It takes back half the charge
-that M0 leaves on src at turn-off} 540 845 0 0 0.2 0.2 {}
+T {Dummy of M0 on clock_inverted,
+three times its width. It takes
+back most of the charge that M0
+leaves on src at turn-off} 540 845 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 800 0 0 {name=C3
 m=1
 value=1f
@@ -391,3 +400,16 @@ value=2f
 C {devices/lab_pin.sym} 2800 770 0 0 {name=l77 sig_type=std_logic lab=clock_delayed}
 C {devices/lab_pin.sym} 2800 830 0 0 {name=l78 sig_type=std_logic lab=vss}
 T {wire estimate} 2740 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 800 0 0 {name=C8
+model=cap_mim_m3_1
+W=2
+L=2
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3200 770 0 0 {name=l79 sig_type=std_logic lab=clock_delayed}
+C {devices/lab_pin.sym} 3200 830 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {About 10 fF. Without it the
+rising clock_inverted kicks
+clock_delayed 0.1 V above vdd
+at the reset edge} 3140 845 0 0 0.2 0.2 {}
