@@ -255,13 +255,8 @@ Latch pair drain-source above the limit
    The inner nodes carry wire estimates. The bench now reads vdd + 0.035 V
    at ff_hot, vdd + 0.030 V at ss_hot, vdd + 0.011 V at tt and vdd - 0.011 V
    at ss_cold, and at most vdd + 0.038 V over five mismatch samples at each
-   corner (schematic). Note that other latch devices still exceed
-   vdd + 0.1 V in the same run, which no row covers yet: the drain-node
-   reset PMOS sees up to vdd + 0.18 V from gate to drain at ff_hot, as the
-   drain nodes are kicked above vdd at the start of evaluation, and the
-   delay inverter that drives it sees vdd + 0.12 V from drain to source.
-   Wider reset devices bring those within the limit but take the pair's
-   V_DS back to vdd + 0.07 V, so they were left for a later pass.
+   corner (schematic). The other latch devices were still above the limit
+   (see "Latch devices above the limit" below).
 
 Thin headroom at the corners
    The first build left the preamplifier pair 0.070 V of margin at ff_hot
@@ -314,3 +309,54 @@ Fixed attenuation in the noise and offset decks
    converter input (30 samples at tt, alpha 0.844 to 0.849). The small
    input of the ``comparator`` sequence went from 0.6 to 0.55 mV, which is
    0.25 LSB at the ff_hot alpha.
+
+Latch devices above the limit
+   The ``comparator`` bench also reports, as ``stress_margin_v``, how far
+   the largest gate-source, gate-drain or drain-source voltage of any
+   preamplifier or StrongARM transistor in its whole run stays below
+   vdd + 0.1 V, and names that device in a comment line. With the first
+   latch the margin was -0.084 V at ff_hot and -0.073 V at
+   tt_hot_high_supply (schematic), set by the drain-node reset PMOS M10
+   from gate to drain (2.164 V at ff_hot, the worst of five mismatch
+   samples -0.088 V). Two effects were behind it. When the tail turns on,
+   the 2/2 um pair forms its channel and draws that charge out of its drain
+   nodes faster than a 1 um reset PMOS can supply it, so ``fp`` rose
+   0.17 V above vdd while the reset gate sat at vss. At the reset edge the
+   fast rise of ``clock_inverted`` kicked ``clock_delayed`` 0.12 V above
+   vdd through the delay inverter's gate-drain capacitance, which loaded
+   M14, and through the reset PMOS's overlap lifted the drain node that had
+   not discharged.
+
+   Wider reset devices alone (3 um) brought M10 to vdd + 0.09 V but coupled
+   more of that kick into the floating drain node, and the pair's V_DS rose
+   to vdd + 0.08 V. The fix has four parts. The reset PMOS are 5 um wide. A
+   2 x 2 um MIM capacitor (about 10 fF) on ``clock_delayed`` removes the
+   kick and holds the reset devices on longer into evaluation. M14 is 1 um wide, and the dummy on ``src`` is three
+   times the tail's width, which keeps ``src`` above -0.02 V at the reset
+   edge. M12 went to minimum length, since with L = 0.5 um
+   ``clock_inverted`` was pulled 0.1 V below vss as ``latch_clk`` fell and
+   M11 reached vdd + 0.10 V at tt. The first three parts alone left a
+   margin of -0.003 V at tt.
+
+   The ``comparator`` bench (schematic, nominal and the worst of five
+   mismatch samples) now reads:
+
+   ==================  ==================  ==================
+   corner              stress_margin_v     latch_vds_excess_v
+   ==================  ==================  ==================
+   tt                  0.019 (0.017)       0.065 (0.068)
+   ss_cold             0.029 (0.025)       0.061 (0.065)
+   ss_hot              SSH_M               SSH_P
+   ff_hot              0.016 (0.014)       0.054 (0.057)
+   tt_hot_high_supply  0.018 (0.017)       0.064 (0.066)
+   tt_hot_low_supply   0.033 (0.032)       0.060 (0.063)
+   ff_hot_low_supply   0.032 (0.031)       0.051 (0.054)
+   ==================  ==================  ==================
+
+   The smallest margin is now set by the output reset PMOS M7 and M8 from
+   gate to drain, about vdd + 0.08 V, where ``latch_clk`` from its kit
+   NOR gate dips 0.05 V below vss while the outputs are kicked above vdd.
+   The pair's V_DS rose from vdd + 0.035 V to vdd + 0.054 V at ff_hot, as
+   the wider reset devices still couple some charge into the floating
+   drain node. The longer hold-off costs decision time, which went from
+   2.3 to 3.1 ns at ff_hot and is 6.4 ns at ss_cold.

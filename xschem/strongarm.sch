@@ -217,10 +217,10 @@ C {devices/lab_pin.sym} 1220 -370 0 0 {name=l37 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 1180 -400 0 1 {name=l38 sig_type=std_logic lab=clock_delayed}
 C {devices/lab_pin.sym} 1220 -430 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 -400 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {Drain-node reset, held on for
-about 1 ns after the tail turns on.
-W = 5 holds fn within 0.07 V of vdd
-while the pair's channel forms} 1140 -355 0 0 0.2 0.2 {}
+T {Drain-node reset, held on after
+the tail turns on by M13 and C8.
+W = 5 limits how far fn rises above
+vdd while the pair's channel forms} 1140 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=M10
 L=0.15
 W=5
@@ -239,10 +239,10 @@ C {devices/lab_pin.sym} 1620 -370 0 0 {name=l41 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 1580 -400 0 1 {name=l42 sig_type=std_logic lab=clock_delayed}
 C {devices/lab_pin.sym} 1620 -430 0 0 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1620 -400 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {Drain-node reset, held on for
-about 1 ns after the tail turns on.
-W = 5 holds fp within 0.07 V of vdd
-while the pair's channel forms} 1540 -355 0 0 0.2 0.2 {}
+T {Drain-node reset, held on after
+the tail turns on by M13 and C8.
+W = 5 limits how far fp rises above
+vdd while the pair's channel forms} 1540 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -800 0 0 {name=M11
 L=0.15
 W=0.84
