@@ -346,7 +346,7 @@ Latch devices above the limit
    ==================  ==================  ==================
    tt                  0.019 (0.017)       0.065 (0.068)
    ss_cold             0.029 (0.025)       0.061 (0.065)
-   ss_hot              SSH_M               SSH_P
+   ss_hot              0.029 (0.027)       0.061 (0.065)
    ff_hot              0.016 (0.014)       0.054 (0.057)
    tt_hot_high_supply  0.018 (0.017)       0.064 (0.066)
    tt_hot_low_supply   0.033 (0.032)       0.060 (0.063)
