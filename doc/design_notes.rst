@@ -359,4 +359,4 @@ Latch devices above the limit
    The pair's V_DS rose from vdd + 0.035 V to vdd + 0.054 V at ff_hot, as
    the wider reset devices still couple some charge into the floating
    drain node. The longer hold-off costs decision time, which went from
-   2.3 to 3.1 ns at ff_hot and is 6.4 ns at ss_cold.
+   2.3 to 3.1 ns at ff_hot and from 4.9 to 6.4 ns at ss_cold.
