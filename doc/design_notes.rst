@@ -359,4 +359,8 @@ Latch devices above the limit
    The pair's V_DS rose from vdd + 0.035 V to vdd + 0.054 V at ff_hot, as
    the wider reset devices still couple some charge into the floating
    drain node. The longer hold-off costs decision time, which went from
-   2.3 to 3.1 ns at ff_hot and from 4.9 to 6.4 ns at ss_cold.
+   2.3 to 3.1 ns at ff_hot and from 4.9 to 6.4 ns at ss_cold. It also
+   lengthens the latch's integration, so ``noise`` now reads 0.142 LSB rms
+   at ff_hot, within the 0.15 LSB design target (0.157 before), and 0.076
+   to 0.103 LSB at the other corners. ``offset`` reads a sigma of 3.55 mV at
+   the converter input (30 samples at tt), as before.
