@@ -327,16 +327,18 @@ Latch devices above the limit
    M14, and through the reset PMOS's overlap lifted the drain node that had
    not discharged.
 
-   Wider reset devices alone (3 um) brought M10 to vdd + 0.09 V but coupled
-   more of that kick into the floating drain node, and the pair's V_DS rose
-   to vdd + 0.08 V. The fix has four parts. The reset PMOS are 5 um wide. A
-   2 x 2 um MIM capacitor (about 10 fF) on ``clock_delayed`` removes the
-   kick and holds the reset devices on longer into evaluation. M14 is 1 um wide, and the dummy on ``src`` is three
-   times the tail's width, which keeps ``src`` above -0.02 V at the reset
-   edge. M12 went to minimum length, since with L = 0.5 um
-   ``clock_inverted`` was pulled 0.1 V below vss as ``latch_clk`` fell and
-   M11 reached vdd + 0.10 V at tt. The first three parts alone left a
-   margin of -0.003 V at tt.
+   Trials of the ``comparator`` deck at ff_hot (schematic, nominal models)
+   showed that wider reset devices alone bring M10 down, to vdd + 0.12 V
+   at 2 um and vdd + 0.08 V at 4 um, but couple more of that kick into the
+   floating drain node, so the pair's V_DS rose to vdd + 0.08 V. The fix
+   has four parts. The reset PMOS are 5 um wide. A 2 x 2 um MIM capacitor
+   (about 10 fF) on ``clock_delayed`` removes the kick and holds the reset
+   devices on longer into evaluation. M14 is 1 um wide, and the dummy on
+   ``src`` is three times the tail's width, which keeps ``src`` above
+   -0.02 V at the reset edge. M12 went to minimum length, since with
+   L = 0.5 um ``clock_inverted`` was pulled 0.1 V below vss as
+   ``latch_clk`` fell and M11 reached vdd + 0.10 V at tt. The first three
+   parts alone left a margin of -0.003 V at tt.
 
    The ``comparator`` bench (schematic, nominal and the worst of five
    mismatch samples) now reads:
