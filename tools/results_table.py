@@ -7,6 +7,7 @@ Usage: results_table.py signoff/hogbit.toml build/signoff/hogbit/spec/values.csv
 import csv
 import math
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -55,7 +56,10 @@ def read_values(path):
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             row, where = record["row"], record["where"]
-            corner = where.split("/")[0].split(" ")[0]
+            corner = re.match(r"\w+", where)
+            if not corner:
+                raise SystemExit(f"{path}: {row} has no corner in '{where}'")
+            corner = corner.group(0)
             try:
                 value = float(record["value"])
             except ValueError:
@@ -84,7 +88,10 @@ def table(config, values_path, corners=("tt", "ss_cold", "ss_hot", "ff_hot")):
             value = worst(spec, found[corner])
             cells.append(f"{value:.4g}")
             margins.append(margin(spec, value))
-        samples = max(len(found[corner]) for corner in corners if corner in found)
+        counts = [len(found[corner]) for corner in corners if corner in found]
+        if not counts:
+            raise SystemExit(f"{values_path}: {name} has no value at {', '.join(corners)}")
+        samples = max(counts)
         least = min(margins) if margins and not any(math.isnan(m) for m in margins) else math.nan
         least_text = "" if math.isnan(least) else f"{least:.3g}"
         if spec.get("stretch"):
