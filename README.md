@@ -173,8 +173,15 @@ where the schematic has 8 and 4.
 
 ## Running it
 
-`make tt` builds the netlists and the sequencer library and runs every bench
-at the typical corner. The test command, which CI runs, is
+`make tt` builds the netlists, the sequencer libraries and the CDAC layout,
+then runs every bench of `signoff/hogbit.toml` at the typical corner, one
+after the other, and ends with each row's figure. A row whose part is not
+built yet (it stands in `signoff/pending`, such as model_agreement) is
+reported as not measured yet; a bench that crashed or printed no figure is
+reported as failed, and the target then exits non-zero. The logs are in
+`build/tt/`. The whole run takes about 30 minutes on one core.
+
+The test command, which CI runs, is
 
 ```
 make check
@@ -191,6 +198,9 @@ means that everything that failed is on the pending list.
 
 `make layout` draws the CDAC array into `build/gds/`, runs
 `signoff run signoff/cdac.toml` and redraws `doc/cdac_array.png`.
+`make -j2 crossings` runs the shortest bench of each block at the range
+crossings of `benches/crossings.toml` (not part of CI), and
+`tools/crossings_report.py` writes `doc/crossings.rst` from its logs.
 `make cal CORNER=...` and `make sndr SEEDS=20` are not built yet and stop
 with a message.
 
@@ -203,7 +213,7 @@ with a message.
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks and the whole-converter command benches |
 | `hogbit/` | measurement and deck-writing code used by the benches |
-| `tools/` | the CDAC layout script |
+| `tools/` | the CDAC layout script and the writers of the README's results table, doc/crossings.rst and the `make tt` summary |
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes, range crossings and the layout picture |
