@@ -44,3 +44,10 @@ def test_whole_folder(capsys):
 
 def test_empty_folder_fails(tmp_path):
     assert tt_summary.main(str(tmp_path), os.path.join(CASES, "pending")) == 1
+
+
+def test_row_without_limit_is_printed():
+    text = "row comparator_offset, measured on the schematic: 3.55 mV (no limit) at tt, sigma of 30 samples\n"
+    lines, failures = tt_summary.summarise({"offset": (0, text)}, {})
+    assert failures == 0
+    assert lines == ["offset: comparator_offset measured on the schematic: 3.55 mV (no limit) at tt, sigma of 30 samples"]

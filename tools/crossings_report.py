@@ -8,7 +8,7 @@ import pathlib
 import re
 import sys
 
-ROW = re.compile(r"^row (\S+), (met|missed|not measured)(?: on the (\w+))?: (.*?)(?: \((at (?:most|least) [^)]*)\))?(?: at (\S+))?$")
+ROW = re.compile(r"^row (\S+), (met|missed|not measured|measured)(?: on the (\w+))?: (.*?)(?: \((at (?:most|least) [^)]*)\))?(?: at (\S+))?$")
 CORNERS = pathlib.Path(__file__).resolve().parent.parent / "benches" / "crossings.toml"
 
 INTRO = """\
@@ -67,7 +67,8 @@ def read_rows(folder):
             if not match:
                 raise SystemExit(f"{log}: can't read '{line}'")
             name, state, _, figure, limit, _ = match.groups()
-            held = {"met": "yes", "missed": "**no**", "not measured": "**not measured**"}[state]
+            held = {"met": "yes", "measured": "no limit", "missed": "**no**",
+                    "not measured": "**not measured**"}[state]
             found.append((corner, bench, name, figure, limit or "", held))
     order = [corner[0] for corner in corners()]
     found.sort(key=lambda row: (order.index(row[0]) if row[0] in order else 99, row[1]))

@@ -5,7 +5,7 @@ import pathlib
 import re
 import sys
 
-ROW = re.compile(r"^row (\S+), (met|missed|not measured)\b(.*)$")
+ROW = re.compile(r"^row (\S+), (met|missed|not measured|measured)\b(.*)$")
 
 
 def pending_rows(path):
@@ -37,7 +37,7 @@ def summarise(logs, pending):
             else:
                 lines.append(f"{bench}: {name} {state}{rest}")
                 failures += state == "missed" and name not in pending
-        if code != 0 and all(row.group(2) == "met" for row in rows):
+        if code != 0 and all(row.group(2) in ("met", "measured") for row in rows):
             lines.append(f"{bench}: signoff sim exited {code}")
             failures += 1
     return lines, failures
