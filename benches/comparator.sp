@@ -162,22 +162,26 @@ let latch_vds_excess_v = latch_vds_max_v - supply_v
 * Device voltages of every preamp and StrongARM transistor over the whole run.
 * These lists follow the two schematics and must be edited with them.
 set device = ( xpre.m1 xpre.m2 xpre.m3 xpre.m4 xpre.m5 xpre.m6 xpre.m7 xpre.m8 xpre.m9 xpre.m10
++ xpre.m11 xpre.m12
 + xarm.m0 xarm.m1 xarm.m2 xarm.m3 xarm.m4 xarm.m5 xarm.m6 xarm.m7 xarm.m8
 + xarm.m9 xarm.m10 xarm.m11 xarm.m12 xarm.m13 xarm.m14 xarm.m15 )
 set drain = ( xcomp.pre_n xcomp.pre_p xcomp.pre_n xcomp.pre_p xcomp.pre_n xcomp.pre_p
 + xcomp.xpre.tail xcomp.xpre.pbias xcomp.xpre.pbias xcomp.xpre.nbias
++ xcomp.pre_p xcomp.pre_n
 + xcomp.xarm.src xcomp.xarm.fn xcomp.xarm.fp xcomp.arm_n xcomp.arm_p xcomp.arm_n xcomp.arm_p
 + xcomp.arm_n xcomp.arm_p xcomp.xarm.fn xcomp.xarm.fp
 + xcomp.xarm.clock_inverted xcomp.xarm.clock_inverted xcomp.xarm.clock_delayed xcomp.xarm.clock_delayed
 + xcomp.xarm.src )
 set gate = ( top_p top_n xcomp.pre_n xcomp.pre_p xcomp.xpre.nbias xcomp.xpre.nbias
 + xcomp.xpre.pbias xcomp.xpre.pbias xcomp.xpre.nbias xcomp.xpre.nbias
++ xcomp.pre_p xcomp.pre_n
 + latch_clk xcomp.pre_p xcomp.pre_n xcomp.arm_p xcomp.arm_n xcomp.arm_p xcomp.arm_n
 + latch_clk latch_clk xcomp.xarm.clock_delayed xcomp.xarm.clock_delayed
 + latch_clk latch_clk xcomp.xarm.clock_inverted xcomp.xarm.clock_inverted
 + xcomp.xarm.clock_inverted )
 set source = ( xcomp.xpre.tail xcomp.xpre.tail vss vss vss vss
 + vdd vdd vss vss
++ xcomp.pre_n xcomp.pre_p
 + vss xcomp.xarm.src xcomp.xarm.src xcomp.xarm.fn xcomp.xarm.fp vdd vdd
 + vdd vdd vdd vdd
 + vdd vss vdd vss

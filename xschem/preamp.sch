@@ -238,6 +238,60 @@ C {devices/lab_pin.sym} 2000 -570 0 0 {name=l42 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1980 -600 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {About 100 kOhm for an 8.5 uA
 reference at tt} 1940 -555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M11
+L=0.5
+W=1
+nf=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l54 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 2380 0 0 1 {name=l55 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l56 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l57 sig_type=std_logic lab=vss}
+T {Output clamp, off at balance.
+Without it a full-scale input
+lifts the high output and the
+tail so far that their slow
+settling reaches the floating top
+plate through the pair in triode.
+Standard V_TH, since an lvt clamp
+held the low output high enough
+to raise the latch's V_DS peak} 2340 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=M12
+L=0.5
+W=1
+nf=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 -30 0 0 {name=l58 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 2780 0 0 1 {name=l59 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 2820 30 0 0 {name=l60 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 2820 0 0 0 {name=l61 sig_type=std_logic lab=vss}
+T {Output clamp, off at balance.
+Without it a full-scale input
+lifts the high output and the
+tail so far that their slow
+settling reaches the floating top
+plate through the pair in triode.
+Standard V_TH, since an lvt clamp
+held the low output high enough
+to raise the latch's V_DS peak} 2740 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=C1
 model=cap_mim_m3_1
 W=4
