@@ -237,11 +237,67 @@ Charge injected into a floating plate
 DAC settling with the preamplifier as load
    With the preamplifier and a StrongARM in reset on the top plates in place
    of a PMOS gate stand-in, dac_settle_lsb rose from 0.0005 to 0.17 LSB at
-   ss_hot (``dac``, schematic, both with the unit drivers). The top plate that
-   ends at -0.12 V turns its side of the lvt pair fully on, and the
-   preamplifier's inner nodes settle over several nanoseconds and pull the
-   top plate through the pair's gate capacitance. The row's 0.25 LSB holds at
-   every corner, with the least margin at ss_hot.
+   ss_hot (``dac``, schematic array, both with the unit drivers). With the
+   extracted array it reached 0.269 LSB at ss_hot, past the row's 0.25 LSB,
+   and 0.225 LSB at tt_hot_low_supply (``dac``, extracted CDAC, schematic
+   comparator and drivers).
+
+   The 16-unit step leaves top_n at -0.13 V, which puts the whole tail
+   current into one input device of the lvt pair at V_SG near 1.2 V. Its
+   drain, the diode-loaded output, rises to 1.04 V, and the tail follows it
+   20 mV higher, so the device sits deep in triode (V_SD 0.02 V against
+   V_DSAT 0.52 V). Its gate capacitance grows from 93 to 235 fF, all of it
+   to the tail and the output, while the output settles with a time
+   constant near 7 ns. At the decision instant the tail is still 5 mV below
+   its final value. We checked this in a copy of the ss_hot deck with a 0 V
+   source in series with each preamplifier input. Between 82 and 150 ns
+   1.06 fC came out of the N input, which moves top_n by 0.7 mV, about the
+   whole error. The P input, whose device is off, gave 0.004 fC.
+
+   Two back-to-back diode-connected NMOS (1/0.5 um, M11 and M12) now clamp
+   the preamplifier outputs. At balance they carry no current, so the gain,
+   the noise and the offset stay as they were. After the full-scale step at
+   ss_hot the high output stops at 0.95 V and the low one at 0.14 V (1.04 V
+   and 0 V before). The tail and both outputs still drift together with a
+   time constant of 6 to 7 ns, set by the load diodes, but that drift now
+   starts from a third of the size: 9 ns after the step the tail is 35 mV
+   from its final value, against 103 mV before. The charge out of the N
+   input between 82 and 150 ns fell to 0.23 fC. The clamp also keeps the
+   low output off vss, where the bleed used to starve it.
+
+   The first clamp was lvt. It held dac_settle_lsb to 0.078 LSB at worst
+   (tt_hot_low_supply), but it left the low output at 0.20 V. In an
+   evaluation that follows a full-scale decision that output drifts up by
+   20 mV, and the floating drain node of the latch input device that it
+   holds off rose with it, to 1.855 V against 1.839 V before (tt). The
+   ``comparator`` bench (schematic) read latch_vds_excess_v of 0.086 V at tt
+   (0.065 V before) and 0.090 V in the worst of five mismatch samples,
+   against 0.1 V, and a comparator_device_voltage margin of 0.010 V in that
+   sample. The standard-threshold clamp holds the low output 60 mV lower,
+   settles the DAC slightly better, and costs the latch less. We did not
+   try a smaller pair, which would cut the coupling only in proportion to
+   its area. ``dac`` (extracted CDAC) reads:
+
+   ======================  ======  =========  ============
+   corner                  before  lvt clamp  final clamp
+   ======================  ======  =========  ============
+   tt                      0.046   0.013      0.008
+   ss_cold                 0.014   0.005      0.002
+   ss_hot                  0.269   0.060      0.059
+   ff_hot                  0.066   0.039      0.020
+   ss_cold_passives_low    0.007   0.001      0.001
+   ff_hot_low_supply       0.164   0.076      0.048
+   ff_cold_passives_high   0.003   0.001      0.001
+   tt_cold_low_supply      0.014   0.001      0.002
+   tt_cold_high_supply     0.001   0.000      0.000
+   tt_hot_low_supply       0.225   0.078      0.060
+   tt_hot_high_supply      0.102   0.046      0.028
+   ======================  ======  =========  ============
+
+   The reference source resistance that the macro tolerates still holds at
+   2 kohm, now with less help from the preamplifier's pull: ``dac`` reads
+   0.144 LSB at tt and 0.185 LSB at ss_hot there, and 0.50 and 0.58 LSB at
+   3 kohm (``--at reference_ohms``, extracted CDAC, final clamp).
 
 References through 100 ohm
    The converter decks now feed vref and vcm_top through 100 ohm, as the
@@ -472,3 +528,33 @@ Latch devices above the limit
    at ff_hot, within the 0.15 LSB design target (0.157 before), and 0.076
    to 0.103 LSB at the other corners. ``offset`` reads a sigma of 3.55 mV at
    the converter input (30 samples at tt), as before.
+
+Clamp on the preamplifier outputs
+   The preamplifier outputs carry the clamp described under "DAC settling
+   with the preamplifier as load". The ``comparator`` bench (schematic)
+   gives the same headroom, overdrive, gain and decision time as before
+   within 0.03 ns and 0.03 in gain, and the latch pair's V_DS peak after a
+   full-scale decision rose by up to 0.014 V:
+
+   ==================  ==================  ===============  ============
+   corner              latch_vds_excess_v  stress_margin_v  preamp_gain
+   ==================  ==================  ===============  ============
+   tt                  0.065 -> 0.078      0.019 -> 0.021   4.95 -> 4.95
+   ss_cold             0.061 -> 0.062      0.029 -> 0.029   5.14 -> 5.12
+   ss_hot              0.061 -> 0.071      0.029 -> 0.029   4.82 -> 4.79
+   ff_hot              0.054 -> 0.051      0.016 -> 0.016   4.32 -> 4.32
+   tt_hot_high_supply  0.064 -> 0.078      0.018 -> 0.019   4.92 -> 4.92
+   tt_hot_low_supply   0.060 -> 0.070      0.033 -> 0.030   4.60 -> 4.60
+   ff_hot_low_supply   0.051 -> 0.059      0.032 -> 0.032   4.20 -> 4.20
+   ==================  ==================  ===============  ============
+
+   Over five mismatch samples at each of the four corners the worst figures
+   are a latch V_DS of vdd + 0.081 V (tt), a device-voltage margin of
+   0.015 V and a pair margin of 0.092 V (ff_hot), a latch overdrive of
+   0.173 V and a decision time of 7.15 ns (ss_cold), and a gain of 4.08,
+   with no wrong or unheld decision. ``noise`` reads 0.139 LSB rms at
+   ff_hot and 0.074 to 0.102 LSB at the other corners, ``memory`` at most
+   0.0073 mV. ``offset`` (30 samples at tt) gives a sigma of 2.88 mV at the
+   comparator input and 3.43 mV at the converter input. The two new devices
+   take their own draws from the seeded sequence, so every sample differs
+   from the earlier run, and 30 samples pin a sigma down only to about 13%.
