@@ -8,7 +8,8 @@ import pathlib
 import re
 import sys
 
-ROW = re.compile(r"^row (\S+), (met|missed|not measured|measured)(?: on the (\w+))?: (.*?)(?: \((at (?:most|least) [^)]*)\))?(?: at (\S+))?$")
+ROW = re.compile(r"^row (\S+), (met|missed|not measured|measured)(?: on the (\w+))?: (.*?)"
+                 r"(?: \((at (?:most|least) [^)]*|no limit)\))?(?: at (.*))?$")
 CORNERS = pathlib.Path(__file__).resolve().parent.parent / "benches" / "crossings.toml"
 
 INTRO = """\
@@ -53,7 +54,8 @@ def corners():
 
 
 def read_rows(folder):
-    found = []
+    """{(bench, row): (limit, {corner: cell text})} from one folder of logs."""
+    found = {}
     logs = sorted(pathlib.Path(folder).glob("*.log"))
     if not logs:
         raise SystemExit(f"no logs in {folder}")
@@ -61,17 +63,24 @@ def read_rows(folder):
         bench, corner = log.stem.split(".", 1)
         lines = [line for line in log.read_text().splitlines() if line.startswith("row ")]
         if not lines:
-            found.append((corner, bench, "(none)", "bench failed, no row printed", "", "no"))
+            found.setdefault((bench, "(none)"), ("", {}))[1][corner] = "**bench failed**"
         for line in lines:
             match = ROW.match(line)
             if not match:
                 raise SystemExit(f"{log}: can't read '{line}'")
-            name, state, _, figure, limit, _ = match.groups()
-            held = {"met": "yes", "measured": "no limit", "missed": "**no**",
-                    "not measured": "**not measured**"}[state]
-            found.append((corner, bench, name, figure, limit or "", held))
-    order = [corner[0] for corner in corners()]
-    found.sort(key=lambda row: (order.index(row[0]) if row[0] in order else 99, row[1]))
+            name, state, _, figure, limit, where = match.groups()
+            where = where or ""
+            # Rows with their own supply or temperature belong to the signed-off corners
+            if "temp=" in where or "vdd=" in where:
+                continue
+            figure = figure.split(" ")[0]
+            value = float(figure)
+            cell = f"{value:.3g}"
+            if "sample" in where:
+                cell += " (worst sample)"
+            if state in ("missed", "not measured"):
+                cell = f"**{cell if state == 'missed' else 'not measured'}, missed**"
+            found.setdefault((bench, name), (limit or "no limit", {}))[1][corner] = cell
     return found
 
 
@@ -89,12 +98,16 @@ def main(output, runs):
         corner_lines.append("   * - " + row[0])
         corner_lines.extend("     - " + cell for cell in row[1:])
     parts = [INTRO.format(corners="\n".join(corner_lines))]
+    names = [corner[0] for corner in corners()]
     for run in runs:
         label, folder = run.split(":", 1)
         heading = label.strip()
         parts.append(heading + "\n" + "-" * len(heading) + "\n")
-        header = ("Corner", "Bench", "Row", "Figure", "Limit", "Held")
-        parts.append(table([header] + read_rows(folder), "22 10 24 18 14 8") + "\n")
+        found = read_rows(folder)
+        header = ["Bench", "Row", "Limit"] + [name.replace("_", " ") for name in names]
+        body = [[bench, row, limit] + [cells.get(name, "") for name in names]
+                for (bench, row), (limit, cells) in found.items()]
+        parts.append(table([header] + body, "8 16 10" + " 9" * len(names)) + "\n")
     pathlib.Path(output).write_text("\n".join(parts))
 
 
