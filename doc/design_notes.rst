@@ -558,3 +558,14 @@ Clamp on the preamplifier outputs
    comparator input and 3.43 mV at the converter input. The two new devices
    take their own draws from the seeded sequence, so every sample differs
    from the earlier run, and 30 samples pin a sigma down only to about 13%.
+
+Output reset PMOS at the fast cold crossing (open)
+   At the range crossing ff, -40 C and 1.98 V with high passives, the
+   StrongARM output reset PMOS (M7, M8) reaches 2.078 V gate to drain in
+   the nominal run and 2.0803 V in one of five mismatch samples, 0.3 mV
+   over vdd + 0.1 V (``signoff sim benches/crossings.toml comparator
+   --corner ff_cold_passives_high``, schematic). As at ff_hot, the
+   outputs are kicked above vdd at the reset edge while the kit NOR that
+   drives latch_clk dips below vss. The four signed-off corners and the
+   hot crossings hold, with 0.015 V of margin at worst. It is not mended
+   yet and stands in signoff/pending.

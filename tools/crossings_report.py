@@ -38,7 +38,25 @@ stress (bootstrap_switch and plate_driver), dac (cdac_array, plate_driver and
 top_reset), comparator and noise (preamp and strongarm). Every row of
 signoff/hogbit.toml that the bench prints is judged at the crossing with its
 own limit. This file is written by ``tools/crossings_report.py`` from the run
-logs; edit the script, not the tables.
+logs; edit the script, not the tables. Every figure below comes from the
+schematic of each block, with the CDAC extracted from its layout in the
+second run. A sample figure is the worst of the five fixed-seed mismatch
+samples that the comparator's own rows carry.
+
+The first build ran the crossings before the repairs of the corners. Its
+StrongARM input pair reached 0.13 to 0.16 V above vdd at 85 C with the
+typical process at both supply ends and with the fast process at 1.62 V.
+The latch was mended (see the design notes, "Latch pair drain-source above
+the limit" and "Latch devices above the limit"), and those three cases stay
+in signoff/hogbit.toml as the rows latch_device_voltage_hot_typical,
+latch_device_voltage_fast_low_supply and their comparator_device_voltage
+twins. The second run, after the repairs, holds every row at every crossing
+but one. At ff, -40 C and 1.98 V with high passives, the StrongARM output
+reset PMOS reaches 2.0803 V gate to drain in one mismatch sample,, 0.3 mV
+over vdd + 0.1 V (0.0025 V of margin in the nominal run). It is not mended
+yet and stands in signoff/pending. The settle and stress runs of the second
+table were made before the last two comparator changes, which neither bench
+contains; dac, comparator and noise were run after them.
 """
 
 
