@@ -52,7 +52,7 @@ in signoff/hogbit.toml as the rows latch_device_voltage_hot_typical,
 latch_device_voltage_fast_low_supply and their comparator_device_voltage
 twins. The second run, after the repairs, holds every row at every crossing
 but one. At ff, -40 C and 1.98 V with high passives, the StrongARM output
-reset PMOS reaches 2.0803 V gate to drain in one mismatch sample,, 0.3 mV
+reset PMOS reaches 2.0803 V gate to drain in one mismatch sample, 0.3 mV
 over vdd + 0.1 V (0.0025 V of margin in the nominal run). It is not mended
 yet and stands in signoff/pending. The settle and stress runs of the second
 table were made before the last two comparator changes, which neither bench
