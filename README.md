@@ -91,18 +91,26 @@ inputs. The macro has no decoupling of its own on vref. Each plate settles
 through the source resistance, and the vref pin dips by 0.10 to 0.17 V for
 a nanosecond or two after the first MSB step, well before the latch fires.
 A capacitor on the pin would only stretch that recovery to the source
-resistance times its value. The macro tolerates a reference source
-resistance of 2 kohm: the `dac` testbench (schematic) holds dac_settling (0.25 LSB within
-31 ns) up to 2 kohm at tt (0.045 LSB) and ss_hot (0.027 LSB), and misses
-it at 3 kohm at tt (0.254 LSB) and 5 kohm (0.99 LSB). The run was
+resistance times its value.
+
+The macro tolerates a reference source resistance of 2 kohm. The `dac`
+testbench (extracted CDAC, the preamplifier and a StrongARM on the top
+plates) holds dac_settling, 0.25 LSB within 31 ns, up to 2 kohm:
+
+| Source resistance | tt | ss_hot |
+|---|---|---|
+| 2 kohm | 0.144 LSB | 0.185 LSB |
+| 3 kohm | 0.50 LSB | 0.58 LSB |
+
+The runs were
 
 ```
-signoff sim signoff/hogbit.toml dac --corner tt --at reference_ohms=100,1000,2000,3000,5000,10000
+signoff sim signoff/hogbit.toml dac --corner tt --at reference_ohms=2000,3000
+signoff sim signoff/hogbit.toml dac --corner ss_hot --at reference_ohms=2000,3000
 ```
 
-and the same at ss_hot up to 3 kohm. The converter testbenches take the
-same `reference_ohms` parameter. No converter testbench has been run above
-100 ohm yet.
+The converter testbenches take the same `reference_ohms` parameter, but
+none has been run above 100 ohm yet.
 
 The planted fault `bootstrap_unboosted` (the boost capacitor's bottom plates
 tied to vss) is caught by the settling row at every corner.
