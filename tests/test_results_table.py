@@ -27,9 +27,9 @@ def test_table_takes_worst_sample_and_least_margin():
     text = results_table.table(os.path.join(CASES, "rows.toml"), os.path.join(CASES, "values.csv"))
     cells = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
              for line in text.splitlines()[2:]}
-    # limit, tt, ss_cold, ss_hot, ff_hot, least margin, samples
-    assert cells["gain"] == ["at least 3", "4", "", "", "3.2", "0.2", ""]
-    assert cells["noise"] == ["at most 0.25 LSB", "0.2", "", "", "0.15", "0.05", "2"]
+    # bench, limit, tt, ss_cold, ss_hot, ff_hot, least margin, samples
+    assert cells["gain"] == ["amp", "at least 3", "4", "", "", "3.2", "0.2", ""]
+    assert cells["noise"] == ["amp", "at most 0.25 LSB", "0.2", "", "", "0.15", "0.05", "2"]
 
 
 def test_garbled_value_fails():

@@ -74,8 +74,8 @@ def read_values(path):
 def table(config, values_path, corners=("tt", "ss_cold", "ss_hot", "ff_hot")):
     rows = load_rows(config)
     values = read_values(values_path)
-    lines = ["| Row | Limit | " + " | ".join(corners) + " | Least margin | Samples |",
-             "|---|---|" + "---|" * len(corners) + "---|---|"]
+    lines = ["| Row | Bench | Limit | " + " | ".join(corners) + " | Least margin | Samples |",
+             "|---|---|---|" + "---|" * len(corners) + "---|---|"]
     for name, spec in rows.items():
         if name not in values:
             continue
@@ -96,7 +96,8 @@ def table(config, values_path, corners=("tt", "ss_cold", "ss_hot", "ff_hot")):
         least_text = "" if math.isnan(least) else f"{least:.3g}"
         if spec.get("stretch"):
             least_text += " (stretch)"
-        lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(cells)
+        bench = spec["figure"].split(".")[0]
+        lines.append(f"| {name} | {bench} | {limit_text(spec)} | " + " | ".join(cells)
                      + f" | {least_text} | {samples if samples > 1 else ''} |")
     return "\n".join(lines)
 
