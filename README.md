@@ -22,67 +22,128 @@ array. Its main figure is SNDR after calibration.
 
 ## Results
 
-Every figure below comes from the `signoff run` of `make check` on a clean
-clone (8 cores), with each analog block as transistors from its schematic,
-except the two rows that name the extracted CDAC. Those ran with the drawn
-array's capacitance extraction, by `signoff sim` one corner at a time, and
-not yet in a whole CI run. Every bench that holds the array (settle, dac,
-aperture, hold and the whole-converter benches) now simulates its
-extraction; of those only staircase, msb_weight and hold at tt have been
-rerun, and the other figures below predate the drawn array. Corner figures
-are the worst of tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and
-ff_hot (1.98 V, 85 C).
+Every figure in this section comes from one `.ci/run` on a clean clone of
+commit 9193d94 (8 cores), unless it names another run. Each analog block is
+transistors from its schematic, with junction areas and wire estimates,
+except the CDAC array, which every bench simulates as Magic's capacitance
+extraction of its drawn layout (signoff's "met on the schematic" refers to
+the other blocks). The specification holds the typical staircase on the
+schematic; once the array is drawn signoff simulates its extraction in every
+bench, so staircase_typical now runs on the extracted array too. Corners are
+tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot
+(1.98 V, 85 C). A row with samples is the worst of that many fixed-seed
+mismatch samples at each corner; the margin is the least distance to the
+limit over the corners. The table is printed by
+`tools/results_table.py signoff/hogbit.toml build/signoff/hogbit/spec/values.csv`.
 
-| Row | Limit | Figure | Corner | View | Run | Status |
-|---|---|---|---|---|---|---|
-| staircase_typical | at most 2 LSB | 1.14 LSB (0.57 LSB before the array was drawn) | tt | extracted CDAC | staircase | met |
-| staircase_corners | at most 3 LSB | 1.14 LSB | tt, ff_hot | extracted CDAC | staircase | met |
-| msb_weight | at most 1 LSB | 0.67 LSB | ss_hot | extracted CDAC | msb_weight | met |
-| settling | at most 0.25 LSB | 0.0046 LSB | ff_hot | schematic | settle | met |
-| comparator_noise | at most 0.25 LSB rms | 0.168 LSB rms | ff_hot | schematic, estimate from .noise | noise | met |
-| comparator_noise_stretch | at most 0.18 LSB rms | 0.168 LSB rms | ff_hot | schematic, estimate from .noise | noise | met (stretch) |
-| comparator_offset | stretch, no limit | sigma 2.92 mV | tt, 30 samples | schematic | offset | printed |
-| power_analog | at most 0.7 mW | 0.115 mW | tt | schematic | staircase | met |
-| power_logic | at most 0.7 mW | none | | | flow | pending, flow not built |
-| power_total_mw (goal) | at most 0.7 mW | none | | | staircase, flow | pending, flow not built |
-| sndr | at least 57 dB | none | | model | sndr | pending, model not built |
-| calibration_gain | stretch, at least 8 dB | none | | model | sndr | pending, model not built |
-| model_agreement | at most 1 LSB | none | | model against schematic | staircase | pending, model not built |
-| logic_bench, logic_reset | 0 | none | | | logic | pending, not built |
-| flow_slack_slow, flow_slack_fast, flow_violations | slack at least 0, no violation | none | | | flow | pending, not built |
+| Row | Bench | Limit | tt | ss_cold | ss_hot | ff_hot | Least margin | Samples |
+|---|---|---|---|---|---|---|---|---|
+| staircase_typical | staircase | at most 2 LSB | 0.5706 |  |  |  | 1.43 |  |
+| staircase_corners | staircase | at most 3 LSB | 0.5706 | 0.5706 | 1.142 | 0.5706 | 1.86 |  |
+| msb_weight | msb_weight | at most 1 LSB | 0.178 | 0.1371 | 0.3781 | 0.1933 | 0.622 |  |
+| settling | settle | at most 0.25 LSB | 5.107e-05 | 5.199e-05 | 0.0002071 | 0.004624 | 0.245 |  |
+| comparator_noise | noise | at most 0.25 LSB rms | 0.09636 | 0.07448 | 0.1017 | 0.1394 | 0.111 |  |
+| comparator_noise_stretch | noise | at most 0.18 LSB rms | 0.09636 | 0.07448 | 0.1017 | 0.1394 | 0.0406 (stretch) |  |
+| comparator_offset | offset | none mV | 3.426 |  |  |  |  (stretch) |  |
+| power_analog | staircase | at most 0.7 mW | 0.1197 |  |  |  | 0.58 |  |
+| device_voltage | stress | at least 0 V | 0.03419 | 0.02293 | 0.03402 | 0.0371 | 0.0229 |  |
+| switch_turn_off | stress | at most 0.5 ns | 0.2054 | 0.2811 | 0.2914 | 0.1562 | 0.209 |  |
+| dac_settling | dac | at most 0.25 LSB | 0.0083 | 0.001821 | 0.0586 | 0.02027 | 0.191 |  |
+| bridge_low_conversion | dac | at least -0.3 V | -0.09598 | -0.09835 | -0.09787 | -0.09304 | 0.202 |  |
+| comparator_pair_headroom | comparator | at least 0.05 V | 0.3005 | 0.4905 | 0.2887 | 0.1122 | 0.0622 |  |
+| comparator_tail_headroom | comparator | at least 0.05 V | 0.3749 | 0.1506 | 0.2637 | 0.5793 | 0.101 |  |
+| latch_overdrive | comparator | at least 0.15 V | 0.3102 | 0.1949 | 0.2949 | 0.4269 | 0.0449 |  |
+| preamp_gain | comparator | at least 3 | 4.954 | 5.121 | 4.791 | 4.32 | 1.32 |  |
+| decision_time | comparator | at most 15 ns | 3.968 | 6.408 | 5.927 | 3.073 | 8.59 |  |
+| comp_held | comparator | at most 0 | 0 | 0 | 0 | 0 | 0 |  |
+| comparator_decisions | comparator | at most 0 | 0 | 0 | 0 | 0 | 0 |  |
+| latch_device_voltage | comparator | at most 0.1 V | 0.07781 | 0.06151 | 0.07055 | 0.05125 | 0.0222 |  |
+| comparator_device_voltage | comparator | at least 0 V | 0.0207 | 0.02917 | 0.02866 | 0.01623 | 0.0162 |  |
+| comparator_memory | memory | at most 0.1 mV | 0.007203 | 0.007284 | 0.007224 | 0.007124 | 0.0927 |  |
+| comparator_pair_headroom_mismatch | comparator | at least 0.05 V | 0.2792 | 0.4675 | 0.2667 | 0.09202 | 0.042 | 5 |
+| comparator_tail_headroom_mismatch | comparator | at least 0.05 V | 0.3657 | 0.1413 | 0.2544 | 0.5698 | 0.0913 | 5 |
+| latch_overdrive_mismatch | comparator | at least 0.15 V | 0.2904 | 0.1734 | 0.2744 | 0.4082 | 0.0234 | 5 |
+| preamp_gain_mismatch | comparator | at least 3 | 4.874 | 5.007 | 4.73 | 4.079 | 1.08 | 5 |
+| decision_time_mismatch | comparator | at most 15 ns | 4.213 | 7.149 | 6.332 | 3.198 | 7.85 | 5 |
+| comp_held_mismatch | comparator | at most 0 | 0 | 0 | 0 | 0 | 0 | 5 |
+| comparator_decisions_mismatch | comparator | at most 0 | 0 | 0 | 0 | 0 | 0 | 5 |
+| latch_device_voltage_mismatch | comparator | at most 0.1 V | 0.08137 | 0.06334 | 0.07401 | 0.05862 | 0.0186 | 5 |
+| comparator_device_voltage_mismatch | comparator | at least 0 V | 0.01833 | 0.025 | 0.02599 | 0.01477 | 0.0148 | 5 |
+| aperture | aperture | at most 1 LSB | 0 | 0 | 0 | 0 | 1 |  |
+| bridge_low_calibration | hold | at least -0.3 V | -0.0878 | -0.087 | -0.0854 | -0.0861 | 0.212 |  |
+| hold_1r_weight | hold | at most 1 LSB | 0.0243 | 0.0504 | 0.0504 | 0.1166 | 0.883 |  |
+| top_low_conversion | hold | at least -0.3 V | -0.1357 | -0.1708 | -0.1431 | -0.1028 | 0.129 |  |
+| top_low_calibration | hold | at least -0.3 V | -0.1273 | -0.1455 | -0.2121 | -0.0823 | 0.0879 |  |
+| bridge_high_calibration | hold | at least 0 V | 0.9076 | 0.706 | 0.6894 | 1.085 | 0.689 |  |
+| latch_device_voltage_hot_typical | comparator | at most 0.1 V | 0.07785 |  |  |  | 0.0222 | 2 |
+| latch_device_voltage_fast_low_supply | comparator | at most 0.1 V |  |  |  | 0.05915 | 0.0408 |  |
+| comparator_device_voltage_hot_typical | comparator | at least 0 V | 0.01878 |  |  |  | 0.0188 | 2 |
+| comparator_device_voltage_fast_low_supply | comparator | at least 0 V |  |  |  | 0.03206 | 0.0321 |  |
 
-The project's own rows, from the plan's budgets and the review cases:
+comparator_offset is the sigma of 30 samples at tt, in mV at the converter
+input, about 2.9 mV at the comparator input with alpha near 0.84 at tt,
+against the plan's 4 mV budget.
+comparator_noise is an estimate from .noise, since ngspice has no periodic
+noise analysis. The rows with `_hot_typical` and `_fast_low_supply` run at
+the range crossings where the first build failed (85 C at both supply ends
+with the typical process, 1.62 V with the fast process; see
+doc/crossings.rst).
 
-| Row | Limit | Figure | Corner | Run | Status |
-|---|---|---|---|---|---|
-| aperture | at most 1 LSB | 0 LSB | all | aperture | met |
-| switch_turn_off | at most 0.5 ns | 0.29 ns | ss_hot | stress | met |
-| device_voltage | margin at least 0 V | 0.023 V | ss_cold | stress | met |
-| dac_settling | at most 0.25 LSB | 0.171 LSB | ss_hot | dac | met |
-| bridge_low_conversion | at least -0.3 V | -0.10 V | ss_cold | dac | met |
-| bridge_low_calibration | at least -0.3 V | -0.095 V | tt | hold | met |
-| hold_1r_weight | at most 1 LSB | 0.87 LSB | ss_hot | hold | met |
-| top_low_conversion | at least -0.3 V | -0.169 V | ss_cold | hold | met |
-| top_low_calibration | at least -0.3 V | -0.211 V | ss_hot | hold | met |
-| bridge_high_calibration | margin to vdd + 0.1 V at least 0 V | 0.67 V | ss_hot | hold | met |
-| comparator_pair_headroom | at least 0.05 V | 0.070 V | ff_hot | comparator | met |
-| comparator_tail_headroom | at least 0.05 V | 0.150 V | ss_cold | comparator | met |
-| latch_overdrive | at least 0.15 V | 0.164 V | ss_cold | comparator | met |
-| preamp_gain | at least 3 | 3.42 | ff_hot | comparator | met |
-| decision_time | at most 15 ns | 5.5 ns | ss_cold | comparator | met |
-| comp_held, comparator_decisions | 0 | 0 | all | comparator | met |
-| comparator_memory | at most 0.1 mV | 0.0073 mV | ss_cold | memory | met |
-| latch_device_voltage | at most 0.1 V above vdd | 0.176 V | ff_hot | comparator | missed, pending |
+The thinnest margins, and why they stand:
 
-The rows of the plate drivers and the reference path (device_voltage,
-dac_settling, bridge_low_conversion, the five hold rows, aperture at tt and
-ss_cold, the staircase at tt and ss_cold, and msb_weight at tt, 0.50 LSB as
-before) were rerun after the plate-driver change with `signoff sim`, one
-bench and corner at a time, and not yet in a whole run. The staircase at tt now reads 0.71 LSB, because the
-level at 446.17 converts to 445 where it converted to 446 before. That level
-and the one at 51.2 sit within about 0.2 LSB of a code edge and follow the
-deck's time step (see the design notes). At ss_cold the staircase still
-reads 0.57 LSB.
+- device_voltage, 0.023 V at ss_cold: set by the bootstrapped switch's link
+  devices, not by the plate drivers (the driver's worst is 2.037 V against
+  2.08 V at ff_hot).
+- comparator_device_voltage, 0.015 V at ff_hot in the worst mismatch sample:
+  set by the StrongARM output reset PMOS, gate to drain, at the reset edge.
+  At the crossing ff, -40 C, 1.98 V with high passives it is 0.3 mV over in
+  one sample (signoff/pending).
+- latch_overdrive, 0.023 V at ss_cold in the worst sample, and
+  comparator_pair_headroom, 0.042 V at ff_hot in the worst sample: both
+  follow the preamplifier's load V_GS, which pulls them in opposite
+  directions. The loads and the latch pair are both lvt devices at L = 2 um,
+  so the latch input tracks its own threshold.
+- top_low_calibration, 0.088 V at ss_hot: the lowest top plate in the 1r
+  calibration pair, after the plate drivers were balanced (it was -0.35 to
+  -0.39 V in the first build).
+
+The staircase codes at tt depend on the run: two of the eight levels (51.2
+and 446.17) sit within about 0.2 LSB of a code edge and follow the time
+step and small reference transients, so error_lsb reads 0.57, 0.71 or
+1.14 LSB in runs of the same circuit (see doc/design_notes.rst, "Staircase
+levels on a code edge"). The ss_hot figure of staircase_corners, 1.14 LSB,
+has the same cause.
+
+Rows that are not built yet, all in signoff/pending: sndr and
+calibration_gain (the model), model_agreement (the staircase prints no
+agree_lsb without the model), logic_bench and logic_reset, the three flow
+rows, power_logic and the power_total_mw goal (the analog part is 0.12 mW
+at tt).
+
+The planted fault `bootstrap_unboosted` (the boost capacitor's bottom plates
+tied to vss) is caught by the settling row, and `cdac_unit_wrong_bit` by
+LVS of the drawn array.
+
+## CI time
+
+The clean-clone `.ci/run` of commit 9193d94 took 8 min 44 s on 8 cores
+(60 minutes of CPU), within the 30-minute aim. By report.json:
+
+| Configuration | Check | Seconds |
+|---|---|---|
+| cdac | drc | 4.0 |
+| cdac | lvs | 0.8 |
+| cdac | pex | 0.8 |
+| cdac | spec | 1.6 |
+| cdac | faults | 1.8 |
+| hogbit | spec | 467 |
+| hogbit | faults | 8.7 |
+
+The build and the unit tests took about a minute. On 2 cores, 60 minutes
+of CPU spread evenly would take about 35 minutes, within the plan's 100;
+that was not run. The longest benches are the staircase and the
+whole-converter benches (aperture, msb_weight, hold), then the comparator
+with its five mismatch samples at each corner.
 
 ## Reference inputs
 
@@ -111,17 +172,6 @@ signoff sim signoff/hogbit.toml dac --corner ss_hot --at reference_ohms=2000,300
 
 The converter testbenches take the same `reference_ohms` parameter, but
 none has been run above 100 ohm yet.
-
-The planted fault `bootstrap_unboosted` (the boost capacitor's bottom plates
-tied to vss) is caught by the settling row at every corner.
-
-The whole CI run took 14 minutes on 8 cores (92 minutes of CPU): the `spec`
-check took 756 s and `faults` 11 s by report.json, and the build and unit
-tests about a minute. That is within the 30-minute aim. It was not run on 2
-cores; spread evenly, 92 minutes of CPU would take about 50 minutes there,
-within 100. The longest runs are the staircase (about 9 minutes a corner
-while the other benches share the machine, over the plan's 6-minute
-budget), then aperture, msb_weight and hold at 3 to 4 minutes a corner.
 
 ## CDAC layout
 
@@ -174,8 +224,9 @@ currents into probe sources. Figures from `signoff run signoff/cdac.toml`
 | lsb_top_coupling (an LSB-segment or lift plate into a top plate) | at most 0.1 fF | 0.042 fF | all |
 | lift_balance (lift_p into top_p less lift_n into top_n) | at most 0.1 fF | 0.015 fF | all |
 
-By report.json, DRC takes 4 s, LVS 1 s, extraction 1 s and the layout fault
-2 s. The planted fault `cdac_unit_wrong_bit` wires one unit of the 8-unit
+signoff/cdac.toml includes no locked limits file, so these rows are the
+project's own, taken from the plan's layout budgets. By report.json, DRC
+takes 4 s, LVS 1 s, extraction 1 s and the layout fault 2 s. The planted fault `cdac_unit_wrong_bit` wires one unit of the 8-unit
 capacitor to the 4-unit capacitor's track, and LVS reports 7 and 5 units
 where the schematic has 8 and 4.
 
