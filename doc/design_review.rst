@@ -221,8 +221,8 @@ R16 to R27 come from the review of the first whole-converter build.
      - low
      - Each deck measures alpha in an AC run on the real array, the
        top-plate reset switches and the comparator input, and prints it.
-     - ``noise`` and ``offset`` print ``alpha`` at every corner (0.773 at
-       ff_hot to 0.869 at ss_cold, schematic array); ``tests/test_decks.py``
+     - ``noise`` and ``offset`` print ``alpha`` at every corner (0.772 at
+       ff_hot to 0.864 at ss_cold in the CI run, extracted array); ``tests/test_decks.py``
        checks the deck's arithmetic on a small known array.
    * - R22
      - The converter decks drove vref and vcm_top from ideal sources, and
@@ -254,7 +254,8 @@ R16 to R27 come from the review of the first whole-converter build.
        MSB capacitors, so msb_weight read exactly half a step.
      - note
      - None; the extracted array's parasitics make the residue arbitrary.
-     - ``msb_weight`` on the extracted array at every corner.
+     - ``msb_weight`` on the extracted array at every corner: 0.14 to
+       0.38 LSB in the CI run, no longer a fixed half step.
    * - R26
      - The CDAC schematic was written by a generator script.
      - low
