@@ -336,6 +336,8 @@ Sequencer out of reset with wrong codes at ss_hot
    was cut from 2 ns to 0.1 ns, and the deck read 0.37 LSB with a 0.001 ohm
    reference (``--at reference_ohms=0.001``). The row's 1 LSB holds, so the
    step stays at 2 ns, which keeps the staircase within its time budget.
+   With the extracted array and the final comparator, the clean-clone CI
+   run reads 0.05 LSB at ss_hot and 0.12 LSB at worst (ff_hot).
 
 Staircase levels on a code edge
    Two staircase levels at tt convert within about 0.2 LSB of a code edge,
