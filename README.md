@@ -238,8 +238,8 @@ after the other, and ends with each row's figure. A row whose part is not
 built yet (it stands in `signoff/pending`, such as model_agreement) is
 reported as not measured yet; a bench that crashed or printed no figure is
 reported as failed, and the target then exits non-zero. The logs are in
-`build/tt/`. On a fresh clone it ran all eleven benches in 13.5 minutes
-(21 minutes of CPU) on the 8-core build machine.
+`build/tt/`. On a fresh clone it ran all eleven benches in 12 minutes
+(19 minutes of CPU) on the 8-core build machine, with no failure.
 
 The test command, which CI runs, is
 
