@@ -95,7 +95,15 @@ layout: all
 	signoff run signoff/cdac.toml
 	$(PYTHON_EXE) tools/draw_cdac.py build/gds/cdac_array.gds --png doc/cdac_array.png
 
-cal sndr:
+# Full calibration on transistors, one pair a weight, then a mid-scale conversion.
+# SEED=S runs two mismatch draws of that seed in place of the nominal circuit.
+CORNER ?= tt
+CAL_OUT := build/cal/$(CORNER)$(if $(SEED),_seed$(SEED))
+
+cal: all
+	signoff sim benches/cal.toml cal --corner $(CORNER) $(if $(SEED),--samples 2 --seed $(SEED) -j 2,--samples 0) --out $(CAL_OUT)
+
+sndr:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -240,3 +240,35 @@ def calibration_pair(env, time, waves, cal_bit):
     measured = measure.calibrated_weight(code_up, code_down)
     expected = (weights_p[cal_bit] + weights_n[cal_bit]) / 2
     return code_up, code_down, measured, expected
+
+
+def calibration_reads(index):
+    """Read times of the up and down searches of weight index (0 is 1r)."""
+    return READ_UP + 2 * index * FRAME, READ_DOWN + 2 * index * FRAME
+
+
+def calibration_weights(time, waves, vdd, pairs):
+    """Weights and offset from the DAC codes, in the sequencer's own arithmetic.
+
+    Each weight is weighed with the lower weights measured before it; the LSB
+    segment counts at its raw values. Returns the rows and the offset.
+    """
+    raw = [1.0, 2.0, 4.0, 8.0, 16.0, 16.0]
+    weights = raw + [0.0] * 6
+    rows, offset = [], None
+    for index in range(pairs):
+        bit = 6 + index
+        read_up, read_down = calibration_reads(index)
+        if measure.sample_at(time, waves["cal_busy"], read_up) < 0.5:
+            raise MeasureError(f"the sequencer was not calibrating at the weight of bit {bit}")
+        up_bits = logic_levels(time, waves, DAC_P, read_up, vdd)[::-1]
+        down_bits = logic_levels(time, waves, DAC_N, read_down, vdd)[::-1]
+        if up_bits[bit] != 1 or down_bits[bit] != 1:
+            raise MeasureError(f"bit {bit} was not switched high in its frames")
+        code_up = measure.search_code(weights, up_bits, range(bit), 0)
+        code_down = measure.search_code(weights, down_bits, range(bit), 0)
+        weights[bit] = measure.calibrated_weight(code_up, code_down)
+        if index == 0:
+            offset = (code_up - code_down) / 2
+        rows.append((bit, code_up, code_down, weights[bit]))
+    return rows, offset

@@ -51,3 +51,61 @@ def test_reference_ohms():
     for text in ("", "ohms", "0", "-100", "nan", "inf"):
         with pytest.raises(MeasureError):
             bench.reference_ohms(text)
+
+
+def calibration_waves(searches, busy=True, vdd=1.8):
+    """DAC levels at each read instant of a calibration: searches lists, per weight,
+    the lower bits that the up and the down search leave low."""
+    reads = []
+    for index, (up_low, down_low) in enumerate(searches):
+        bit = 6 + index
+        read_up, read_down = bench.calibration_reads(index)
+        up = {b: int(b not in up_low) for b in range(12)}
+        down = {b: int(b not in down_low) for b in range(12)}
+        up.update({b: 0 for b in range(bit + 1, 12)})
+        down.update({b: 0 for b in range(bit + 1, 12)})
+        reads.append((read_up, up, down))
+        reads.append((read_down, up, down))
+    time = np.array([0.0] + [when for when, _, _ in reads] + [reads[-1][0] + 1e-6])
+    waves = {"cal_busy": np.full(time.size, vdd if busy else 0.0)}
+    for bit in range(12):
+        waves[f"dac_p{bit}"] = np.array([0.0] + [vdd * up[bit] for _, up, _ in reads] + [0.0])
+        waves[f"dac_n{bit}"] = np.array([0.0] + [vdd * down[bit] for _, _, down in reads] + [0.0])
+    return time, waves
+
+
+def test_calibration_weights_known_pair():
+    # 1r: up leaves 16 + 16 + 1 low (33), down leaves 16 + 8 + 4 + 2 + 1 (31)
+    time, waves = calibration_waves([({5, 4, 0}, {5, 3, 2, 1, 0})])
+    rows, offset = bench.calibration_weights(time, waves, 1.8, 1)
+    assert rows[0][:3] == (6, 33.0, 31.0)
+    assert rows[0][3] == pytest.approx(32.5)
+    assert offset == pytest.approx(1.0)
+
+
+def test_calibration_weights_offset_sign_follows_the_frames():
+    time, waves = calibration_waves([({5, 3, 2, 1, 0}, {5, 4, 0})])
+    _, offset = bench.calibration_weights(time, waves, 1.8, 1)
+    assert offset == pytest.approx(-1.0)
+
+
+def test_calibration_weights_use_the_measured_lower_weight():
+    # The second weight counts 1r at its measured 32.5, not at a raw 32
+    time, waves = calibration_waves([({5, 4, 0}, {5, 3, 2, 1, 0}), ({6}, {6, 0})])
+    rows, _ = bench.calibration_weights(time, waves, 1.8, 2)
+    assert rows[1][1] == pytest.approx(32.5)
+    assert rows[1][2] == pytest.approx(33.5)
+    assert rows[1][3] == pytest.approx(33.5)
+
+
+def test_calibration_weights_refuse_an_idle_sequencer():
+    time, waves = calibration_waves([({5, 4, 0}, {5, 3, 2, 1, 0})], busy=False)
+    with pytest.raises(MeasureError):
+        bench.calibration_weights(time, waves, 1.8, 1)
+
+
+def test_calibration_weights_refuse_a_bit_between_levels():
+    time, waves = calibration_waves([({5, 4, 0}, {5, 3, 2, 1, 0})])
+    waves["dac_p2"][1] = 0.9
+    with pytest.raises(MeasureError):
+        bench.calibration_weights(time, waves, 1.8, 1)
