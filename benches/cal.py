@@ -41,10 +41,10 @@ def main():
     area, bias = measure.kit_mim_parameters(header, os.environ.get("PDK_ROOT", "/opt/pdk"))
     capacitors = measure.subckt_capacitors(open(env.netlist).read(), "cdac_array", area, bias)
     unit = area * (4 + bias * 1e6) ** 2
-    netlist_p = measure.cdac_weights(capacitors, "p", unit)
-    netlist_n = measure.cdac_weights(capacitors, "n", unit)
+    netlist_p = measure.in_lsb_steps(measure.cdac_weights(capacitors, "p", unit))
+    netlist_n = measure.in_lsb_steps(measure.cdac_weights(capacitors, "n", unit))
 
-    print("# bit  c_up     c_down   weight   netlist (nominal units)")
+    print("# bit  c_up     c_down   weight   netlist (nominal capacitors, in LSB-segment steps)")
     for bit, code_up, code_down, weight in rows:
         netlist = (netlist_p[bit] + netlist_n[bit]) / 2
         print(f"# {bit:3d}  {code_up:7.3f}  {code_down:7.3f}  {weight:7.3f}  {netlist:7.3f}")

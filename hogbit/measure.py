@@ -281,6 +281,20 @@ def cdac_weights(capacitors, side, unit):
     return weights
 
 
+def in_lsb_steps(weights):
+    """Weights rescaled so that the six LSB-segment bits sum to their raw 47 steps.
+
+    The sequencer counts the LSB segment at 1, 2, 4, 8, 16 and 16, so a
+    calibrated MSB weight comes out in that segment's own steps.
+    """
+    if len(weights) != 12:
+        raise MeasureError(f"{len(weights)} weights, not 12")
+    segment = math.fsum(weights[:6])
+    if not segment > 0:
+        raise MeasureError("the LSB segment has no capacitance")
+    return [weight * 47.0 / segment for weight in weights]
+
+
 def search_code(weights, final_bits, bits_searched, kept_level):
     """Sum of the weights of searched bits that the search left at kept_level."""
     if len(final_bits) != len(weights):

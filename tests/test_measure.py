@@ -261,3 +261,18 @@ def test_clock_rise_counts_the_first_edge_as_rise_one():
     assert bench.clock_rise(0, 1) == pytest.approx(63.5e-9)
     assert bench.clock_rise(1, 3) == pytest.approx(1188.5e-9)
     assert bench.clock_rise(2, 0) - bench.clock_rise(1, 0) == pytest.approx(1e-6)
+
+
+def test_in_lsb_steps_rescales_to_the_segment():
+    weights = [1.1, 2.2, 4.4, 8.8, 17.6, 17.6, 35.0, 35.0, 70.0, 140.0, 280.0, 560.0]
+    steps = measure.in_lsb_steps(weights)
+    assert steps[0] == pytest.approx(1.0)
+    assert steps[6] == pytest.approx(35.0 / 1.1)
+    assert sum(steps[:6]) == pytest.approx(47.0)
+
+
+def test_in_lsb_steps_refuses_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.in_lsb_steps([1.0] * 11)
+    with pytest.raises(measure.MeasureError):
+        measure.in_lsb_steps([0.0] * 6 + [1.0] * 6)
