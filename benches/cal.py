@@ -44,12 +44,18 @@ def main():
     netlist_p = measure.in_lsb_steps(measure.cdac_weights(capacitors, "p", unit))
     netlist_n = measure.in_lsb_steps(measure.cdac_weights(capacitors, "n", unit))
 
-    print("# bit  c_up     c_down   weight   netlist (nominal capacitors, in LSB-segment steps)")
+    # Only the weights' ratios matter once the normaliser scales them to 1024,
+    # so each error compares the two sets after that scaling
+    netlist = {bit: (netlist_p[bit] + netlist_n[bit]) / 2 for bit in range(6, 12)}
+    measured_scale = 1024 / sum(weight for _, _, _, weight in rows)
+    netlist_scale = 1024 / sum(netlist[bit] for bit, _, _, _ in rows)
+    print("# bit  c_up     c_down   weight   netlist  (LSB-segment steps; netlist from nominal capacitors)")
     for bit, code_up, code_down, weight in rows:
-        netlist = (netlist_p[bit] + netlist_n[bit]) / 2
-        print(f"# {bit:3d}  {code_up:7.3f}  {code_down:7.3f}  {weight:7.3f}  {netlist:7.3f}")
+        print(f"# {bit:3d}  {code_up:7.3f}  {code_down:7.3f}  {weight:7.3f}  {netlist[bit]:7.3f}")
         print(f"weight{bit}_lsb = {weight:.4f}")
-        print(f"weight{bit}_error_lsb = {weight - netlist:.4f}")
+        if whole:
+            error = weight * measured_scale - netlist[bit] * netlist_scale
+            print(f"weight{bit}_error_lsb = {error:.4f}")
     # A calibration step is half a conversion step, so the converter's own offset is half of it
     print(f"offset_steps = {offset:.4f}")
     print(f"offset_mv = {offset / 2 * measure.LSB_VOLTS * 1e3:.4f}")
