@@ -6,9 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist cosim gds test check tt crossings cal layout sndr clean
+.PHONY: all netlist cosim gds model test check tt crossings cal layout sndr clean
 
-all: netlist cosim gds
+all: netlist cosim gds model
 
 netlist: $(NETLISTS)
 
@@ -39,6 +39,16 @@ build/cosim/hogbit_cosim_msb.so: $(COSIM_SOURCES)
 
 build/cosim/hogbit_cosim_1r.so: $(COSIM_SOURCES)
 	$(call vlnggen,hogbit_cosim_1r,-GCAL_FIRST=0 -GCAL_PAIRS_LOG2=0)
+
+# Real-number model and its runner
+MODEL_SOURCES := rtl/hogbit_model.sv rtl/hogbit_sequencer.sv
+VERILATOR_BINARY := verilator --binary --build-jobs 2 -Wno-fatal -Wno-lint -Wno-style
+
+model: build/model/hogbit_run
+
+build/model/hogbit_run: benches/hogbit_run.sv $(MODEL_SOURCES)
+	@mkdir -p build/model
+	$(VERILATOR_BINARY) --top-module hogbit_run --Mdir build/model/hogbit_run_obj -o ../hogbit_run $^ > build/model/hogbit_run.log 2>&1 || { cat build/model/hogbit_run.log; exit 1; }
 
 define vlnggen
 	@mkdir -p build/cosim/$(1)

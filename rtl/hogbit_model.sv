@@ -1,0 +1,284 @@
+// Real-number stand-in for hogbit_core, wrapped around the real sequencer.
+//
+// Each side's top plate T and bridge node B follow the array's two charge
+// equations, with the charges frozen when top_reset opens and solved again
+// at every latch instant. The MSB bottom plates sample the input with its
+// settling error and kT/C noise, each trial keeps a fraction of its step
+// unsettled, and the comparator decides on T_p - T_n with its offset and a
+// seeded Gaussian noise draw. Each side moves only with its own dac bits.
+
+`timescale 1ns/1ps
+
+module hogbit_model #(
+  parameter int CAL_FIRST = 0,
+  parameter int CAL_PAIRS_LOG2 = 4
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        cal_start,
+  input  real         vinp,
+  input  real         vinn,
+  output logic [11:0] data,
+  output logic        valid,
+  output logic        cal_busy
+);
+
+  localparam int P = 0;
+  localparam int N = 1;
+  localparam int MSB_FIRST = 6;
+  localparam real BOLTZMANN = 1.380649e-23;
+  localparam real PI = 3.14159265358979323846;
+
+  // Parameters, in SI units, set through set_parameter before reset
+  real vref, vcm_in, vcm_top, temp_k;
+  real top_bp [2][12];
+  real top_lift [2];
+  real top_ground [2];
+  real bridge_top [2];
+  real bridge_bp [2][12];
+  real bridge_lift [2];
+  real bridge_ground [2];
+  real offset_v, noise_v, tau_s, track_s, dac_residual;
+
+  // Control lines of the core
+  logic reset_top, convert, drive_en, comp_en, lift;
+  logic [11:0] dac_p, dac_n;
+  logic comp = 1'b0;
+
+  hogbit_sequencer #(
+    .CAL_FIRST(CAL_FIRST),
+    .CAL_PAIRS_LOG2(CAL_PAIRS_LOG2)
+  ) sequencer (.*);
+
+  // Node state of each side
+  real plate [2][12];
+  real lift_plate [2];
+  real charge_top [2];
+  real charge_bridge [2];
+  real top [2];
+  real bridge [2];
+  real top_latched [2];
+  int  conversions_sampled;
+
+  // Parameter names as in the parameter file
+
+  function automatic string side_name(input int s);
+    return s == P ? "p" : "n";
+  endfunction
+
+  function automatic bit set_parameter(input string name, input real value);
+    case (name)
+      "vref":         vref = value;
+      "vcm_in":       vcm_in = value;
+      "vcm_top":      vcm_top = value;
+      "temp_k":       temp_k = value;
+      "offset_v":     offset_v = value;
+      "noise_v":      noise_v = value;
+      "tau_s":        tau_s = value;
+      "track_s":      track_s = value;
+      "dac_residual": dac_residual = value;
+      default: begin
+        for (int s = 0; s < 2; s++) begin
+          string side;
+          side = side_name(s);
+          if (name == {"top_", side, "_lift"})      begin top_lift[s] = value;      return 1; end
+          if (name == {"top_", side, "_ground"})    begin top_ground[s] = value;    return 1; end
+          if (name == {"bridge_", side, "_top"})    begin bridge_top[s] = value;    return 1; end
+          if (name == {"bridge_", side, "_lift"})   begin bridge_lift[s] = value;   return 1; end
+          if (name == {"bridge_", side, "_ground"}) begin bridge_ground[s] = value; return 1; end
+          for (int k = 0; k < 12; k++) begin
+            if (name == $sformatf("top_%s_bp%0d", side, k))    begin top_bp[s][k] = value;    return 1; end
+            if (name == $sformatf("bridge_%s_bp%0d", side, k)) begin bridge_bp[s][k] = value; return 1; end
+          end
+        end
+        return 0;
+      end
+    endcase
+    return 1;
+  endfunction
+
+  // Every parameter starts as NaN, so one that was never set is found here.
+  // The bits are tested because a compiler may fold value != value to false.
+  function automatic bit unset(input real value);
+    logic [63:0] bits;
+    bits = $realtobits(value);
+    return bits[62:52] == 11'h7ff && bits[51:0] != 52'd0;
+  endfunction
+
+  function automatic string missing_parameter();
+    if (unset(vref))         return "vref";
+    if (unset(vcm_in))       return "vcm_in";
+    if (unset(vcm_top))      return "vcm_top";
+    if (unset(temp_k))       return "temp_k";
+    if (unset(offset_v))     return "offset_v";
+    if (unset(noise_v))      return "noise_v";
+    if (unset(tau_s))        return "tau_s";
+    if (unset(track_s))      return "track_s";
+    if (unset(dac_residual)) return "dac_residual";
+    for (int s = 0; s < 2; s++) begin
+      string side;
+      side = side_name(s);
+      for (int k = 0; k < 12; k++) begin
+        if (unset(top_bp[s][k]))    return $sformatf("top_%s_bp%0d", side, k);
+        if (unset(bridge_bp[s][k])) return $sformatf("bridge_%s_bp%0d", side, k);
+      end
+      if (unset(top_lift[s]))      return {"top_", side, "_lift"};
+      if (unset(top_ground[s]))    return {"top_", side, "_ground"};
+      if (unset(bridge_top[s]))    return {"bridge_", side, "_top"};
+      if (unset(bridge_lift[s]))   return {"bridge_", side, "_lift"};
+      if (unset(bridge_ground[s])) return {"bridge_", side, "_ground"};
+    end
+    return "";
+  endfunction
+
+  initial begin
+    real nan;
+    nan = $bitstoreal(64'h7ff8000000000000);
+    vref = nan;
+    vcm_in = nan;
+    vcm_top = nan;
+    temp_k = nan;
+    offset_v = nan;
+    noise_v = nan;
+    tau_s = nan;
+    track_s = nan;
+    dac_residual = nan;
+    for (int s = 0; s < 2; s++) begin
+      for (int k = 0; k < 12; k++) begin
+        top_bp[s][k] = nan;
+        bridge_bp[s][k] = nan;
+        plate[s][k] = 0.0;
+      end
+      top_lift[s] = nan;
+      top_ground[s] = nan;
+      bridge_top[s] = nan;
+      bridge_lift[s] = nan;
+      bridge_ground[s] = nan;
+      lift_plate[s] = 0.0;
+    end
+    conversions_sampled = 0;
+  end
+
+  // Seeded Gaussian draws: splitmix64 and Box-Muller
+  longint unsigned random_state = 64'd1;
+
+  function automatic void set_seed(input longint unsigned seed);
+    random_state = seed;
+  endfunction
+
+  function automatic real uniform();
+    longint unsigned z;
+    random_state += 64'h9e3779b97f4a7c15;
+    z = random_state;
+    z = (z ^ (z >> 30)) * 64'hbf58476d1ce4e5b9;
+    z = (z ^ (z >> 27)) * 64'h94d049bb133111eb;
+    z = z ^ (z >> 31);
+    return (real'(z >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real gaussian();
+    real radius;
+    radius = $sqrt(-2.0 * $ln(uniform()));
+    return radius * $cos(2.0 * PI * uniform());
+  endfunction
+
+  // Capacitance matrix of one side: a11 T - C_B B on the top plate, a22 B - C_B T on the bridge node
+  function automatic real top_total(input int s);
+    real sum;
+    sum = top_lift[s] + bridge_top[s] + top_ground[s];
+    for (int k = 0; k < 12; k++)
+      sum += top_bp[s][k];
+    return sum;
+  endfunction
+
+  function automatic real bridge_total(input int s);
+    real sum;
+    sum = bridge_lift[s] + bridge_top[s] + bridge_ground[s];
+    for (int k = 0; k < 12; k++)
+      sum += bridge_bp[s][k];
+    return sum;
+  endfunction
+
+  // T and B of one side from
+  //   sum_k Ct_k (T - V_k) + Ct_lift (T - V_lift) + C_B (T - B) + C_PT T = Q_T
+  //   sum_k Cb_k (B - V_k) + Cb_lift (B - V_lift) + C_B (B - T) + C_PB B = Q_B
+  function automatic void solve_nodes(input int s);
+    real a11, a22, driven_top, driven_bridge, determinant;
+    a11 = top_total(s);
+    a22 = bridge_total(s);
+    driven_top = charge_top[s] + top_lift[s] * lift_plate[s];
+    driven_bridge = charge_bridge[s] + bridge_lift[s] * lift_plate[s];
+    for (int k = 0; k < 12; k++) begin
+      driven_top += top_bp[s][k] * plate[s][k];
+      driven_bridge += bridge_bp[s][k] * plate[s][k];
+    end
+    determinant = a11 * a22 - bridge_top[s] * bridge_top[s];
+    top[s] = (a22 * driven_top + bridge_top[s] * driven_bridge) / determinant;
+    bridge[s] = (a11 * driven_bridge + bridge_top[s] * driven_top) / determinant;
+  endfunction
+
+  function automatic logic [11:0] dac(input int s);
+    return s == P ? dac_p : dac_n;
+  endfunction
+
+  // Plate drivers: the MSB plates only while drive_en is high, the LSB segment and lift always
+  function automatic void drive_plates(input int s);
+    logic [11:0] bits;
+    bits = dac(s);
+    for (int k = 0; k < 12; k++)
+      if (k < MSB_FIRST || drive_en)
+        plate[s][k] = bits[k] ? vref : 0.0;
+    lift_plate[s] = lift ? vref : 0.0;
+  endfunction
+
+  // Sampling instant: top_reset opens with T = B = vcm_top. In a conversion the
+  // MSB plates have tracked the input for track_s from where the last trial left them.
+  always @(negedge reset_top) begin
+    real settling;
+    settling = $exp(-track_s / tau_s);
+    for (int s = 0; s < 2; s++) begin
+      real input_v, a11, a22, kt, draw_top, draw_bridge;
+      input_v = s == P ? vinp : vinn;
+      drive_plates(s);
+      if (convert)
+        for (int k = MSB_FIRST; k < 12; k++)
+          plate[s][k] = input_v + (plate[s][k] - input_v) * settling;
+
+      charge_top[s] = top_ground[s] * vcm_top + top_lift[s] * (vcm_top - lift_plate[s]);
+      charge_bridge[s] = bridge_ground[s] * vcm_top + bridge_lift[s] * (vcm_top - lift_plate[s]);
+      for (int k = 0; k < 12; k++) begin
+        charge_top[s] += top_bp[s][k] * (vcm_top - plate[s][k]);
+        charge_bridge[s] += bridge_bp[s][k] * (vcm_top - plate[s][k]);
+      end
+
+      // kT/C: the frozen charges have covariance kT times the capacitance matrix
+      a11 = top_total(s);
+      a22 = bridge_total(s);
+      kt = BOLTZMANN * temp_k;
+      draw_top = gaussian();
+      draw_bridge = gaussian();
+      charge_top[s] += $sqrt(kt * a11) * draw_top;
+      charge_bridge[s] += $sqrt(kt) * (-bridge_top[s] / $sqrt(a11) * draw_top
+                          + $sqrt(a22 - bridge_top[s] * bridge_top[s] / a11) * draw_bridge);
+      solve_nodes(s);
+    end
+    if (convert)
+      conversions_sampled++;
+  end
+
+  // Latch: fires while clk is low with comp_en high. Each top plate still
+  // carries dac_residual of its last step, whichever way the step went.
+  always @(negedge clk) begin
+    if (comp_en) begin
+      for (int s = 0; s < 2; s++) begin
+        real previous;
+        previous = top[s];
+        drive_plates(s);
+        solve_nodes(s);
+        top_latched[s] = top[s] + dac_residual * (previous - top[s]);
+      end
+      comp <= top_latched[P] - top_latched[N] + offset_v + noise_v * gaussian() > 0.0;
+    end
+  end
+
+endmodule
