@@ -60,40 +60,115 @@ module hogbit_model #(
   real top_latched [2];
   int  conversions_sampled;
 
-  // Parameter names as in the parameter file
+  // Parameter names as in the parameter file: nine shared ones, then 29 for
+  // each side. The lookup stays out of line, since Verilator would otherwise
+  // copy the whole name table into every caller.
+  localparam int SHARED_PARAMETERS = 9;
+  localparam int SIDE_PARAMETERS = 29;
+  localparam int PARAMETERS = SHARED_PARAMETERS + 2 * SIDE_PARAMETERS;
 
-  function automatic string side_name(input int s);
-    return s == P ? "p" : "n";
+  function automatic string parameter_name(input int slot);
+    /* verilator no_inline_task */
+    string shared [SHARED_PARAMETERS] = '{"vref", "vcm_in", "vcm_top", "temp_k", "offset_v", "noise_v",
+                                          "tau_s", "track_s", "dac_residual"};
+    string side;
+    int item;
+    if (slot < SHARED_PARAMETERS)
+      return shared[slot];
+    side = slot < SHARED_PARAMETERS + SIDE_PARAMETERS ? "p" : "n";
+    item = (slot - SHARED_PARAMETERS) % SIDE_PARAMETERS;
+    if (item < 12)
+      return $sformatf("top_%s_bp%0d", side, item);
+    if (item < 24)
+      return $sformatf("bridge_%s_bp%0d", side, item - 12);
+    case (item)
+      24:      return {"top_", side, "_lift"};
+      25:      return {"top_", side, "_ground"};
+      26:      return {"bridge_", side, "_top"};
+      27:      return {"bridge_", side, "_lift"};
+      default: return {"bridge_", side, "_ground"};
+    endcase
+  endfunction
+
+  function automatic int parameter_slot(input string name);
+    /* verilator no_inline_task */
+    for (int slot = 0; slot < PARAMETERS; slot++)
+      if (parameter_name(slot) == name)
+        return slot;
+    return -1;
+  endfunction
+
+  function automatic void store(input int slot, input real value);
+    int s, item;
+    case (slot)
+      0: vref = value;
+      1: vcm_in = value;
+      2: vcm_top = value;
+      3: temp_k = value;
+      4: offset_v = value;
+      5: noise_v = value;
+      6: tau_s = value;
+      7: track_s = value;
+      8: dac_residual = value;
+      default: begin
+        s = (slot - SHARED_PARAMETERS) / SIDE_PARAMETERS;
+        item = (slot - SHARED_PARAMETERS) % SIDE_PARAMETERS;
+        if (item < 12)
+          top_bp[s][item] = value;
+        else if (item < 24)
+          bridge_bp[s][item - 12] = value;
+        else if (item == 24)
+          top_lift[s] = value;
+        else if (item == 25)
+          top_ground[s] = value;
+        else if (item == 26)
+          bridge_top[s] = value;
+        else if (item == 27)
+          bridge_lift[s] = value;
+        else
+          bridge_ground[s] = value;
+      end
+    endcase
+  endfunction
+
+  function automatic real stored(input int slot);
+    int s, item;
+    case (slot)
+      0: return vref;
+      1: return vcm_in;
+      2: return vcm_top;
+      3: return temp_k;
+      4: return offset_v;
+      5: return noise_v;
+      6: return tau_s;
+      7: return track_s;
+      8: return dac_residual;
+      default: begin
+        s = (slot - SHARED_PARAMETERS) / SIDE_PARAMETERS;
+        item = (slot - SHARED_PARAMETERS) % SIDE_PARAMETERS;
+        if (item < 12)
+          return top_bp[s][item];
+        if (item < 24)
+          return bridge_bp[s][item - 12];
+        if (item == 24)
+          return top_lift[s];
+        if (item == 25)
+          return top_ground[s];
+        if (item == 26)
+          return bridge_top[s];
+        if (item == 27)
+          return bridge_lift[s];
+        return bridge_ground[s];
+      end
+    endcase
   endfunction
 
   function automatic bit set_parameter(input string name, input real value);
-    case (name)
-      "vref":         vref = value;
-      "vcm_in":       vcm_in = value;
-      "vcm_top":      vcm_top = value;
-      "temp_k":       temp_k = value;
-      "offset_v":     offset_v = value;
-      "noise_v":      noise_v = value;
-      "tau_s":        tau_s = value;
-      "track_s":      track_s = value;
-      "dac_residual": dac_residual = value;
-      default: begin
-        for (int s = 0; s < 2; s++) begin
-          string side;
-          side = side_name(s);
-          if (name == {"top_", side, "_lift"})      begin top_lift[s] = value;      return 1; end
-          if (name == {"top_", side, "_ground"})    begin top_ground[s] = value;    return 1; end
-          if (name == {"bridge_", side, "_top"})    begin bridge_top[s] = value;    return 1; end
-          if (name == {"bridge_", side, "_lift"})   begin bridge_lift[s] = value;   return 1; end
-          if (name == {"bridge_", side, "_ground"}) begin bridge_ground[s] = value; return 1; end
-          for (int k = 0; k < 12; k++) begin
-            if (name == $sformatf("top_%s_bp%0d", side, k))    begin top_bp[s][k] = value;    return 1; end
-            if (name == $sformatf("bridge_%s_bp%0d", side, k)) begin bridge_bp[s][k] = value; return 1; end
-          end
-        end
-        return 0;
-      end
-    endcase
+    int slot;
+    slot = parameter_slot(name);
+    if (slot < 0)
+      return 0;
+    store(slot, value);
     return 1;
   endfunction
 
@@ -106,54 +181,20 @@ module hogbit_model #(
   endfunction
 
   function automatic string missing_parameter();
-    if (unset(vref))         return "vref";
-    if (unset(vcm_in))       return "vcm_in";
-    if (unset(vcm_top))      return "vcm_top";
-    if (unset(temp_k))       return "temp_k";
-    if (unset(offset_v))     return "offset_v";
-    if (unset(noise_v))      return "noise_v";
-    if (unset(tau_s))        return "tau_s";
-    if (unset(track_s))      return "track_s";
-    if (unset(dac_residual)) return "dac_residual";
-    for (int s = 0; s < 2; s++) begin
-      string side;
-      side = side_name(s);
-      for (int k = 0; k < 12; k++) begin
-        if (unset(top_bp[s][k]))    return $sformatf("top_%s_bp%0d", side, k);
-        if (unset(bridge_bp[s][k])) return $sformatf("bridge_%s_bp%0d", side, k);
-      end
-      if (unset(top_lift[s]))      return {"top_", side, "_lift"};
-      if (unset(top_ground[s]))    return {"top_", side, "_ground"};
-      if (unset(bridge_top[s]))    return {"bridge_", side, "_top"};
-      if (unset(bridge_lift[s]))   return {"bridge_", side, "_lift"};
-      if (unset(bridge_ground[s])) return {"bridge_", side, "_ground"};
-    end
+    for (int slot = 0; slot < PARAMETERS; slot++)
+      if (unset(stored(slot)))
+        return parameter_name(slot);
     return "";
   endfunction
 
   initial begin
     real nan;
     nan = $bitstoreal(64'h7ff8000000000000);
-    vref = nan;
-    vcm_in = nan;
-    vcm_top = nan;
-    temp_k = nan;
-    offset_v = nan;
-    noise_v = nan;
-    tau_s = nan;
-    track_s = nan;
-    dac_residual = nan;
+    for (int slot = 0; slot < PARAMETERS; slot++)
+      store(slot, nan);
     for (int s = 0; s < 2; s++) begin
-      for (int k = 0; k < 12; k++) begin
-        top_bp[s][k] = nan;
-        bridge_bp[s][k] = nan;
+      for (int k = 0; k < 12; k++)
         plate[s][k] = 0.0;
-      end
-      top_lift[s] = nan;
-      top_ground[s] = nan;
-      bridge_top[s] = nan;
-      bridge_lift[s] = nan;
-      bridge_ground[s] = nan;
       lift_plate[s] = 0.0;
     end
     conversions_sampled = 0;
