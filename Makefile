@@ -40,15 +40,23 @@ build/cosim/hogbit_cosim_msb.so: $(COSIM_SOURCES)
 build/cosim/hogbit_cosim_1r.so: $(COSIM_SOURCES)
 	$(call vlnggen,hogbit_cosim_1r,-GCAL_FIRST=0 -GCAL_PAIRS_LOG2=0)
 
-# Real-number model and its runner
+# Real-number model: its runner, and the logic bench, which also writes the
+# sequencer's activity VCD with +vcd=FILE
 MODEL_SOURCES := rtl/hogbit_model.sv rtl/hogbit_sequencer.sv
 VERILATOR_BINARY := verilator --binary --build-jobs 2 -Wno-fatal -Wno-lint -Wno-style
 
-model: build/model/hogbit_run
+model: build/model/hogbit_run build/model/logic_tb
 
 build/model/hogbit_run: benches/hogbit_run.sv $(MODEL_SOURCES)
+	$(call verilate,hogbit_run,)
+
+build/model/logic_tb: benches/logic_trace.vlt benches/logic_tb.sv $(MODEL_SOURCES)
+	$(call verilate,logic_tb,--trace)
+
+define verilate
 	@mkdir -p build/model
-	$(VERILATOR_BINARY) --top-module hogbit_run --Mdir build/model/hogbit_run_obj -o ../hogbit_run $^ > build/model/hogbit_run.log 2>&1 || { cat build/model/hogbit_run.log; exit 1; }
+	$(VERILATOR_BINARY) $(2) --top-module $(1) --Mdir build/model/$(1)_obj -o ../$(1) $^ > build/model/$(1).log 2>&1 || { cat build/model/$(1).log; exit 1; }
+endef
 
 define vlnggen
 	@mkdir -p build/cosim/$(1)
