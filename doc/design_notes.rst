@@ -21,8 +21,8 @@ Calibration offset in the wrong units
    The plan added the measured offset to the code directly. The offset is
    measured in frames that move one side only, while a conversion moves both
    sides, so it enters the code as half its measured value, and the 23-unit
-   start code is subtracted with it. ``tests/test_sequencer.py`` holds a
-   mid-scale input at 512 with offsets of both signs.
+   start code is subtracted with it. The ``logic`` bench holds a mid-scale
+   input at 512 with offsets of both signs.
 
 Bridge ratio undone by rescaling
    Rescaling only the six MSB weights to a 1024 sum returned the bridge ratio
@@ -571,3 +571,22 @@ Output reset PMOS at the fast cold crossing (open)
    drives latch_clk dips below vss. The four signed-off corners and the
    hot crossings hold, with 0.015 V of margin at worst. It is not mended
    yet and stands in signoff/pending.
+
+Model and logic bench
+---------------------
+
+Calibration range at 3.5 sigma of offset (open)
+   In the ``logic`` bench (model, ideal array with the plan's top-plate
+   parasitic of 5.5 units, alpha 0.81) an offset of 3.5 times 4.5 mV at the
+   comparator with 4 units on each bridge node moves one side's 1r search
+   by 14.1 LSB-segment units. The 1r capacitor weighs 34 units with that
+   bridge-node parasitic, so the search needs 48 of the 47 units below it and all 16
+   searches on that side end at the top of the lower array, for both signs
+   of offset (``signoff sim signoff/hogbit.toml logic --corner tt``). A
+   scratch build of the bench with 4.0 mV in place of 4.5 mV, the plan's
+   offset budget, still ended one of 16 searches at the top on each side,
+   with the design target of 0.36 mV of comparator noise. By the same
+   charge equations, not run, the measured sigma of 2.88 mV at tt and the
+   extracted bridge-node parasitic of 1.39 units need 41.4 of the 47 units
+   at 3.5 sigma. It is not mended, and the bench reports it as two
+   failures.

@@ -47,31 +47,36 @@ R16 to R27 come from the review of the first whole-converter build.
      - high
      - Offset joins the code, every weight is rescaled so the MSB weights sum
        to 1024, and ``data`` has two fractional bits.
-     - ``tests/test_sequencer.py``: bridge gain 64/67 with offsets of both
-       signs, calibrated codes within 0.85 LSB. Model SNDR with C_P from the
-       netlist is *not yet run*.
+     - ``logic`` bench (model): bridge gain 64/67 with unequal MSB
+       capacitors and offsets of both signs, normalised weights and offset
+       within 0.25 LSB, the 16-unit LSB weight within 0.1 LSB, calibrated
+       codes within 0.85 LSB. Model SNDR with C_P from the netlist is *not
+       yet run*.
    * - R4
      - Each search code is the floor of its residue, so plain means read
        every weight half a step low.
      - high
      - Half a step added to each averaged search code.
-     - ``tests/test_sequencer.py``: known weights (1r at 33 units, offset
-       of plus and minus 2.5) recovered within 1/16 LSB. The planted logic
-       fault is *not yet run*.
+     - ``logic`` bench (model): known weights (1r at 33 units, offset of
+       plus and minus 4.5 units on one side) recovered within 1/16 LSB. The
+       planted fault ``sequencer_uncentred`` reads every weight low and
+       fails 20 checks.
    * - R5
      - The plan's weight formula gave S/2 - os, not W.
      - medium
      - W = (c_up + c_down)/2 + 1/2 and os = (c_up - c_down)/2, with c the
        weight switched by each search (see ``doc/design_notes.rst``).
-     - Same sequencer cases as R4.
+     - Same logic bench cases as R4.
    * - R6
      - With 39 units in the LSB segment the 1r measurement had 7 LSB of
        range, less than 3 sigma of offset plus noise.
      - medium
      - LSB segment 16, 16r, 8, 4, 2, 1 with a 15-unit dummy, 47 units of
        range.
-     - ``offset`` bench, 30 samples. The model calibration at plus and minus
-       3.5 sigma of offset is *not yet run*.
+     - ``offset`` bench, 30 samples. ``logic`` bench (model) at plus and
+       minus 3.5 sigma of 4.5 mV with C_P of 4 units: every 1r search on
+       the side that the offset favours ends at the top of the lower array
+       (see ``doc/design_notes.rst``).
    * - R7
      - The CI budget left out the offset samples and the fault reruns.
      - medium
@@ -112,13 +117,16 @@ R16 to R27 come from the review of the first whole-converter build.
      - medium
      - ``data`` includes decision 12; ``valid`` pulses every conversion.
      - ``staircase`` fails unless ``valid`` pulses once per conversion;
-       ``tests/test_sequencer.py`` counts pulses against frames.
+       the ``logic`` bench counts pulses against conversions on a steady
+       input and checks each pulse is one cycle wide.
    * - R13
      - A decision wrongly kept high is never recovered.
      - low
      - The LSB segment parks at 8 units during the MSB decisions, so the MSB
        residue lands mid-range and the LSB redundancy covers both signs.
-     - Model settling run in both directions, *not yet run*.
+     - ``logic`` bench (model): a ramp across the 512 transition in 1/8 LSB
+       steps with a DAC residual of 0.1% of every step, monotonic and within
+       half an LSB.
    * - R14
      - At 0.25 LSB of comparator noise 5 to 12% of model draws fall below
        57 dB.
@@ -162,25 +170,25 @@ R16 to R27 come from the review of the first whole-converter build.
        uncalibrated value.
      - medium
      - The LSB weights and the offset are rescaled with the MSB weights.
-     - ``tests/test_sequencer.py`` with a bridge gain of 64/67.
+     - ``logic`` bench (model) with a bridge gain of 64/67.
    * - A4
      - The output equation doubled the comparator offset and left out the
        LSB start code.
      - medium
      - Offset enters as +os/2, since it is measured on one side while a
        conversion moves both, and the 23-unit start code is subtracted.
-     - ``tests/test_sequencer.py``: a calibrated mid-scale input reads 512
-       with offsets of both signs.
+     - ``logic`` bench (model): a calibrated mid-scale input reads 512
+       with offsets of 10 mV of both signs.
    * - R16
      - If both sides moved in a calibration frame, adding os/2 to the code
        would leave mid-scale near 510 with a 3 sigma offset.
      - none as built
      - A calibration frame moves one side only, so os counts twice the
        conversion offset and os/2 is right.
-     - ``tests/test_sequencer.py`` holds mid-scale at 512 with offsets of
-       both signs on an ideal array. ``make cal`` at a mismatch seed with an
-       offset of at least 1.5 sigma, and the logic bench around the model,
-       are *not yet run*.
+     - The ``logic`` bench, in which each side of the model moves only with
+       its own dac bits, holds mid-scale at 512 with offsets of 10 mV of
+       both signs. ``make cal`` at a mismatch seed with an offset of at
+       least 1.5 sigma is *not yet run*.
    * - R17
      - Alpha taken from the array alone misses the comparator input and the
        switch junctions, so offset and noise are referred 11 to 15% low.
