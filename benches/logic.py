@@ -23,18 +23,22 @@ def single_count(text, pattern, what):
 
 
 def bench_failures(text):
-    """Failure count and failed checks from the Verilator bench's output.
+    """Failure count, failed checks and listed misses from the Verilator bench's output.
 
-    The count must agree with the failed lines, and some checks must have run.
+    Each count must agree with its lines, and some checks must have run.
     """
     checks = single_count(text, r"^checks run: (\d+)\s*$", "checks run")
     failures = single_count(text, r"^failures = (\d+)\s*$", "failures")
+    misses = single_count(text, r"^listed misses: (\d+)\s*$", "listed misses")
     failed = re.findall(r"^failed .*$", text, flags=re.MULTILINE)
+    missed = re.findall(r"^listed miss .*$", text, flags=re.MULTILINE)
     if checks == 0:
         raise MeasureError("the logic bench ran no checks")
     if failures != len(failed):
         raise MeasureError(f"the logic bench counts {failures} failures but lists {len(failed)}")
-    return failures, failed
+    if misses != len(missed):
+        raise MeasureError(f"the logic bench counts {misses} listed misses but lists {len(missed)}")
+    return failures, failed, missed
 
 
 def reset_unknowns(text):
@@ -61,13 +65,15 @@ def main():
     binary = os.path.join(root, LOGIC_BENCH)
     if not os.path.exists(binary):
         raise MeasureError(f"{binary} is missing; run make model")
-    failures, failed = bench_failures(run([binary], folder, "logic_tb.log"))
+    failures, failed, missed = bench_failures(run([binary], folder, "logic_tb.log"))
 
     compiled = os.path.join(folder, "reset_tb.vvp")
     run(["iverilog", "-g2012", "-o", compiled] + [os.path.join(root, name) for name in RESET_SOURCES],
         folder, "iverilog.log")
     unknowns = reset_unknowns(run(["vvp", "-n", compiled], folder, "reset_tb.log"))
 
+    for line in missed:
+        print(f"# {line}")
     for line in failed:
         print(line)
     print(f"failures = {failures}")

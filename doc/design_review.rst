@@ -73,10 +73,11 @@ R16 to R27 come from the review of the first whole-converter build.
      - medium
      - LSB segment 16, 16r, 8, 4, 2, 1 with a 15-unit dummy, 47 units of
        range.
-     - ``offset`` bench, 30 samples. ``logic`` bench (model) at plus and
-       minus 3.5 sigma of 4.5 mV with C_P of 4 units: every 1r search on
-       the side that the offset favours ends at the top of the lower array
-       (see ``doc/design_notes.rst``).
+     - ``offset`` bench, 30 samples (2.88 mV sigma at the comparator).
+       ``logic`` bench (model) at plus and minus 3.5 times 2.88 mV with
+       C_P of 4 units: no search ends at an end of the lower array. At 3.5
+       times the plan's 4 mV budget two of 16 searches a side end at the
+       top, kept as a listed miss (see ``doc/design_notes.rst``).
    * - R7
      - The CI budget left out the offset samples and the fault reruns.
      - medium

@@ -21,18 +21,26 @@ def case(name):
 
 
 def test_passing_bench_reads_no_failures():
-    assert logic.bench_failures(case("bench_pass.txt")) == (0, [])
+    assert logic.bench_failures(case("bench_pass.txt")) == (0, [], [])
 
 
 def test_failed_checks_are_counted_and_listed():
-    failures, failed = logic.bench_failures(case("bench_fail.txt"))
+    failures, failed, missed = logic.bench_failures(case("bench_fail.txt"))
+    assert missed == []
     assert failures == 2
     assert failed == ["failed known_weights_plus: weight6 32.5000 against 33.0000",
                       "failed offset_minus: mid-scale reads 509.75"]
 
 
+def test_listed_misses_are_kept_apart_from_failures():
+    failures, failed, missed = logic.bench_failures(case("bench_listed_miss.txt"))
+    assert (failures, failed) == (0, [])
+    assert len(missed) == 1 and missed[0].startswith("listed miss calibration_range_plus")
+
+
 @pytest.mark.parametrize("name", ["bench_miscounted.txt", "bench_truncated.txt",
-                                  "bench_no_checks.txt", "bench_twice.txt"])
+                                  "bench_no_checks.txt", "bench_twice.txt",
+                                  "bench_miss_miscounted.txt"])
 def test_garbled_bench_output_fails(name):
     with pytest.raises(MeasureError):
         logic.bench_failures(case(name))
