@@ -21,14 +21,16 @@ vcm cm 0 {vcm_top}
 vthreshold_p threshold_p cm {threshold/2}
 vthreshold_n threshold_n cm {-threshold/2}
 
-* Clock high first, so every evaluation starts from a clean reset
+* Clock high first, so every evaluation starts from a clean reset. latch_clk is buffered as in the core.
 vclock clock_drive 0 pulse({vdd} 0 {period/2} 2n 2n {period/2 - 2n} {period})
 rclock clock_drive clock 100
 venable enable_drive 0 {vdd}
 renable enable_drive enable 100
 xclock_buffer clock 0 0 vdd vdd clock_buffered sky130_fd_sc_hd__buf_2
 xenable_inverter enable 0 0 vdd vdd enable_n sky130_fd_sc_hd__inv_1
-xlatch_clock clock_buffered enable_n 0 0 vdd vdd latch_clk sky130_fd_sc_hd__nor2_1
+xlatch_gate clock_buffered enable_n 0 0 vdd vdd latch_gate sky130_fd_sc_hd__nor2_1
+xlatch_buffer latch_gate 0 0 vdd vdd latch_clk sky130_fd_sc_hd__buf_2
+clatch_wire latch_clk 0 10f
 
 * Differential input, one value per cycle, changed early in the clock-high phase
 * Evaluations: -large, +small, -small, +small, +small, -small, +large, -small, -large, +small
@@ -164,28 +166,28 @@ let latch_vds_excess_v = latch_vds_max_v - supply_v
 set device = ( xpre.m1 xpre.m2 xpre.m3 xpre.m4 xpre.m5 xpre.m6 xpre.m7 xpre.m8 xpre.m9 xpre.m10
 + xpre.m11 xpre.m12
 + xarm.m0 xarm.m1 xarm.m2 xarm.m3 xarm.m4 xarm.m5 xarm.m6 xarm.m7 xarm.m8
-+ xarm.m9 xarm.m10 xarm.m11 xarm.m12 xarm.m13 xarm.m14 xarm.m15 )
++ xarm.m9 xarm.m10 xarm.m11 xarm.m12 xarm.m13 xarm.m14 xarm.m15 xarm.m16 xarm.m17 )
 set drain = ( xcomp.pre_n xcomp.pre_p xcomp.pre_n xcomp.pre_p xcomp.pre_n xcomp.pre_p
 + xcomp.xpre.tail xcomp.xpre.pbias xcomp.xpre.pbias xcomp.xpre.nbias
 + xcomp.pre_p xcomp.pre_n
 + xcomp.xarm.src xcomp.xarm.fn xcomp.xarm.fp xcomp.arm_n xcomp.arm_p xcomp.arm_n xcomp.arm_p
 + xcomp.arm_n xcomp.arm_p xcomp.xarm.fn xcomp.xarm.fp
 + xcomp.xarm.clock_inverted xcomp.xarm.clock_inverted xcomp.xarm.clock_delayed xcomp.xarm.clock_delayed
-+ xcomp.xarm.src )
++ xcomp.xarm.src vss vss )
 set gate = ( top_p top_n xcomp.pre_n xcomp.pre_p xcomp.xpre.nbias xcomp.xpre.nbias
 + xcomp.xpre.pbias xcomp.xpre.pbias xcomp.xpre.nbias xcomp.xpre.nbias
 + xcomp.pre_p xcomp.pre_n
 + latch_clk xcomp.pre_p xcomp.pre_n xcomp.arm_p xcomp.arm_n xcomp.arm_p xcomp.arm_n
 + latch_clk latch_clk xcomp.xarm.clock_delayed xcomp.xarm.clock_delayed
 + latch_clk latch_clk xcomp.xarm.clock_inverted xcomp.xarm.clock_inverted
-+ xcomp.xarm.clock_inverted )
++ xcomp.xarm.clock_inverted xcomp.arm_n xcomp.arm_p )
 set source = ( xcomp.xpre.tail xcomp.xpre.tail vss vss vss vss
 + vdd vdd vss vss
 + xcomp.pre_n xcomp.pre_p
 + vss xcomp.xarm.src xcomp.xarm.src xcomp.xarm.fn xcomp.xarm.fp vdd vdd
 + vdd vdd vdd vdd
 + vdd vss vdd vss
-+ xcomp.xarm.src )
++ xcomp.xarm.src vss vss )
 
 * A device whose nodes are missing from the run leaves checked short, and no figure is printed
 let device_worst_v = 0

@@ -413,3 +413,43 @@ T {About 10 fF. Without it the
 rising clock_inverted kicks
 clock_delayed 0.1 V above vdd
 at the reset edge} 3140 845 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=M16
+L=1
+W=0.42
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l81 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 1200 0 1 {name=l82 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l83 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l84 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M17
+L=1
+W=0.42
+nf=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 1170 0 0 {name=l85 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 1200 0 1 {name=l86 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 820 1230 0 0 {name=l87 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {About 4 fF each. The output that rises
+at the reset edge kicked the other one
+0.1 V above vdd through M4 and M6 at
+ff, -40 C and 1.98 V} 340 1250 0 0 0.2 0.2 {}
