@@ -17,6 +17,10 @@ RESET_RELEASE = 30e-9
 CLOCK_DELAY = CLOCK_PERIOD
 CLOCK_EDGE = 2e-9
 
+# Sequencer clock to DAC bits. A stand-in of 1 ns until the flow reports its
+# worst clock-to-output delay at the slow corner, which will replace it.
+CLOCK_TO_OUTPUT = 1e-9
+
 BITS = list(range(11, -1, -1))
 CONTROLS = ["lift", "comp_en", "drive_en", "convert", "reset_top"]
 DAC_P = [f"dac_p{bit}" for bit in BITS]

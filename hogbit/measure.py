@@ -193,12 +193,12 @@ def spice_number(text):
     return value
 
 
-def subckt_capacitors(netlist_text, name, mim_area, mim_bias):
-    """Two-terminal capacitances of one subcircuit: (node, node, farads) triples.
+def subckt_elements(netlist_text, name, mim_area, mim_bias):
+    """Two-terminal capacitors of one subcircuit: (element, node, node, farads) tuples.
 
     Reads the schematic (MIM units and plain capacitors) and Magic's extraction
-    alike: its MIM instances and its wiring capacitors (Cw...). Resistors and
-    other elements are skipped.
+    alike: its MIM instances and its wiring capacitors (Cw...). A MIM's value
+    is its nominal one. Resistors and other elements are skipped.
     """
     lines = []
     inside = False
@@ -220,7 +220,7 @@ def subckt_capacitors(netlist_text, name, mim_area, mim_bias):
             lines.append(line)
     if not lines:
         raise MeasureError(f"no subcircuit {name} in the netlist")
-    capacitors = []
+    elements = []
     for line in lines:
         words = line.split()
         element = words[0].lower()
@@ -234,7 +234,7 @@ def subckt_capacitors(netlist_text, name, mim_area, mim_bias):
             length = spice_number(parameters["l"])
             copies = spice_number(parameters.get("m", "1")) * spice_number(parameters.get("mf", "1"))
             value = copies * mim_area * (width + mim_bias * 1e6) * (length + mim_bias * 1e6)
-            capacitors.append((words[1], words[2], value))
+            elements.append((words[0], words[1], words[2], value))
         elif element.startswith("c"):
             value_words = [word for word in words[3:] if "=" not in word]
             if len(words) < 4 or not value_words:
@@ -243,10 +243,15 @@ def subckt_capacitors(netlist_text, name, mim_area, mim_bias):
             found = re.search(r"\bm\s*=\s*(\S+)", line.lower())
             if found:
                 copies = spice_number(found.group(1))
-            capacitors.append((words[1], words[2], copies * spice_number(value_words[0])))
-    if not capacitors:
+            elements.append((words[0], words[1], words[2], copies * spice_number(value_words[0])))
+    if not elements:
         raise MeasureError(f"subcircuit {name} has no capacitors")
-    return capacitors
+    return elements
+
+
+def subckt_capacitors(netlist_text, name, mim_area, mim_bias):
+    """Two-terminal capacitances of one subcircuit: (node, node, farads) triples."""
+    return [(a, b, value) for _, a, b, value in subckt_elements(netlist_text, name, mim_area, mim_bias)]
 
 
 def between(capacitors, first, second):
