@@ -1,0 +1,263 @@
+import math
+import os
+import types
+
+import numpy as np
+import pytest
+
+from hogbit import measure, model_params
+from hogbit.measure import MeasureError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+UNIT = 10e-15
+
+
+def ideal_array(side="p"):
+    """(node, node, farads) of one side with round numbers, and a few wiring capacitors."""
+    other = "n" if side == "p" else "p"
+    capacitors = []
+    for bit, units in zip(range(11, 5, -1), [16, 8, 4, 2, 1, 1]):
+        capacitors.append((f"top_{side}", f"bp_{side}[{bit}]", units * UNIT))
+    for bit, units in zip(range(5, -1, -1), [16, 16, 8, 4, 2, 1]):
+        capacitors.append((f"lsb_{side}", f"bp_{side}[{bit}]", units * UNIT))
+    capacitors += [
+        (f"top_{side}", f"lsb_{side}", 2 * UNIT),
+        (f"lift_{side}", f"lsb_{side}", 15 * UNIT),
+        (f"top_{side}", "vss", 40e-15),
+        ("untied_substrate", f"top_{side}", 5e-15),
+        (f"top_{side}", f"top_{other}", 1e-15),
+        (f"bp_{other}[3]", f"top_{side}", 0.5e-15),
+        (f"lsb_{side}", "vss", 12e-15),
+        (f"bp_{side}[9]", f"lsb_{side}", 0.25e-15),
+        (f"lsb_{side}", f"bp_{side}[9]", 0.25e-15),
+        ("vss", "vss", 99e-15),
+    ]
+    return capacitors
+
+
+def test_net_capacitances_sum_per_pair():
+    caps, from_other = model_params.net_capacitances(ideal_array("p"), "p")
+    assert caps["top_p_bp11"] == pytest.approx(160e-15)
+    assert caps["top_p_bp6"] == pytest.approx(10e-15)
+    assert caps["top_p_bp0"] == 0
+    assert caps["bridge_p_top"] == pytest.approx(20e-15)
+    assert caps["bridge_p_bp5"] == pytest.approx(160e-15)
+    # Both orders of one pair add up
+    assert caps["bridge_p_bp9"] == pytest.approx(0.5e-15)
+    assert caps["bridge_p_lift"] == pytest.approx(150e-15)
+    # vss, the substrate and the other side's nets count as ground
+    assert caps["top_p_ground"] == pytest.approx(46.5e-15)
+    assert from_other == pytest.approx(1.5e-15)
+    assert caps["bridge_p_ground"] == pytest.approx(12e-15)
+
+
+def test_net_capacitances_keep_the_sides_apart():
+    both = ideal_array("p") + [(a, b, 2 * value) for a, b, value in ideal_array("n")]
+    p_side, _ = model_params.net_capacitances(both, "p")
+    n_side, _ = model_params.net_capacitances(both, "n")
+    assert n_side["top_n_bp11"] == pytest.approx(2 * p_side["top_p_bp11"])
+    # The 1 fF between the top plates is ground for each side
+    assert p_side["top_p_ground"] == pytest.approx(46.5e-15 + 1e-15 + 1e-15)
+
+
+def test_net_capacitances_need_a_bridge():
+    capacitors = [c for c in ideal_array("p") if {c[0], c[1]} != {"top_p", "lsb_p"}]
+    with pytest.raises(MeasureError):
+        model_params.net_capacitances(capacitors, "p")
+
+
+def test_net_capacitances_of_the_extracted_case():
+    text = open(os.path.join(CASES, "cdac_extracted.spice")).read()
+    elements = measure.subckt_elements(text, "cdac_array", 2e-15, 0.0)
+    capacitors = [(a, b, value) for _, a, b, value in elements]
+    caps, _ = model_params.net_capacitances(capacitors, "p")
+    assert caps["top_p_bp11"] == pytest.approx(measure.between(capacitors, "top_p", "bp_p[11]"))
+    assert caps["bridge_p_top"] == pytest.approx(measure.between(capacitors, "top_p", "lsb_p"))
+
+
+def side_caps(top_ground=60e-15, bridge_ground=14e-15):
+    caps, _ = model_params.net_capacitances(ideal_array("p"), "p")
+    caps["top_p_ground"], caps["bridge_p_ground"] = top_ground, bridge_ground
+    return caps
+
+
+def test_fit_ground_recovers_known_parasitics():
+    truth = side_caps(71e-15, 23e-15)
+    alpha = model_params.node_steps(truth, "p", [7])[0]
+    beta = model_params.node_steps(truth, "p", [0])[1]
+    start = side_caps(40e-15, 12e-15)
+    top_ground, bridge_ground = model_params.fit_ground(start, "p", alpha, beta)
+    assert top_ground == pytest.approx(71e-15, rel=1e-6)
+    assert bridge_ground == pytest.approx(23e-15, rel=1e-6)
+
+
+def test_fit_ground_larger_step_means_less_ground():
+    caps = side_caps()
+    alpha = model_params.node_steps(caps, "p", [7])[0]
+    beta = model_params.node_steps(caps, "p", [0])[1]
+    low, _ = model_params.fit_ground(caps, "p", alpha * 1.01, beta)
+    high, _ = model_params.fit_ground(caps, "p", alpha * 0.99, beta)
+    assert low < 60e-15 < high
+
+
+def test_fit_ground_refuses_a_negative_step():
+    caps = side_caps()
+    beta = model_params.node_steps(caps, "p", [0])[1]
+    with pytest.raises(MeasureError):
+        model_params.fit_ground(caps, "p", -0.03, beta)
+
+
+def test_fit_ground_refuses_a_step_larger_than_the_array_allows():
+    caps = side_caps()
+    alpha = model_params.node_steps(caps, "p", [7])[0]
+    beta = model_params.node_steps(caps, "p", [0])[1]
+    # Twice the step needs less than no capacitance to ground
+    with pytest.raises(MeasureError):
+        model_params.fit_ground(caps, "p", 2 * alpha, beta)
+
+
+def test_msb_segment_alpha_of_the_ideal_side():
+    caps = side_caps(0.0, 0.0)
+    caps["bridge_p_bp9"] = 0.0
+    # With no parasitics the whole MSB segment moves the top plate by 32 / (32 + bridge share)
+    alpha = model_params.node_steps(caps, "p", model_params.MSB_BITS)[0]
+    bridge_share = 2 * 62 / 64
+    assert alpha == pytest.approx(32 / (32 + bridge_share), rel=1e-6)
+
+
+def test_settling_time_constant_of_an_exponential():
+    time = np.linspace(0, 60e-9, 6001)
+    error = -3.0 * np.exp(-time / 2e-9)
+    assert model_params.settling_time_constant(time, error, 0.0, 50e-9) == pytest.approx(2e-9, rel=1e-3)
+    assert model_params.settling_time_constant(time, 2 * error, 0.0, 50e-9) == pytest.approx(2e-9, rel=1e-3)
+
+
+def test_settling_time_constant_takes_the_slow_tail():
+    time = np.linspace(0, 60e-9, 6001)
+    error = 2.9 * np.exp(-time / 0.3e-9) + 0.1 * np.exp(-time / 3e-9)
+    assert model_params.settling_time_constant(time, error, 0.0, 60e-9) == pytest.approx(3e-9, rel=0.02)
+
+
+def test_settling_time_constant_needs_a_settled_end():
+    time = np.linspace(0, 60e-9, 6001)
+    with pytest.raises(MeasureError):
+        model_params.settling_time_constant(time, np.exp(-time / 10e-9), 0.0, 50e-9)
+    garbled = np.exp(-time / 2e-9)
+    garbled[300] = np.nan
+    with pytest.raises(MeasureError):
+        model_params.settling_time_constant(time, garbled, 0.0, 50e-9)
+
+
+def test_residual_fraction_keeps_its_sign():
+    assert model_params.residual_fraction(0.0, 0.99, 1.0) == pytest.approx(0.01)
+    assert model_params.residual_fraction(0.0, -0.99, -1.0) == pytest.approx(0.01)
+    assert model_params.residual_fraction(0.0, 1.02, 1.0) == pytest.approx(-0.02)
+    with pytest.raises(MeasureError):
+        model_params.residual_fraction(0.5, 0.5, 0.5)
+
+
+def test_crossing_in_each_direction():
+    time = np.linspace(0, 10, 11)
+    ramp = np.concatenate([np.linspace(0, 1, 6), np.linspace(0.8, 0, 5)])
+    assert model_params.crossing(time, ramp, 0.5, 0, rising=True) == pytest.approx(2.5)
+    assert model_params.crossing(time, ramp, 0.5, 0, rising=False) == pytest.approx(7.5)
+    with pytest.raises(MeasureError):
+        model_params.crossing(time, ramp, 0.5, 8, rising=True)
+
+
+def test_offset_sign_follows_the_model():
+    offset_v = model_params.offset_from_flip(2.0)
+    assert offset_v == pytest.approx(-2e-3)
+    # comp is set above the flip and not below it
+    assert 2.1e-3 + offset_v > 0
+    assert 1.9e-3 + offset_v < 0
+
+
+def test_printed_figures_and_missing_ones():
+    text = "alpha = 0.84\nnoise stuff\ncomparator_offset_mv = -0.615\nlatch_t_int = nan\n"
+    figures = model_params.printed_figures(text)
+    assert figures["comparator_offset_mv"] == pytest.approx(-0.615)
+    assert model_params.figure(figures, "alpha", "log") == pytest.approx(0.84)
+    with pytest.raises(MeasureError):
+        model_params.figure(figures, "latch_t_int", "log")
+    with pytest.raises(MeasureError):
+        model_params.figure(figures, "comparator_noise_v", "log")
+
+
+def test_mim_values_from_show():
+    text = open(os.path.join(CASES, "show_mim.log")).read()
+    values = model_params.mim_values(text, ["X0", "X2"])
+    assert values == {"X0": pytest.approx(3.44952e-14), "X2": pytest.approx(3.44663e-14)}
+    with pytest.raises(MeasureError):
+        model_params.mim_values(text, ["X0", "X3"])
+
+
+def test_mismatch_check():
+    elements = [(f"X{index}", "a", "b", 34.4e-15) for index in range(40)]
+    nominal = {name: value for name, _, _, value in elements}
+    drawn = {name: value * (1 + 0.0012 * np.sin(3 * index))
+             for index, (name, value) in enumerate(nominal.items())}
+    assert model_params.check_mismatch(elements, nominal, drawn=False) == 0
+    assert model_params.check_mismatch(elements, drawn, drawn=True) > 5e-4
+    with pytest.raises(MeasureError):
+        model_params.check_mismatch(elements, nominal, drawn=True)
+    with pytest.raises(MeasureError):
+        model_params.check_mismatch(elements, drawn, drawn=False)
+
+
+def full_parameters():
+    return model_params.read_parameter_file(os.path.join(CASES, "model_params_ideal.txt"))
+
+
+def test_parameter_file_round_trip(tmp_path):
+    params = full_parameters()
+    path = tmp_path / "params.txt"
+    model_params.write_parameter_file(path, params, ["a comment"])
+    assert model_params.read_parameter_file(path) == params
+    assert open(path).readline() == "# a comment\n"
+    assert len(params) == len(model_params.PARAMETER_NAMES) == 67
+
+
+def test_parameter_file_refuses_missing_unknown_and_garbled(tmp_path):
+    path = tmp_path / "params.txt"
+    params = full_parameters()
+    del params["noise_v"]
+    with pytest.raises(MeasureError):
+        model_params.write_parameter_file(path, params)
+    params = full_parameters()
+    params["noise"] = 1.0
+    with pytest.raises(MeasureError):
+        model_params.write_parameter_file(path, params)
+    params = full_parameters()
+    params["tau_s"] = math.nan
+    with pytest.raises(MeasureError):
+        model_params.write_parameter_file(path, params)
+    path.write_text("vref 1.5\nvref 1.5\n")
+    with pytest.raises(MeasureError):
+        model_params.read_parameter_file(path)
+
+
+def fake_env():
+    return types.SimpleNamespace(root=ROOT, header="/made/up/header.spice", netlist="/made/up/cells.spice",
+                                 vdd=1.8)
+
+
+def test_offset_deck_keeps_the_bench_and_adds_the_latch_run():
+    text = model_params.offset_deck(fake_env())
+    bench_text = open(os.path.join(ROOT, "benches/offset.sp")).read()
+    lines = text.splitlines()
+    assert lines[0] == bench_text.splitlines()[0]
+    assert lines[1:3] == [".include /made/up/header.spice", ".include /made/up/cells.spice"]
+    assert "$ROOT" not in text
+    assert "repeat 11" in text
+    assert text.index("latch_t_int") > text.index("offset_mv")
+    assert text.index("latch_t_int") < text.rindex(".endc")
+
+
+def test_noise_deck_keeps_the_circuit_and_sets_the_band():
+    text = model_params.noise_deck(fake_env(), 2.2e8)
+    assert "xload pre_p pre_n" in text
+    assert "noise v(sense) vlatch_p dec 20 100 2.2e+08" in text
+    assert text.count(".control") == 1
+    assert "poly_noise_ratio" not in text
