@@ -1,6 +1,7 @@
 """SNDR of the real-number model with its parameters from this corner's block decks."""
 
 import os
+import resource
 import sys
 
 sys.path.insert(0, os.getcwd())
@@ -31,6 +32,8 @@ def main():
     weights = model_run.read_weights(os.path.join(env.folder, "calibrated_weights.txt"))
     print("# calibrated " + ", ".join(f"{name} {value:g}" for name, value in weights.items()))
     print(f"# sndr_reset_db {sndr_reset:.3f}")
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# cpu_s {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f}")
     print(f"sndr_db = {sndr_calibrated:.4f}")
     print(f"gain_db = {sndr_calibrated - sndr_reset:.4f}")
     print(f"alpha = {alpha:.5f}")

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 
 import numpy as np
 
@@ -512,8 +513,14 @@ def read_parameter_file(path):
 
 # Whole measurement
 
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def measure_parameters(env):
     """Run the block decks and return the parameters and comment lines for the file."""
+    cpu = [_children_cpu()]
     for name in ("SIGNOFF_TEMP", "SIGNOFF_SEED"):
         if not os.environ.get(name):
             raise MeasureError(f"not run by signoff: {name} unset")
@@ -528,6 +535,7 @@ def measure_parameters(env):
 
     # Core: MIM draws, unit steps, sampling and the first trial
     bench.run_deck(env, core_deck(env, mim, "core.txt"), "model_core")
+    cpu.append(_children_cpu())
     log = open(os.path.join(env.folder, "model_core.log")).read()
     values = mim_values(log, mim)
     spread = check_mismatch(elements, values, switch.group(1) == "1")
@@ -562,6 +570,7 @@ def measure_parameters(env):
 
     # Comparator offset, then noise over the latch's own band
     offset_log = bench.run_deck(env, offset_deck(env), "model_offset")
+    cpu.append(_children_cpu())
     figures = printed_figures(open(offset_log).read())
     params["offset_v"] = offset_from_flip(figure(figures, "comparator_offset_mv", offset_log))
     t_int = figure(figures, "latch_t_int", offset_log)
@@ -569,7 +578,10 @@ def measure_parameters(env):
         raise MeasureError(f"latch integration time {t_int:.3g} s")
     noise_log = bench.run_deck(env, noise_deck(env, 1 / (2 * t_int)), "model_noise")
     params["noise_v"] = figure(printed_figures(open(noise_log).read()), "comparator_noise_v", noise_log)
+    cpu.append(_children_cpu())
     comments.append(f"latch integration {t_int * 1e9:.3f} ns")
+    comments.append("ngspice CPU: " + ", ".join(f"{name} {end - start:.1f} s" for name, start, end in
+                                                 zip(("core", "offset", "noise"), cpu, cpu[1:])))
     return params, comments, sum(alphas) / len(alphas)
 
 
