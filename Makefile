@@ -105,7 +105,23 @@ layout: all
 	signoff run signoff/cdac.toml
 	$(PYTHON_EXE) tools/draw_cdac.py build/gds/cdac_array.gds --png doc/cdac_array.png
 
-cal sndr:
+# The model's SNDR over SEEDS draws at each corner, one corner at a time on two cores,
+# then the table and the two plots in doc/
+SEEDS ?= 20
+SNDR_CORNERS := tt ss_cold ss_hot ff_hot
+
+sndr: all
+	@rm -rf build/sndr && mkdir -p build/sndr
+	@for corner in $(SNDR_CORNERS); do \
+	  echo "signoff sim signoff/hogbit.toml sndr --corner $$corner --samples $(SEEDS)"; \
+	  signoff sim -j 2 --out build/sndr/$$corner signoff/hogbit.toml sndr --corner $$corner \
+	    --samples $(SEEDS) > build/sndr/$$corner.log 2>&1; \
+	  grep -E '^(row|sndr )' build/sndr/$$corner.log; \
+	done
+	python3 tools/sndr_report.py build/sndr $(SNDR_CORNERS) --samples $(SEEDS) \
+	  --spectrum doc/sndr_spectrum.png --histogram doc/sndr_histogram.png
+
+cal:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
