@@ -11,9 +11,7 @@ from hogbit import bench, measure, model_params, model_run, spectrum  # noqa: E4
 
 def main():
     env = bench.Environment()
-    seed = os.environ.get("SIGNOFF_SEED", "")
-    if not seed.isdigit():
-        bench.fail(f"SIGNOFF_SEED '{seed}' is not a whole number")
+    seed = model_params.run_seed(env)
 
     path, params, comments, alpha = model_params.write_parameters(env)
 

@@ -28,11 +28,11 @@ MSB_STEP = 16e-9
 LSB_STEP = 24e-9
 RESTORE = 32e-9
 TRACK = 36e-9
-# The deck tracks for 40 ns and holds for 20 ns, against three cycles and one
-# in a conversion. That is ample for the settling fit and saves most of the
-# CPU. track_s is taken from three cycles and the core's own gate delays.
-SAMPLE = 76e-9
-TRACK_CYCLES = 3
+# Tracking lasts three cycles, as from rise 0 to rise 3. At ss_cold a full-scale
+# step kicks a top plate to 1.4 V, and top_reset then slews it back for about
+# 60 ns before the exponential tail. The hold before the first trial is cut to
+# 20 ns from a cycle, since nothing moves in it.
+SAMPLE = TRACK + 3 * bench.CLOCK_PERIOD
 FIRST_TRIAL = SAMPLE + 20e-9
 LATCH_FALL = FIRST_TRIAL + bench.CLOCK_PERIOD / 2
 FINAL_READ = FIRST_TRIAL + 92e-9
@@ -334,7 +334,7 @@ def core_deck(env, mim, output):
         ".control",
         "set num_threads=1",
         "save " + " ".join(CORE_VECTORS),
-        f"tran 1n {FINAL_READ + 1e-9:.6g}",
+        f"tran 2n {FINAL_READ + 1e-9:.6g}",
         f"wrdata {output} " + " ".join(CORE_VECTORS),
     ]
     lines += [f"show c.xcore.xcdac.{name.lower()}.c1 : capacitance" for name in mim]
@@ -362,7 +362,6 @@ def read_core(env, time, waves):
     # The fit ends as reset_top falls, ahead of the switches' charge injection.
     half = env.vdd / 2
     sample_on = crossing(time, waves["v(xcore.sample)"], half, TRACK - READ_BEFORE, rising=True)
-    drive_off = crossing(time, waves["v(drive_en)"], half, TRACK - READ_BEFORE, rising=False)
     reset_off = crossing(time, waves["v(reset_top)"], half, SAMPLE - READ_BEFORE, rising=False)
     sampled = crossing(time, waves["v(xcore.sample_top)"], half, SAMPLE - READ_BEFORE, rising=False)
     top_difference = waves["v(xcore.top_p)"] - waves["v(xcore.top_n)"]
@@ -373,7 +372,10 @@ def read_core(env, time, waves):
                  - top_difference - input_difference)
         taus[bit] = settling_time_constant(time, error, sample_on, reset_off)
     results["tau_by_bit"] = taus
-    results["track_s"] = TRACK_CYCLES * bench.CLOCK_PERIOD + (sampled - reset_off) - (sample_on - drive_off)
+    results["track_s"] = sampled - sample_on
+    results["sampled_error_v"] = max(
+        abs(float(np.interp(reset_off, time, waves[f"v(xcore.bp_p{bit})"] - waves[f"v(xcore.bp_n{bit})"]
+                            - top_difference - input_difference))) for bit in MSB_BITS)
 
     # Latch instant: the clock's fall plus the delay of the latch clock's gates
     start_fall = crossing(time, waves["v(clk)"], half, 0.0, rising=False)
@@ -398,14 +400,23 @@ def _deck_parts(path, root):
 
 
 def offset_deck(env):
-    """The offset bench's own deck, with one more evaluation at the found threshold.
+    """The offset bench's search, then one more evaluation at the threshold it found.
 
     That run times the latch's integration phase for the noise estimate, with
-    the comparator balanced at its own threshold.
+    the comparator balanced at its own threshold. Without the bench's own
+    alpha fixture the comparator takes the bench's mismatch draw.
     """
-    lines = _deck_parts(os.path.join(env.root, "benches/offset.sp"), env.root)
-    end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".endc")
-    extra = [
+    search = os.path.join(env.root, "benches/offset_search.inc")
+    if not os.path.exists(search):
+        raise MeasureError(f"{search} is missing")
+    lines = [
+        "* Hogbit comparator offset and latch integration time",
+        f".include {env.header}",
+        f".include {env.netlist}",
+        f".include {env.root}/spice/comparator.spice",
+        f".include {search}",
+        "",
+        ".control",
         "* Integration time of the latch at the threshold just found",
         "let input = ($low + $high)/4",
         "let input_n = -input",
@@ -418,9 +429,10 @@ def offset_deck(env):
         f"meas tran t_fall when arm_cm={env.vdd - 0.1:g} fall=1",
         "let latch_t_int = t_fall - t_clock",
         "echo \"latch_t_int = $&latch_t_int\"",
+        ".endc",
+        ".end",
     ]
-    body = lines[:end] + extra + lines[end:]
-    return "\n".join([body[0], f".include {env.header}", f".include {env.netlist}"] + body[1:]) + "\n"
+    return "\n".join(lines) + "\n"
 
 
 def noise_deck(env, band):
@@ -513,6 +525,17 @@ def read_parameter_file(path):
 
 # Whole measurement
 
+def run_seed(env):
+    """The mismatch seed of this run: signoff's for a sample, else the header's own."""
+    text = os.environ.get("SIGNOFF_SEED") or ""
+    if not text:
+        found = re.search(r"^\.option\s+seed\s*=\s*(\S+)", open(env.header).read(), flags=re.MULTILINE)
+        text = found.group(1) if found else ""
+    if not text.isdigit():
+        raise MeasureError(f"the run's seed '{text}' is not a whole number")
+    return int(text)
+
+
 def _children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -521,9 +544,9 @@ def _children_cpu():
 def measure_parameters(env):
     """Run the block decks and return the parameters and comment lines for the file."""
     cpu = [_children_cpu()]
-    for name in ("SIGNOFF_TEMP", "SIGNOFF_SEED"):
-        if not os.environ.get(name):
-            raise MeasureError(f"not run by signoff: {name} unset")
+    if not os.environ.get("SIGNOFF_TEMP"):
+        raise MeasureError("not run by signoff: SIGNOFF_TEMP unset")
+    seed = run_seed(env)
     header = open(env.header).read()
     netlist = open(env.netlist).read()
     switch = re.search(r"\.param\s+MC_MM_SWITCH\s*=\s*(\d)", header)
@@ -545,7 +568,7 @@ def measure_parameters(env):
 
     params = {"vref": env.vref, "vcm_in": env.vcm_in, "vcm_top": env.vcm_top,
               "temp_k": float(os.environ["SIGNOFF_TEMP"]) + 273.15}
-    comments = [f"corner {env.corner}, seed {os.environ['SIGNOFF_SEED']}, MIM spread {spread * 100:.3f} %"]
+    comments = [f"corner {env.corner}, seed {seed}, MIM spread {spread * 100:.3f} %"]
     alphas = []
     for side in SIDES:
         caps, from_other = net_capacitances(capacitors, side)
@@ -565,6 +588,7 @@ def measure_parameters(env):
     params["track_s"] = core["track_s"]
     params["dac_residual"] = core["dac_residual"]
     comments.append("tau by bit: " + ", ".join(f"{bit} {tau * 1e9:.3f} ns" for bit, tau in taus.items()))
+    comments.append(f"sampled input error {core['sampled_error_v'] / (2 * env.vref / 1024):.4f} LSB")
     comments.append(f"first trial step {core['dac_step_v']:.4f} V, latch {core['latch_after_edge_s'] * 1e9:.2f} ns "
                     f"after the clock edge")
 

@@ -243,16 +243,18 @@ def fake_env():
                                  vdd=1.8)
 
 
-def test_offset_deck_keeps_the_bench_and_adds_the_latch_run():
+def test_offset_deck_shares_the_search_and_adds_the_latch_run():
     text = model_params.offset_deck(fake_env())
-    bench_text = open(os.path.join(ROOT, "benches/offset.sp")).read()
     lines = text.splitlines()
-    assert lines[0] == bench_text.splitlines()[0]
     assert lines[1:3] == [".include /made/up/header.spice", ".include /made/up/cells.spice"]
-    assert "$ROOT" not in text
-    assert "repeat 11" in text
-    assert text.index("latch_t_int") > text.index("offset_mv")
-    assert text.index("latch_t_int") < text.rindex(".endc")
+    search = f".include {ROOT}/benches/offset_search.inc"
+    assert search in lines
+    # The offset bench includes the same search
+    assert "$ROOT/benches/offset_search.inc" in open(os.path.join(ROOT, "benches/offset.sp")).read()
+    assert lines.index(search) < lines.index(".control")
+    assert "tran 20p 12n" in text and "latch_t_int" in text
+    # No second comparator ahead of the searched one
+    assert "xalpha" not in text
 
 
 def test_noise_deck_keeps_the_circuit_and_sets_the_band():
@@ -261,3 +263,20 @@ def test_noise_deck_keeps_the_circuit_and_sets_the_band():
     assert "noise v(sense) vlatch_p dec 20 100 2.2e+08" in text
     assert text.count(".control") == 1
     assert "poly_noise_ratio" not in text
+
+
+def test_run_seed_from_signoff_or_the_header(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=0\n.option seed=7 \n.temp 27\n")
+    env = types.SimpleNamespace(header=str(header))
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert model_params.run_seed(env) == 7
+    monkeypatch.setenv("SIGNOFF_SEED", "12")
+    assert model_params.run_seed(env) == 12
+    monkeypatch.setenv("SIGNOFF_SEED", "1x")
+    with pytest.raises(MeasureError):
+        model_params.run_seed(env)
+    monkeypatch.delenv("SIGNOFF_SEED")
+    header.write_text(".temp 27\n")
+    with pytest.raises(MeasureError):
+        model_params.run_seed(env)
