@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from hogbit import bench, measure  # noqa: E402
+from hogbit import bench, measure, model_params, model_run  # noqa: E402
 
 LEVELS = measure.staircase_levels(8, 0.9)
 
@@ -17,6 +17,7 @@ def main():
                         help="extra delay of comp into the sequencer, in seconds")
     options = parser.parse_args()
     env = bench.Environment()
+    seed = model_params.run_seed(env)
     sequencer = os.path.join(env.root, "build/cosim/hogbit_cosim.so")
     if not os.path.exists(sequencer):
         bench.fail(f"{sequencer} is missing; run make cosim")
@@ -44,10 +45,16 @@ def main():
         "vcm_top": (env.vcm_top, waves["i(vcm)"]),
     }, bench.FRAME, conversions * bench.FRAME)
 
-    for level, code, error in zip(LEVELS, codes, errors):
-        print(f"# level {level:7.2f}  code {code:8.2f}  error {error:+.3f} LSB")
+    # The model on the same levels with the parameters of this corner and seed
+    params, _, _, _ = model_params.write_parameters(env)
+    differences = [env.vref * (2 * level / 1024 - 1) for level in LEVELS]
+    model_codes = model_run.convert(env.root, env.folder, params, differences, False, seed, "model")
+
+    for level, code, error, model_code in zip(LEVELS, codes, errors, model_codes):
+        print(f"# level {level:7.2f}  code {code:8.2f}  error {error:+.3f} LSB  model {model_code:8.2f}")
     print(f"error_lsb = {measure.worst_magnitude(errors):.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"agree_lsb = {measure.worst_magnitude(model_codes - codes):.4f}")
 
 
 if __name__ == "__main__":
