@@ -13,21 +13,22 @@ from hogbit.measure import MeasureError
 SIDES = ("p", "n")
 BITS = range(12)
 MSB_BITS = range(6, 12)
+TRACKED_BITS = [6, 8, 9, 10, 11]
 PARAMETER_FILE = "model_params.txt"
 
 # Core deck timeline, in seconds. The deck starts in reset with one latch
 # evaluation, which times the latch clock's gates. The top plates and bridge
-# nodes float from RELEASE for two unit steps: an MSB unit (bit 7) on both
-# sides, P up and N down, then an LSB unit (bit 0), P down and N up, both
-# undone at RESTORE. Tracking starts at TRACK with a full-scale input step
-# that ends as sample rises.
+# nodes float from RELEASE for one step of two units on each side: the MSB
+# unit (bit 7) P up and N down, and the LSB unit (bit 0) P down and N up.
+# Tracking starts at TRACK with a full-scale input step that ends as sample
+# rises. The unit bits return to their conversion start code at RESTORE,
+# while the MSB drivers are off and the bridge nodes held.
 START_FALL = 3e-9
 START_COMP_EN_END = 8e-9
 RELEASE = 12e-9
-MSB_STEP = 16e-9
-LSB_STEP = 24e-9
-RESTORE = 32e-9
-TRACK = 36e-9
+STEP = 16e-9
+TRACK = 24e-9
+RESTORE = TRACK + 2e-9
 # Tracking lasts three cycles, as from rise 0 to rise 3. At ss_cold a full-scale
 # step kicks a top plate to 1.4 V, and top_reset then slews it back for about
 # 60 ns before the exponential tail. The hold before the first trial is cut to
@@ -46,7 +47,7 @@ FIT_LOW = 1e-4
 
 CORE_VECTORS = (
     [f"v(xcore.{net}_{side})" for net in ("top", "lsb") for side in SIDES]
-    + [f"v(xcore.bp_{side}{bit})" for side in SIDES for bit in [0] + list(MSB_BITS)]
+    + [f"v(xcore.bp_{side}{bit})" for side in SIDES for bit in [0] + list(range(6, 12))]
     + ["v(inp_source)", "v(inn_source)", "v(xcore.sample)", "v(xcore.sample_top)",
        "v(xcore.latch_clk)", "v(clk)", "v(drive_en)", "v(reset_top)"]
 )
@@ -140,44 +141,32 @@ def _side_terms(caps, side):
     return driven_top, driven_bridge, caps[f"bridge_{side}_top"]
 
 
-def node_steps(caps, side, bits):
-    """Top-plate and bridge-node moves per volt on the given plates, from the charge equations."""
+def node_steps(caps, side, plate_volts):
+    """Top-plate and bridge-node moves for the given plate moves ({bit: volts}), from the charge equations."""
     driven_top, driven_bridge, coupling = _side_terms(caps, side)
     top_total = driven_top + coupling + caps[f"top_{side}_ground"]
     bridge_total = driven_bridge + coupling + caps[f"bridge_{side}_ground"]
-    on_top = sum(caps[f"top_{side}_bp{bit}"] for bit in bits)
-    on_bridge = sum(caps[f"bridge_{side}_bp{bit}"] for bit in bits)
+    on_top = sum(caps[f"top_{side}_bp{bit}"] * volts for bit, volts in plate_volts.items())
+    on_bridge = sum(caps[f"bridge_{side}_bp{bit}"] * volts for bit, volts in plate_volts.items())
     determinant = top_total * bridge_total - coupling ** 2
     return ((bridge_total * on_top + coupling * on_bridge) / determinant,
             (top_total * on_bridge + coupling * on_top) / determinant)
 
 
-def fit_ground(caps, side, msb_alpha, lsb_beta, msb_bit=7, lsb_bit=0):
-    """Top-plate and bridge-node ground capacitances that reproduce two measured steps.
+def fit_ground(caps, side, plate_volts, top_move, bridge_move):
+    """Top-plate and bridge-node ground capacitances that reproduce one measured step.
 
-    msb_alpha is the top plate's move per volt on MSB plate msb_bit, lsb_beta
-    the bridge node's move per volt on LSB plate lsb_bit. Both equations are
-    solved together; the bridge coupling makes each depend a little on the other.
+    With the plates moved by plate_volts ({bit: volts}) and the top plate and
+    bridge node seen to move by top_move and bridge_move, each node's charge
+    equation gives its total capacitance directly.
     """
-    if not (0 < msb_alpha < 1 and 0 < lsb_beta < 1):
-        raise MeasureError(f"side {side}: unit steps of {msb_alpha:.4g} and {lsb_beta:.4g} per volt")
+    if abs(top_move) < 1e-4 or abs(bridge_move) < 1e-4:
+        raise MeasureError(f"side {side}: the step moved the nodes by {top_move:.3g} and {bridge_move:.3g} V")
     driven_top, driven_bridge, coupling = _side_terms(caps, side)
-    top_msb, bridge_msb = caps[f"top_{side}_bp{msb_bit}"], caps[f"bridge_{side}_bp{msb_bit}"]
-    top_lsb, bridge_lsb = caps[f"top_{side}_bp{lsb_bit}"], caps[f"bridge_{side}_bp{lsb_bit}"]
-    bridge_total = driven_bridge + coupling + caps[f"bridge_{side}_ground"]
-    top_total = None
-    for _ in range(100):
-        previous = top_total
-        top_total = (bridge_total * top_msb + coupling * bridge_msb) / (msb_alpha * bridge_total) \
-            + coupling ** 2 / bridge_total
-        bridge_total = (coupling * top_lsb + top_total * bridge_lsb) / (lsb_beta * top_total) \
-            + coupling ** 2 / top_total
-        if previous is not None and abs(top_total - previous) < 1e-9 * top_total:
-            break
-    else:
-        raise MeasureError(f"side {side}: the ground fit did not converge")
-    top_ground = top_total - driven_top - coupling
-    bridge_ground = bridge_total - driven_bridge - coupling
+    on_top = sum(caps[f"top_{side}_bp{bit}"] * volts for bit, volts in plate_volts.items())
+    on_bridge = sum(caps[f"bridge_{side}_bp{bit}"] * volts for bit, volts in plate_volts.items())
+    top_ground = (on_top + coupling * bridge_move) / top_move - driven_top - coupling
+    bridge_ground = (on_bridge + coupling * top_move) / bridge_move - driven_bridge - coupling
     if top_ground <= 0 or bridge_ground <= 0:
         raise MeasureError(f"side {side}: fitted ground of {top_ground:.3g} F and {bridge_ground:.3g} F")
     return top_ground, bridge_ground
@@ -262,8 +251,8 @@ def core_deck(env, mim, output):
     start_p.update({5: 1, 4: 0, 3: 0, 2: 1, 1: 1, 0: 1})
     sources = {f"dac_{side}{bit}": f"{vdd * (start_p[bit] if side == 'p' else 1 - start_p[bit]):g}"
                for side in SIDES for bit in BITS}
-    sources["dac_p7"] = steps(0, MSB_STEP, RESTORE)
-    sources["dac_n7"] = steps(1, MSB_STEP, RESTORE)
+    sources["dac_p7"] = steps(0, STEP, RESTORE)
+    sources["dac_n7"] = steps(1, STEP, RESTORE)
 
     # First trial: P takes bit 11 and the LSB park code 8, N the complement
     flop = {"dac_p11": "q", "dac_n11": "qbar", "dac_p5": "qbar", "dac_n5": "q", "dac_p3": "q",
@@ -308,8 +297,8 @@ def core_deck(env, mim, output):
         "vlift lift 0 0",
         f"vcomp_en comp_en 0 {bench.pwl([(0, vdd), (START_COMP_EN_END, vdd), (START_COMP_EN_END + CONTROL_EDGE, 0)])}",
         "vdrive_early drive_early 0 " + steps(1, TRACK),
-        "vp0_early p0_early 0 " + steps(1, LSB_STEP, RESTORE),
-        "vn0_early n0_early 0 " + steps(0, LSB_STEP, RESTORE),
+        "vp0_early p0_early 0 " + steps(1, STEP, RESTORE),
+        "vn0_early n0_early 0 " + steps(0, STEP, RESTORE),
         "varm arm 0 " + steps(0, FIRST_TRIAL - 10e-9),
     ]
     lines += [f"v{name} {name} 0 {value}" for name, value in sources.items()]
@@ -348,18 +337,17 @@ def read_core(env, time, waves):
         return float(np.interp(when, time, waves[f"v({name})"]))
 
     results = {}
+    before, after = STEP - READ_BEFORE, TRACK - READ_BEFORE
     for side in SIDES:
-        top, bridge = f"xcore.top_{side}", f"xcore.lsb_{side}"
-        first, second, third = MSB_STEP - READ_BEFORE, LSB_STEP - READ_BEFORE, RESTORE - READ_BEFORE
-        msb_volts = at(f"xcore.bp_{side}7", second) - at(f"xcore.bp_{side}7", first)
-        lsb_volts = at(f"xcore.bp_{side}0", third) - at(f"xcore.bp_{side}0", second)
-        if abs(msb_volts) < env.vref / 2 or abs(lsb_volts) < env.vref / 2:
-            raise MeasureError(f"side {side}: a unit plate moved only {msb_volts:.3g} or {lsb_volts:.3g} V")
-        results[f"msb_alpha_{side}"] = (at(top, second) - at(top, first)) / msb_volts
-        results[f"lsb_beta_{side}"] = (at(bridge, third) - at(bridge, second)) / lsb_volts
+        volts = {bit: at(f"xcore.bp_{side}{bit}", after) - at(f"xcore.bp_{side}{bit}", before) for bit in (7, 0)}
+        if min(abs(value) for value in volts.values()) < env.vref / 2:
+            raise MeasureError(f"side {side}: the unit plates moved only {volts[7]:.3g} and {volts[0]:.3g} V")
+        results[f"step_{side}"] = (volts, at(f"xcore.top_{side}", after) - at(f"xcore.top_{side}", before),
+                                   at(f"xcore.lsb_{side}", after) - at(f"xcore.lsb_{side}", before))
 
     # Sampling: every MSB plate pair against the input, less the top plates' own error.
-    # The fit ends as reset_top falls, ahead of the switches' charge injection.
+    # The fit ends as reset_top falls, ahead of the switches' charge injection. Bit 7
+    # is left out, since the unit step left its plates where the input takes them.
     half = env.vdd / 2
     sample_on = crossing(time, waves["v(xcore.sample)"], half, TRACK - READ_BEFORE, rising=True)
     reset_off = crossing(time, waves["v(reset_top)"], half, SAMPLE - READ_BEFORE, rising=False)
@@ -367,7 +355,7 @@ def read_core(env, time, waves):
     top_difference = waves["v(xcore.top_p)"] - waves["v(xcore.top_n)"]
     input_difference = waves["v(inp_source)"] - waves["v(inn_source)"]
     taus = {}
-    for bit in MSB_BITS:
+    for bit in TRACKED_BITS:
         error = (waves[f"v(xcore.bp_p{bit})"] - waves[f"v(xcore.bp_n{bit})"]
                  - top_difference - input_difference)
         taus[bit] = settling_time_constant(time, error, sample_on, reset_off)
@@ -375,7 +363,7 @@ def read_core(env, time, waves):
     results["track_s"] = sampled - sample_on
     results["sampled_error_v"] = max(
         abs(float(np.interp(reset_off, time, waves[f"v(xcore.bp_p{bit})"] - waves[f"v(xcore.bp_n{bit})"]
-                            - top_difference - input_difference))) for bit in MSB_BITS)
+                            - top_difference - input_difference))) for bit in TRACKED_BITS)
 
     # Latch instant: the clock's fall plus the delay of the latch clock's gates
     start_fall = crossing(time, waves["v(clk)"], half, 0.0, rising=False)
@@ -573,10 +561,9 @@ def measure_parameters(env):
     for side in SIDES:
         caps, from_other = net_capacitances(capacitors, side)
         own_top, own_bridge = caps[f"top_{side}_ground"], caps[f"bridge_{side}_ground"]
-        caps[f"top_{side}_ground"], caps[f"bridge_{side}_ground"] = fit_ground(
-            caps, side, core[f"msb_alpha_{side}"], core[f"lsb_beta_{side}"])
+        caps[f"top_{side}_ground"], caps[f"bridge_{side}_ground"] = fit_ground(caps, side, *core[f"step_{side}"])
         params.update(caps)
-        alpha = node_steps(caps, side, MSB_BITS)[0]
+        alpha = node_steps(caps, side, {bit: 1.0 for bit in MSB_BITS})[0]
         alphas.append(alpha)
         comments.append(
             f"side {side}: alpha {alpha:.5f}, top ground {caps[f'top_{side}_ground'] * 1e15:.2f} fF "

@@ -82,46 +82,53 @@ def side_caps(top_ground=60e-15, bridge_ground=14e-15):
     return caps
 
 
+STEP = {7: 1.5, 0: -1.5}
+
+
 def test_fit_ground_recovers_known_parasitics():
     truth = side_caps(71e-15, 23e-15)
-    alpha = model_params.node_steps(truth, "p", [7])[0]
-    beta = model_params.node_steps(truth, "p", [0])[1]
+    top_move, bridge_move = model_params.node_steps(truth, "p", STEP)
     start = side_caps(40e-15, 12e-15)
-    top_ground, bridge_ground = model_params.fit_ground(start, "p", alpha, beta)
-    assert top_ground == pytest.approx(71e-15, rel=1e-6)
-    assert bridge_ground == pytest.approx(23e-15, rel=1e-6)
+    top_ground, bridge_ground = model_params.fit_ground(start, "p", STEP, top_move, bridge_move)
+    assert top_ground == pytest.approx(71e-15, rel=1e-9)
+    assert bridge_ground == pytest.approx(23e-15, rel=1e-9)
+
+
+def test_fit_ground_on_the_other_side_and_direction():
+    caps, _ = model_params.net_capacitances(ideal_array("n"), "n")
+    caps["top_n_ground"], caps["bridge_n_ground"] = 55e-15, 9e-15
+    step = {7: -1.5, 0: 1.5}
+    top_move, bridge_move = model_params.node_steps(caps, "n", step)
+    assert top_move < 0 < bridge_move
+    assert model_params.fit_ground(caps, "n", step, top_move, bridge_move) == \
+        (pytest.approx(55e-15, rel=1e-9), pytest.approx(9e-15, rel=1e-9))
 
 
 def test_fit_ground_larger_step_means_less_ground():
     caps = side_caps()
-    alpha = model_params.node_steps(caps, "p", [7])[0]
-    beta = model_params.node_steps(caps, "p", [0])[1]
-    low, _ = model_params.fit_ground(caps, "p", alpha * 1.01, beta)
-    high, _ = model_params.fit_ground(caps, "p", alpha * 0.99, beta)
+    top_move, bridge_move = model_params.node_steps(caps, "p", STEP)
+    low, _ = model_params.fit_ground(caps, "p", STEP, top_move * 1.01, bridge_move)
+    high, _ = model_params.fit_ground(caps, "p", STEP, top_move * 0.99, bridge_move)
     assert low < 60e-15 < high
 
 
-def test_fit_ground_refuses_a_negative_step():
+def test_fit_ground_refuses_a_swapped_or_missing_step():
     caps = side_caps()
-    beta = model_params.node_steps(caps, "p", [0])[1]
+    top_move, bridge_move = model_params.node_steps(caps, "p", STEP)
     with pytest.raises(MeasureError):
-        model_params.fit_ground(caps, "p", -0.03, beta)
-
-
-def test_fit_ground_refuses_a_step_larger_than_the_array_allows():
-    caps = side_caps()
-    alpha = model_params.node_steps(caps, "p", [7])[0]
-    beta = model_params.node_steps(caps, "p", [0])[1]
+        model_params.fit_ground(caps, "p", STEP, -top_move, bridge_move)
+    with pytest.raises(MeasureError):
+        model_params.fit_ground(caps, "p", STEP, top_move, 0.0)
     # Twice the step needs less than no capacitance to ground
     with pytest.raises(MeasureError):
-        model_params.fit_ground(caps, "p", 2 * alpha, beta)
+        model_params.fit_ground(caps, "p", STEP, 2 * top_move, bridge_move)
 
 
 def test_msb_segment_alpha_of_the_ideal_side():
     caps = side_caps(0.0, 0.0)
     caps["bridge_p_bp9"] = 0.0
     # With no parasitics the whole MSB segment moves the top plate by 32 / (32 + bridge share)
-    alpha = model_params.node_steps(caps, "p", model_params.MSB_BITS)[0]
+    alpha = model_params.node_steps(caps, "p", {bit: 1.0 for bit in model_params.MSB_BITS})[0]
     bridge_share = 2 * 62 / 64
     assert alpha == pytest.approx(32 / (32 + bridge_share), rel=1e-6)
 
