@@ -66,7 +66,7 @@ def table(results):
     return "\n".join(lines + [rule])
 
 
-def plot_spectrum(codes_path, output):
+def plot_spectrum(codes_path, corner, output):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -81,7 +81,7 @@ def plot_spectrum(codes_path, output):
     axes.set_xlabel("Frequency / sample rate")
     axes.set_ylabel("Power (dBFS)")
     axes.set_xlim(0, 0.5)
-    axes.set_title(f"Calibrated model, SNDR {spectrum.sndr_db(codes):.2f} dB")
+    axes.set_title(f"Calibrated model at {corner}, draw 1: SNDR {spectrum.sndr_db(codes):.2f} dB")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output, dpi=100)
@@ -123,7 +123,7 @@ def main():
         if options.spectrum:
             first = options.corners[0]
             plot_spectrum(os.path.join(options.folder, first, "spec", "sndr", f"{first}_sample_1",
-                                       "calibrated_codes.txt"), options.spectrum)
+                                       "calibrated_codes.txt"), first, options.spectrum)
         if options.histogram:
             plot_histogram(results, options.histogram)
     except (MeasureError, OSError) as error:
