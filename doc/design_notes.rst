@@ -571,3 +571,35 @@ Output reset PMOS at the fast cold crossing (open)
    drives latch_clk dips below vss. The four signed-off corners and the
    hot crossings hold, with 0.015 V of margin at worst. It is not mended
    yet and stands in signoff/pending.
+
+Model parameters
+----------------
+
+Core deck tracked for too short a time
+   The first core deck of the ``sndr`` bench tracked the full-scale input
+   step for 40 ns instead of three cycles, to save CPU. At ss_cold the
+   sampled error was still 6.3% of the step when reset_top fell, and the
+   settling fit stopped the run (``sndr``, ss_cold, two samples, extracted
+   CDAC). The step kicks top_p up to 1.40 V, and top_reset slews it back at
+   about 25 mV/ns for some 60 ns before the exponential tail starts. The
+   deck now tracks for the full three cycles, and the error left at the
+   sampling instant is 0.0009 LSB at ss_cold. The ``settle`` bench does not
+   see the top plates, since it reads only the bottom plates against the
+   input.
+
+Model parameters over their CPU budget
+   The first set of parameter decks took 21 to 22 s of CPU a sample at
+   ss_cold against 20 s for a whole sample with its two model runs
+   (``sndr``, ss_cold, two samples): 10.4 to 10.9 s in the core deck and
+   8.5 to 10.1 s in the offset search. The search ran inside the offset
+   bench's own deck, whose second comparator and array, there only for
+   alpha, were simulated in every one of its 14 transients. The search now
+   sits in ``benches/offset_search.inc``. The offset bench includes it ahead
+   of its alpha fixture, so its elements and mismatch draws keep their
+   order, and its first two samples at tt print the same
+   comparator_offset_mv as before (-0.615235 and -1.53321 mV). The model's
+   deck includes the search alone. The core deck's largest step went from
+   1 to 2 ns, which moved alpha by less than 0.01% and tau_s by 1%, and its
+   two unit steps were merged into one. Over the 80 samples of
+   ``make sndr SEEDS=20`` a sample took 8.1 to 18.3 s of CPU (median
+   12.4 s) on the shared machine.
