@@ -62,9 +62,6 @@ PARAMETER_NAMES = (
     + ["offset_v", "noise_v", "tau_s", "track_s", "dac_residual"]
 )
 
-FIXED_NETS = {"vss", "0", "untied_substrate", "gnd"}
-
-
 # Array capacitances
 
 def mim_names(elements):
