@@ -1,0 +1,157 @@
+SNDR of the converter model
+===========================
+
+SNDR after calibration is judged on the real-number model
+(``rtl/hogbit_model.sv``), because 2,048 conversions plus a calibration on
+transistors would take hours a draw. The model wraps the real sequencer and
+solves the array's two charge equations on each side at every latch
+instant. None of its parameters is typed in. For each corner and mismatch
+seed, the ``sndr`` bench measures them in three ngspice decks that run
+through signoff's header and netlist, writes them to ``model_params.txt`` in
+its run folder, and then runs the model twice on the same 0 dBFS sine: once
+with the reset weights and once after the full foreground calibration.
+
+The sine is 2,048 conversions at bin 1,021 (about 0.499 of the sample rate)
+with a differential peak of plus and minus vref, 1.5 V. The SNDR takes the
+signal bin against every other bin except DC, with no window, since the
+record is coherent. The bench prints ``sndr_db`` (calibrated), ``gain_db``
+(calibrated less reset weights) and ``alpha``, and comment lines with the
+reset-weight SNDR, the parameters and its CPU time.
+
+Where the parameters come from
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Taken from
+   * - ``top_s_bpk``, ``top_s_lift``, ``bridge_s_top``, ``bridge_s_bpk``,
+       ``bridge_s_lift``
+     - Every capacitor of the cdac_array netlist that the corner simulates,
+       which is Magic's extraction of the drawn array. Each MIM unit has the
+       value ngspice drew for it in the core deck (``show``), and wiring
+       capacitors are summed per net pair.
+   * - ``top_s_ground``, ``bridge_s_ground``
+     - The array's own capacitance to fixed nets (vss, the substrate and the
+       other side's nets), replaced by a fit: the charge equations must
+       reproduce the top-plate and bridge-node moves of a unit step in the
+       core deck, where the comparator, top_reset and the bootstrapped
+       switches are attached.
+   * - ``offset_v``
+     - The offset bench's bisection, ``benches/offset_search.inc``, at the
+       same seed. The comparator sets comp when top_p - top_n is above its
+       flip point, and the model when top_p - top_n + offset_v is positive,
+       so offset_v is the flip point with its sign turned.
+   * - ``noise_v``
+     - The noise bench's ``.noise`` runs on its own circuit: preamplifier
+       noise over its gain, and the held latch's input noise up to
+       1/(2 T_int), divided by the gain. T_int is timed in the offset deck
+       at the comparator's own threshold.
+   * - ``tau_s``
+     - The exponential tail of the sampled error after a full-scale input
+       step in the core deck, from 1% to 0.01% of the step, the slowest of
+       five MSB plates.
+   * - ``track_s``
+     - sample rising to sample_top falling, over three cycles in the core
+       deck.
+   * - ``dac_residual``
+     - The share of the first trial's top-plate step left at the latch
+       instant in the core deck.
+
+The core deck is ``hogbit_core`` itself with its controls from sources. It
+starts in reset with one latch evaluation, which times the latch clock's
+gates. The top plates and bridge nodes then float, and bit 7 (one MSB unit)
+steps up on P and down on N while bit 0 (one LSB unit) steps down on P and
+up on N. Tracking follows for three cycles with a full-scale input step,
+then the sampling instant, and after 20 ns the first trial of a conversion.
+Its bits and drive_en come from an XSPICE flop on clk_seq with a
+clock-to-output delay of 1 ns (``CLOCK_TO_OUTPUT`` in ``hogbit/bench.py``),
+a stand-in until the flow reports its worst delay. comp_en stays low in
+that trial, as in the ``dac`` bench, so no latch kickback reaches the
+settled value read 92 ns after the clock edge. The residual is read at the
+clock's fall plus the latch-clock delay from the first evaluation.
+
+Each run checks the MIM draws. With ``MC_MM_SWITCH`` at 0 every unit must
+equal its nominal value, and with it at 1 the units must spread. The kit's
+``sw_mm_cmim`` of 4.7e-3 gives a 4 x 4 um unit a sigma of 0.12%, and the
+256 units of a sample spread by 0.11 to 0.12%. That is a sixth of the 0.7%
+that the plan and review R24 assumed, so the weights are close to their
+design values even before calibration.
+
+Typical values at tt (sample 1, extracted CDAC): the fitted top-plate ground
+is 146 fF a side, of which 42 to 45 fF is the array's own and the rest the
+comparator input and the switches, which gives alpha = 0.843. The bridge
+node's fitted ground, 40.5 to 41.6 fF, is within the fit's resolution of the
+array's own 41.1 to 41.2 fF. tau_s is 2.5 ns, set by top_reset pulling the
+kicked top plates back rather than by the bootstrapped switch, and
+dac_residual is -2e-5 (a slight overshoot).
+
+Results
+-------
+
+The table comes from ``make sndr SEEDS=20``, which runs
+``signoff sim signoff/hogbit.toml sndr --corner C --samples 20`` at each
+corner in turn on two cores and then ``tools/sndr_report.py``, which also
+draws the two plots below. The run took 8.5 minutes, and each sample 8.1 to
+18.3 s of CPU (median 12.4 s over the 80).
+
+=======  ==============  =============  =============  ============  ============  =============  =============
+Corner   Before, median  Before, worst  After, median  After, worst  Gain, median  Alpha, median  CPU s, median
+=======  ==============  =============  =============  ============  ============  =============  =============
+tt       59.41           55.79          61.03          60.78         1.59          0.8435         11.8
+ss_cold  59.90           55.96          61.14          60.83         1.09          0.8645         9.4
+ss_hot   59.74           55.93          60.91          60.61         1.10          0.8608         15.6
+ff_hot   58.78           55.50          60.79          60.60         2.06          0.8168         11.6
+=======  ==============  =============  =============  ============  ============  =============  =============
+
+Before is the reset weights, after is the calibrated run of the same draw,
+gain is their difference, and CPU is the whole bench a sample (three decks,
+two model runs and Python). On the shared 8-core machine the same deck took
+8.2 to 14.5 s at tt from one draw to the next. Figures are from the model with parameters from the
+extracted CDAC and the schematic of every other block.
+
+.. image:: sndr_spectrum.png
+
+.. image:: sndr_histogram.png
+
+Every draw meets the 57 dB row after calibration. The reset weights lose
+most where the comparator offset is large (55.8 dB at tt in draw 18, with
+7.4 mV at the comparator input): the offset shifts the codes of a 0 dBFS
+sine into the clamp, and calibration removes it together with the
+bridge-node gain. The gain is far from the 8 dB stretch row, as review R10
+expected, and smaller than R24's 3.5 dB because the MIM units match six
+times better than assumed there.
+
+The planted fault ``cdac_bridge_one_unit`` leaves one bridge unit on P
+(``tests/faults/cdac_bridge_one_unit.patch``) and puts the other between
+top_p and vss, in the schematic and in the layout. On a patched copy,
+``signoff sim signoff/hogbit.toml sndr --corner tt --samples 3`` read
+48.1 to 49.0 dB after calibration and 41.8 to 41.9 dB with reset weights,
+so the sndr row fails at its first corner. The extracted bridge_p_top is
+36.4 fF against 73.4 fF on N, and the calibration measures the 16-unit
+weight as 783 LSB-segment steps, against 518 in draw 1 of the sound array.
+
+What the model leaves out
+-------------------------
+
+The model has no latch kickback, no charge injection at the sampling
+instant, and no slewing while tracking. Only the last is seen in the core
+deck: after a full-scale step the top plates slew through top_reset for
+about 60 ns at ss_cold, and the error left at the sampling instant is
+0.0001 LSB at tt and 0.0044 LSB at ff_hot (first draw of each corner in the
+run above). Kickback and injection were not measured for the model. The
+comparator noise is the ``.noise`` estimate, since ngspice has no periodic
+noise analysis. The calibration in the model runs on the real sequencer,
+so its averaging and rounding are those of the logic.
+
+The staircase bench runs the same model, with reset weights, on its eight
+levels at the staircase's own corner and seed, and prints the largest code
+difference as ``agree_lsb`` (row model_agreement). At tt
+(``signoff sim signoff/hogbit.toml staircase --corner tt``, extracted CDAC)
+the model gave the transistor codes at seven levels and 972 against 973 at
+level 972.8, so agree_lsb is 1 LSB, at the row's limit. The transistor
+figures of that run are those of the README (error_lsb 0.5706,
+power_mw 0.1197). The model and its parameter decks added about 10 s of
+CPU to the bench's 285 s.
