@@ -571,3 +571,63 @@ Output reset PMOS at the fast cold crossing (open)
    drives latch_clk dips below vss. The four signed-off corners and the
    hot crossings hold, with 0.015 V of margin at worst. It is not mended
    yet and stands in signoff/pending.
+
+Sequencer flow
+--------------
+
+The sequencer goes through the kit's stock OpenROAD flow (sky130hd) from
+``flow/run.py``, which the ``flow`` bench runs. Figures below come from the
+flow's routed layout, with parasitics from its own extraction, timed by
+OpenSTA one Liberty corner at a time with the 5% derate.
+
+DAC bits late from the clock
+   The first run (``CORE_UTILIZATION`` 40, ``ss_100C_1v60`` as the slow
+   corner, clk driven by a buf_1 as in hogbit_core) left the DAC bits
+   3.44 ns after clk, a setup slack of -0.54 ns against the 3 ns budget.
+   Of that, 2.0 ns was the clock tree behind a buf_1 whose 0.83 ns slew
+   slowed the root buffer too, and 1.21 ns came from the dfstp_1 that
+   holds every bit that resets high. Repair could not help, because a
+   dfstp is slow at every drive strength (1.37, 1.39 and 1.49 ns for
+   dfstp_1, _2 and _4 into 10 fF at ss_n40C_1v60, against 0.86 ns for a
+   dfrtp_1). Flops with a set input are now excluded from synthesis, so
+   those bits become a dfrtp between two inverters, and the SDC takes clk
+   from a clkbuf_8, which hogbit_core must then use for the sequencer
+   clock. The flow's post-tree repair now aims for 0.2 ns of setup margin.
+
+Slow corner taken hot
+   On the first layout the two 1.6 V ss libraries gave setup slacks of
+   -0.54 ns (``ss_100C_1v60``) and -1.31 ns (``ss_n40C_1v60``), since the
+   kit's cells are slower cold at low supply. Hold was 0.18 ns at
+   ``ff_n40C_1v95`` and 0.20 ns at ``ff_100C_1v95``. The flow now repairs
+   and reports at ``ss_n40C_1v60`` and ``ff_n40C_1v95``. Neither library
+   sits exactly at the macro's supply range (1.62 to 1.98 V), and the kit
+   has none closer.
+
+Core larger than the logic budget
+   At 40% utilization the core was 69,066 um2 against the plan's
+   0.05 mm2 for logic. At 55% (``PLACE_DENSITY`` 0.65) it is 51,302 um2,
+   and the router ends with no violation.
+
+Results
+   ``signoff sim signoff/hogbit.toml flow --corner tt`` on 2 cores took
+   11 min 56 s (20 min of CPU, most of it in detailed routing):
+
+   ====================  ===========================================
+   figure                value
+   ====================  ===========================================
+   slack_slow_ns         0.233 (setup, to dac_p[0]; hold 0.814)
+   slack_fast_ns         0.190 (hold; setup 2.008)
+   clock_to_output_ns    2.667 (dac_p[0], ss_n40C_1v60)
+   violations            0 routing, 0 antenna
+   power_mw              0.484 (tt_025C_1v80)
+   cells                 3987, of which 680 tap cells and 359 flops
+   core_area_um2         51,302 (die 52,806)
+   ====================  ===========================================
+
+   The power comes from our own Icarus run of the RTL (``flow/activity_tb.sv``:
+   reset, one calibration, then 128 conversions of a sine). Its VCD names
+   only the ports in the routed netlist, so it sets the activity of 46 of
+   11,802 ports and pins, and OpenSTA propagates the rest from them and
+   the clock. Of the 0.484 mW, the flops take 51% (nearly all internal
+   power, which their clock pins draw) and the clock tree 34%. The timing
+   is the flow's own, on its RC extraction, not signoff's.
