@@ -16,7 +16,8 @@ CONFIG = os.path.join(ROOT, "flow/config.mk")
 SDC = os.path.join(ROOT, "flow/constraint.sdc")
 STA = os.path.join(ROOT, "flow/sta.tcl")
 TYPICAL_LIB = "sky130_fd_sc_hd__tt_025C_1v80.lib"
-TOOLS = ["make", "yosys", "openroad", "iverilog", "vvp"]
+TOOLS = ["make", "yosys", "openroad"]
+LOGIC_BENCH = "build/model/logic_tb"
 
 # Other work shares the machine
 MAX_CORES = 2
@@ -87,16 +88,16 @@ def corner_timing(flow_run, corner):
     return flow.worst_slack(setup, hold), setup, hold, outputs
 
 
-def simulate_activity(folder):
-    """Our own Icarus run of the sequencer: reset, one calibration, then conversions."""
-    binary = os.path.join(folder, "activity.vvp")
+def logic_activity(folder):
+    """The logic bench's activity run: reset, one calibration, then a full-scale sine."""
+    binary = os.path.join(ROOT, LOGIC_BENCH)
+    if not os.path.isfile(binary):
+        raise MeasureError(f"{binary} is missing; run make model")
     vcd = os.path.join(folder, "sequencer.vcd")
-    run(["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, "flow/activity_tb.sv"),
-         os.path.join(ROOT, "rtl/hogbit_sequencer.sv")], os.path.join(folder, "iverilog.log"))
-    text = run(["vvp", "-n", binary, f"+vcd={vcd}"], os.path.join(folder, "activity.log"), cwd=folder)
-    if "$finish called" not in text or not os.path.isfile(vcd):
+    text = run([binary, f"+vcd={vcd}"], os.path.join(folder, "activity.log"), cwd=folder)
+    if "activity written to" not in text or not os.path.isfile(vcd):
         raise MeasureError(f"the activity run stopped early; see {folder}/activity.log")
-    return vcd, "activity_tb/sequencer"
+    return vcd, "logic_tb/model/sequencer"
 
 
 def typical_power(flow_run, vcd, scope):
@@ -136,7 +137,7 @@ def main():
 
     activity = os.path.join(folder, "activity")
     os.makedirs(activity)
-    vcd, scope = simulate_activity(activity)
+    vcd, scope = logic_activity(activity)
     power, (annotated, pins) = typical_power(flow_run, vcd, scope)
 
     print(f"# {cells} cells on {area:.0f} um2 of core, {cores} cores")

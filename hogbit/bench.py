@@ -17,9 +17,9 @@ RESET_RELEASE = 30e-9
 CLOCK_DELAY = CLOCK_PERIOD
 CLOCK_EDGE = 2e-9
 
-# Sequencer clock to DAC bits. A stand-in of 1 ns until the flow reports its
-# worst clock-to-output delay at the slow corner, which will replace it.
-CLOCK_TO_OUTPUT = 1e-9
+# Sequencer clock to DAC bits and controls: the flow bench's worst
+# clock-to-output delay at its slow Liberty corner (ss_n40C_1v60), 2.667 ns
+CLOCK_TO_OUTPUT = 2.67e-9
 
 BITS = list(range(11, -1, -1))
 CONTROLS = ["lift", "comp_en", "drive_en", "convert", "reset_top"]
@@ -145,7 +145,7 @@ def converter_deck(env, sequencer, stop, inputs, cal_start=None, saved=(), outpu
         f".model comp_to_logic adc_bridge(in_low={vdd / 2} in_high={vdd / 2} "
         f"rise_delay={10e-12 + comp_delay:.6g} fall_delay={10e-12 + comp_delay:.6g})",
         "aseq [comp_l cal_l rst_l clk_l] [" + " ".join(outputs) + "] sequencer",
-        f'.model sequencer d_cosim simulation="{sequencer}"',
+        f'.model sequencer d_cosim simulation="{sequencer}" delay={CLOCK_TO_OUTPUT:g}',
         "adrive [" + " ".join(f"{name}_d" for name in driven) + "] [" + " ".join(driven) + "] to_core",
         f".model to_core dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
         "aprobe [" + " ".join(f"{name}_d" for name in probes) + "] [" + " ".join(probes) + "] to_probe",

@@ -27,9 +27,9 @@ cw_gate g vss 6f
 + dac_n11 dac_n10 dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0
 + comp vdd vss
 
-* Clock
+* Clock. The sequencer's clock tree is timed from a clkbuf_8.
 xclk clk vss vss vdd vdd clk_b sky130_fd_sc_hd__buf_2
-xclkseq clk_b vss vss vdd vdd clk_seq sky130_fd_sc_hd__buf_1
+xclkseq clk_b vss vss vdd vdd clk_seq sky130_fd_sc_hd__clkbuf_8
 
 * Driver enable
 xde drive_en vss vss vdd vdd de sky130_fd_sc_hd__buf_2
