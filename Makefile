@@ -45,10 +45,15 @@ build/cosim/hogbit_cosim_1r.so: $(COSIM_SOURCES)
 MODEL_SOURCES := rtl/hogbit_model.sv rtl/hogbit_sequencer.sv
 VERILATOR_BINARY := verilator --binary --build-jobs 2 -Wno-fatal -Wno-lint -Wno-style
 
-model: build/model/hogbit_run build/model/logic_tb
+model: build/model/hogbit_run build/model/hogbit_run_1r build/model/logic_tb
 
 build/model/hogbit_run: benches/hogbit_run.sv $(MODEL_SOURCES)
 	$(call verilate,hogbit_run,)
+
+# The 1r-first build with one pair a weight, as make cal runs on transistors
+build/model/hogbit_run_1r: benches/hogbit_run.sv $(MODEL_SOURCES)
+	@mkdir -p build/model
+	$(VERILATOR_BINARY) -GCAL_FIRST=0 -GCAL_PAIRS_LOG2=0 --top-module hogbit_run --Mdir build/model/hogbit_run_1r_obj -o ../hogbit_run_1r $^ > build/model/hogbit_run_1r.log 2>&1 || { cat build/model/hogbit_run_1r.log; exit 1; }
 
 build/model/logic_tb: benches/logic_trace.vlt benches/logic_tb.sv $(MODEL_SOURCES)
 	$(call verilate,logic_tb,--trace)

@@ -6,12 +6,13 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from hogbit import bench, measure  # noqa: E402
+from hogbit import bench, measure, model_params, model_run  # noqa: E402
 
 # Six pairs in frames 1 to 12, then the normaliser's eight divisions (256
 # cycles) run through frames 13 to 28 while the conversions stay invalid.
 # Frames 29 and 30 give the first two calibrated codes.
 FRAMES = 31
+MODEL_RUNNER = "build/model/hogbit_run_1r"
 
 
 def main():
@@ -37,28 +38,39 @@ def main():
     time, waves = bench.read_waves(env, "waves.txt", saved)
 
     rows, offset = bench.calibration_weights(time, waves, env.vdd, options.pairs)
-    header = open(env.header).read()
-    area, bias = measure.kit_mim_parameters(header, os.environ.get("PDK_ROOT", "/opt/pdk"))
-    capacitors = measure.subckt_capacitors(open(env.netlist).read(), "cdac_array", area, bias)
-    unit = area * (4 + bias * 1e6) ** 2
-    netlist_p = measure.in_lsb_steps(measure.cdac_weights(capacitors, "p", unit))
-    netlist_n = measure.in_lsb_steps(measure.cdac_weights(capacitors, "n", unit))
+
+    # The same calibration in the model, with this corner's and seed's parameters,
+    # then a mid-scale conversion
+    path, params, _, _ = model_params.write_parameters(env)
+    model_codes = model_run.convert(env.root, env.folder, path, [0.0, 0.0], True,
+                                    model_params.run_seed(env), "model", runner=MODEL_RUNNER)
+    model = model_run.read_weights(os.path.join(env.folder, "model_weights.txt"))
+    missing = [name for name in [f"weight{bit}" for bit in range(6, 12)] + ["offset"] if name not in model]
+    if missing:
+        bench.fail("the model wrote no " + ", ".join(missing))
+
+    # Netlist weights from the capacitances that ngspice drew for this run
+    netlist_p = model_params.parameter_weights(params, "p")
+    netlist_n = model_params.parameter_weights(params, "n")
 
     # Only the weights' ratios matter once the normaliser scales them to 1024,
     # so each error compares the two sets after that scaling
     netlist = {bit: (netlist_p[bit] + netlist_n[bit]) / 2 for bit in range(6, 12)}
     measured_scale = 1024 / sum(weight for _, _, _, weight in rows)
     netlist_scale = 1024 / sum(netlist[bit] for bit, _, _, _ in rows)
-    print("# bit  c_up     c_down   weight   netlist  (LSB-segment steps; netlist from nominal capacitors)")
+    print("# bit  c_up     c_down   weight   netlist  model   (LSB-segment steps)")
     for bit, code_up, code_down, weight in rows:
-        print(f"# {bit:3d}  {code_up:7.3f}  {code_down:7.3f}  {weight:7.3f}  {netlist[bit]:7.3f}")
+        modelled = model[f"weight{bit}"]
+        print(f"# {bit:3d}  {code_up:7.3f}  {code_down:7.3f}  {weight:7.3f}  {netlist[bit]:7.3f}  {modelled:7.3f}")
         print(f"weight{bit}_lsb = {weight:.4f}")
         if whole:
             error = weight * measured_scale - netlist[bit] * netlist_scale
             print(f"weight{bit}_error_lsb = {error:.4f}")
+            print(f"weight{bit}_model_lsb = {modelled:.4f}")
     # A calibration step is half a conversion step, so the converter's own offset is half of it
     print(f"offset_steps = {offset:.4f}")
     print(f"offset_mv = {offset / 2 * measure.LSB_VOLTS * 1e3:.4f}")
+    print(f"model_offset_steps = {model['offset']:.4f}")
     if not whole:
         return
 
@@ -72,6 +84,7 @@ def main():
     print(f"# calibrated codes at mid-scale: {', '.join(f'{code:.2f}' for code in calibrated)}")
     print(f"midscale_code = {midscale:.2f}")
     print(f"midscale_error_lsb = {abs(midscale - 512):.2f}")
+    print(f"model_midscale_code = {model_codes[-1]:.2f}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,10 @@
 
 `timescale 1ns/1ps
 
-module hogbit_run;
+module hogbit_run #(
+  parameter int CAL_FIRST = 0,
+  parameter int CAL_PAIRS_LOG2 = 4
+);
 
   localparam int STDERR = 32'h8000_0002;
   localparam real CLOCK_PERIOD = 62.5;
@@ -15,7 +18,7 @@ module hogbit_run;
   logic [11:0] data;
   logic valid, cal_busy;
 
-  hogbit_model model (.*);
+  hogbit_model #(.CAL_FIRST(CAL_FIRST), .CAL_PAIRS_LOG2(CAL_PAIRS_LOG2)) model (.*);
 
   always #(CLOCK_PERIOD / 2) clk = ~clk;
 

@@ -150,6 +150,14 @@ def node_steps(caps, side, plate_volts):
             (top_total * on_bridge + coupling * on_top) / determinant)
 
 
+def parameter_weights(caps, side):
+    """The twelve bit weights of one side in LSB-segment steps, from the charge equations."""
+    if not caps[f"bridge_{side}_top"] > 0:
+        raise MeasureError(f"side {side}: no bridge capacitance")
+    moves = [node_steps(caps, side, {bit: 1.0})[0] for bit in BITS]
+    return measure.in_lsb_steps(moves)
+
+
 def fit_ground(caps, side, plate_volts, top_move, bridge_move):
     """Top-plate and bridge-node ground capacitances that reproduce one measured step.
 

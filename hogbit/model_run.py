@@ -33,13 +33,13 @@ def read_codes(path, count):
     return np.array(codes)
 
 
-def convert(root, folder, params, differences, calibrate, seed, name):
+def convert(root, folder, params, differences, calibrate, seed, name, runner=RUNNER):
     """Run the model on differential inputs in volts; returns the codes.
 
     The runner's files are named after name in folder, and the weights that a
     calibration measured are written beside them.
     """
-    runner = os.path.abspath(os.path.join(root, RUNNER))
+    runner = os.path.abspath(os.path.join(root, runner))
     folder, params = os.path.abspath(folder), os.path.abspath(params)
     if not os.access(runner, os.X_OK):
         raise MeasureError(f"{runner} is missing; run make model")

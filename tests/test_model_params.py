@@ -287,3 +287,28 @@ def test_run_seed_from_signoff_or_the_header(tmp_path, monkeypatch):
     header.write_text(".temp 27\n")
     with pytest.raises(MeasureError):
         model_params.run_seed(env)
+
+
+def test_parameter_weights_of_the_ideal_side():
+    caps = side_caps(0.0, 0.0)
+    caps["bridge_p_bp9"] = 0.0
+    # 47 LSB units, 15 lift units and the 2-unit bridge: one MSB unit weighs 64 / 2 steps
+    weights = model_params.parameter_weights(caps, "p")
+    assert weights == pytest.approx([1, 2, 4, 8, 16, 16, 32, 32, 64, 128, 256, 512], rel=1e-9)
+
+
+def test_parameter_weights_follow_the_bridge_node_and_a_doubled_capacitor():
+    caps = side_caps(30e-15, 2 * UNIT)
+    caps["bridge_p_bp9"] = 0.0
+    caps["top_p_bp11"] *= 2
+    weights = model_params.parameter_weights(caps, "p")
+    assert weights[6] == pytest.approx(33.0, rel=1e-9)
+    assert weights[11] == pytest.approx(33.0 * 32, rel=1e-9)
+    assert weights[0] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_parameter_weights_need_a_bridge():
+    caps = side_caps(0.0, 0.0)
+    caps["bridge_p_top"] = 0.0
+    with pytest.raises(MeasureError):
+        model_params.parameter_weights(caps, "p")
