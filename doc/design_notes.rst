@@ -561,16 +561,27 @@ Clamp on the preamplifier outputs
    take their own draws from the seeded sequence, so every sample differs
    from the earlier run, and 30 samples pin a sigma down only to about 13%.
 
-Output reset PMOS at the fast cold crossing (open)
+Output reset PMOS at the fast cold crossing
    At the range crossing ff, -40 C and 1.98 V with high passives, the
-   StrongARM output reset PMOS (M7, M8) reaches 2.078 V gate to drain in
+   StrongARM output reset PMOS (M7, M8) reached 2.078 V gate to drain in
    the nominal run and 2.0803 V in one of five mismatch samples, 0.3 mV
    over vdd + 0.1 V (``signoff sim benches/crossings.toml comparator
-   --corner ff_cold_passives_high``, schematic). As at ff_hot, the
-   outputs are kicked above vdd at the reset edge while the kit NOR that
-   drives latch_clk dips below vss. The four signed-off corners and the
-   hot crossings hold, with 0.015 V of margin at worst. It is not mended
-   yet and stands in signoff/pending.
+   --corner ff_cold_passives_high``, schematic). At the reset edge the
+   output that was low rises through its reset PMOS in about 0.15 ns and
+   kicks the output that was high to 2.08 V through the gate-drain
+   capacitance of M4 and M6, while latch_clk sits at 0 V. The comparator
+   bench also drove latch_clk straight from a NOR, where the core has a
+   buf_2 and 10 fF of wire after it. With the core's buffer in the bench the
+   margin fell to -2.3 mV (four of five samples over). A wider reset PMOS
+   (W = 2) sped up the rising output and raised the kick to 2.10 V, and a
+   narrower one (W = 0.6) held the high output less firmly and also reached
+   2.10 V. Each output now carries an NMOS gate capacitor (M16, M17,
+   W = 0.42, L = 1, about 4 fF), which brings the kick down to 2.061 V
+   nominal. The same run then reads 0.0175 V of margin at worst over the
+   five samples, ff_hot reads 0.0245 V, and the ss_cold decision time
+   rises from 7.15 to 8.29 ns at worst, against 15 ns
+   (``signoff sim signoff/hogbit.toml comparator --corner ss_cold,ff_hot
+   --samples 5``, schematic).
 
 Model parameters
 ----------------
@@ -678,10 +689,15 @@ Results
    core_area_um2         51,302 (die 52,806)
    ====================  ===========================================
 
-   The power comes from our own Icarus run of the RTL (``flow/activity_tb.sv``:
-   reset, one calibration, then 128 conversions of a sine). Its VCD names
-   only the ports in the routed netlist, so it sets the activity of 46 of
-   11,802 ports and pins, and OpenSTA propagates the rest from them and
-   the clock. Of the 0.484 mW, the flops take 51% (nearly all internal
-   power, which their clock pins draw) and the clock tree 34%. The timing
-   is the flow's own, on its RC extraction, not signoff's.
+   The power takes its activity from the logic bench's own run
+   (``build/model/logic_tb +vcd=FILE``: reset, one calibration, then 256
+   conversions of a full-scale sine near Nyquist, with the sequencer inside
+   the real-number model). The VCD is of the RTL, so it names only the
+   ports of the routed netlist and sets the activity of 46 of its 11,802
+   ports and pins, and OpenSTA propagates the rest from them and the clock.
+   The same 0.48 mW came from an earlier Icarus stimulus of our own, which
+   the logic bench's run replaced. Of the 0.48 mW, the flops take 51%
+   (nearly all internal power, which their clock pins draw) and the clock
+   tree 34%, so the estimate depends little on the data activity that the
+   VCD does not reach. The timing is the flow's own, on its RC extraction,
+   not signoff's.

@@ -198,6 +198,7 @@ R16 to R27 come from the review of the first whole-converter build.
        the real comparator and switches attached.
      - ``sndr`` prints alpha; ``model_agreement`` on the staircase. Both
        *not yet run*.
+   * - R18
      - Coupling from an LSB-segment plate or track into a top plate adds
        0.94 LSB per fF to that uncalibrated bit, and a lift net's coupling
        goes into the offset unless P and N match.
@@ -216,6 +217,7 @@ R16 to R27 come from the review of the first whole-converter build.
      - ``hold`` prints ``bridge_high_margin_v`` over the 1r calibration
        pair, held to vdd + 0.1 V by the row ``bridge_high_calibration`` at
        every corner.
+   * - R20
      - With the DAC bits allowed 10 ns after the clock, a 512 LSB step
        leaves 0.71 LSB at the latch instant, and a DAC deck timed from the
        clock edge gives the model a residual 40 times too small.
