@@ -69,13 +69,17 @@ The latch was mended (see the design notes, "Latch pair drain-source above
 the limit" and "Latch devices above the limit"), and those three cases stay
 in signoff/hogbit.toml as the rows latch_device_voltage_hot_typical,
 latch_device_voltage_fast_low_supply and their comparator_device_voltage
-twins. The second run, after the repairs, holds every row at every crossing
+twins. The second run, after the repairs, held every row at every crossing
 but one. At ff, -40 C and 1.98 V with high passives, the StrongARM output
-reset PMOS reaches 2.0803 V gate to drain in one mismatch sample, 0.3 mV
-over vdd + 0.1 V (0.0025 V of margin in the nominal run). It is not mended
-yet and stands in signoff/pending. The settle and stress runs of the second
-table were made before the last two comparator changes, which neither bench
-contains; dac, comparator and noise were run after them.
+reset PMOS reached 2.0803 V gate to drain in one mismatch sample, 0.3 mV
+over vdd + 0.1 V. Each StrongARM output then gained a gate capacitor of
+about 4 fF (see the design notes, "Output reset PMOS at the fast cold
+crossing"), and the comparator bench took the core's buffer on latch_clk.
+The comparator, noise and dac benches were then run again at every
+crossing, and the second table holds those runs: every row holds at every
+crossing, with 0.0175 V of margin at worst on the comparator's device
+voltage. The settle and stress runs of the second table were made before
+the last three comparator changes, which neither bench contains.
 
 First build
 -----------
@@ -305,13 +309,13 @@ After the repairs
    * - comparator
      - decision_time
      - at most 15
-     - 5.48
-     - 3.94
-     - 3.19
-     - 5.06
-     - 3.28
-     - 4.79
-     - 3.57
+     - 6.22
+     - 4.44
+     - 3.66
+     - 5.75
+     - 3.73
+     - 5.36
+     - 4.04
    * - comparator
      - comp_held
      - at most 0
@@ -335,73 +339,73 @@ After the repairs
    * - comparator
      - latch_device_voltage
      - at most 0.1
-     - 0.0649
-     - 0.0592
-     - 0.0736
-     - 0.066
-     - 0.0763
-     - 0.0703
-     - 0.0778
+     - 0.0608
+     - 0.0544
+     - 0.0697
+     - 0.0618
+     - 0.0723
+     - 0.0656
+     - 0.0729
    * - comparator
      - comparator_device_voltage
      - at least 0
-     - 0.0292
-     - 0.0321
-     - 0.0025
-     - 0.0299
-     - 0.00354
-     - 0.0297
-     - 0.0188
+     - 0.0358
+     - 0.0416
+     - 0.0191
+     - 0.0364
+     - 0.0204
+     - 0.0344
+     - 0.0271
    * - comparator
      - comparator_pair_headroom_mismatch
      - at least 0.05
      - 0.443 (worst sample)
-     - 0.118 (worst sample)
+     - 0.117 (worst sample)
      - 0.347 (worst sample)
      - 0.397 (worst sample)
-     - 0.385 (worst sample)
-     - 0.195 (worst sample)
-     - 0.172 (worst sample)
+     - 0.386 (worst sample)
+     - 0.194 (worst sample)
+     - 0.173 (worst sample)
    * - comparator
      - comparator_tail_headroom_mismatch
      - at least 0.05
-     - 0.113 (worst sample)
-     - 0.33 (worst sample)
-     - 0.515 (worst sample)
-     - 0.187 (worst sample)
-     - 0.44 (worst sample)
-     - 0.296 (worst sample)
-     - 0.539 (worst sample)
+     - 0.115 (worst sample)
+     - 0.331 (worst sample)
+     - 0.517 (worst sample)
+     - 0.189 (worst sample)
+     - 0.442 (worst sample)
+     - 0.298 (worst sample)
+     - 0.541 (worst sample)
    * - comparator
      - latch_overdrive_mismatch
      - at least 0.15
-     - 0.201 (worst sample)
-     - 0.323 (worst sample)
-     - 0.254 (worst sample)
-     - 0.195 (worst sample)
-     - 0.27 (worst sample)
-     - 0.297 (worst sample)
-     - 0.381 (worst sample)
+     - 0.204 (worst sample)
+     - 0.328 (worst sample)
+     - 0.259 (worst sample)
+     - 0.2 (worst sample)
+     - 0.274 (worst sample)
+     - 0.301 (worst sample)
+     - 0.385 (worst sample)
    * - comparator
      - preamp_gain_mismatch
      - at least 3
-     - 5.3 (worst sample)
-     - 4.03 (worst sample)
-     - 4.82 (worst sample)
-     - 4.82 (worst sample)
-     - 5.23 (worst sample)
-     - 4.5 (worst sample)
-     - 4.79 (worst sample)
+     - 5.19 (worst sample)
+     - 4 (worst sample)
+     - 4.73 (worst sample)
+     - 4.71 (worst sample)
+     - 5.15 (worst sample)
+     - 4.44 (worst sample)
+     - 4.76 (worst sample)
    * - comparator
      - decision_time_mismatch
      - at most 15
-     - 5.99 (worst sample)
-     - 4.14 (worst sample)
-     - 3.4 (worst sample)
-     - 5.51 (worst sample)
-     - 3.5 (worst sample)
-     - 5.07 (worst sample)
-     - 3.74 (worst sample)
+     - 6.97 (worst sample)
+     - 4.77 (worst sample)
+     - 3.96 (worst sample)
+     - 6.37 (worst sample)
+     - 4.04 (worst sample)
+     - 5.8 (worst sample)
+     - 4.34 (worst sample)
    * - comparator
      - comp_held_mismatch
      - at most 0
@@ -425,33 +429,33 @@ After the repairs
    * - comparator
      - latch_device_voltage_mismatch
      - at most 0.1
-     - 0.0671 (worst sample)
-     - 0.0604 (worst sample)
-     - 0.0743 (worst sample)
-     - 0.067 (worst sample)
-     - 0.0777 (worst sample)
+     - 0.0616 (worst sample)
+     - 0.0552 (worst sample)
+     - 0.0712 (worst sample)
+     - 0.0624 (worst sample)
+     - 0.0732 (worst sample)
+     - 0.0674 (worst sample)
      - 0.0729 (worst sample)
-     - 0.0782 (worst sample)
    * - comparator
      - comparator_device_voltage_mismatch
      - at least 0
-     - 0.025 (worst sample)
-     - 0.0314 (worst sample)
-     - **-0.000294 (worst sample), missed**
-     - 0.0263 (worst sample)
-     - 0.000556 (worst sample)
-     - 0.0271 (worst sample)
-     - 0.0171 (worst sample)
+     - 0.0337 (worst sample)
+     - 0.0408 (worst sample)
+     - 0.0175 (worst sample)
+     - 0.0338 (worst sample)
+     - 0.0185 (worst sample)
+     - 0.0326 (worst sample)
+     - 0.0268 (worst sample)
    * - dac
      - dac_settling
      - at most 0.25
-     - 0.000777
+     - 0.00124
+     - 0.0789
+     - 0.00107
+     - 0.00158
+     - 0.000352
+     - 0.0935
      - 0.0476
-     - 0.00117
-     - 0.00183
-     - 0.000451
-     - 0.0601
-     - 0.0281
    * - dac
      - bridge_low_conversion
      - at least -0.3

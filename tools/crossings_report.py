@@ -50,13 +50,17 @@ The latch was mended (see the design notes, "Latch pair drain-source above
 the limit" and "Latch devices above the limit"), and those three cases stay
 in signoff/hogbit.toml as the rows latch_device_voltage_hot_typical,
 latch_device_voltage_fast_low_supply and their comparator_device_voltage
-twins. The second run, after the repairs, holds every row at every crossing
+twins. The second run, after the repairs, held every row at every crossing
 but one. At ff, -40 C and 1.98 V with high passives, the StrongARM output
-reset PMOS reaches 2.0803 V gate to drain in one mismatch sample, 0.3 mV
-over vdd + 0.1 V (0.0025 V of margin in the nominal run). It is not mended
-yet and stands in signoff/pending. The settle and stress runs of the second
-table were made before the last two comparator changes, which neither bench
-contains; dac, comparator and noise were run after them.
+reset PMOS reached 2.0803 V gate to drain in one mismatch sample, 0.3 mV
+over vdd + 0.1 V. Each StrongARM output then gained a gate capacitor of
+about 4 fF (see the design notes, "Output reset PMOS at the fast cold
+crossing"), and the comparator bench took the core's buffer on latch_clk.
+The comparator, noise and dac benches were then run again at every
+crossing, and the second table holds those runs: every row holds at every
+crossing, with 0.0175 V of margin at worst on the comparator's device
+voltage. The settle and stress runs of the second table were made before
+the last three comparator changes, which neither bench contains.
 """
 
 

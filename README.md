@@ -232,14 +232,9 @@ where the schematic has 8 and 4.
 
 ## Running it
 
-`make tt` builds the netlists, the sequencer libraries and the CDAC layout,
-then runs every bench of `signoff/hogbit.toml` at the typical corner, one
-after the other, and ends with each row's figure. A row whose part is not
-built yet (it stands in `signoff/pending`, such as model_agreement) is
-reported as not measured yet; a bench that crashed or printed no figure is
-reported as failed, and the target then exits non-zero. The logs are in
-`build/tt/`. On a fresh clone it ran all eleven benches in 12 minutes
-(19 minutes of CPU) on the 8-core build machine, with no failure.
+`make` (target `all`) builds the xschem netlists, the sequencer libraries for
+d_cosim, the CDAC layout and the model binaries (`make model`: the model
+runner, its 1r-first build for `make cal`, and the logic bench).
 
 The test command, which CI runs, is
 
@@ -252,17 +247,20 @@ It builds everything from source, runs the unit tests (`pytest`) and then
 listed in `signoff/pending`, which CI prints last.
 
 The project needs the sign-off command `signoff`, which is installed on the
-build machines with ngspice, xschem, Verilator and the SKY130 kit. Its last
-line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-means that everything that failed is on the pending list.
+build machines with ngspice, xschem, Verilator, Icarus Verilog, Yosys,
+OpenROAD with its flow scripts, Magic, Netgen, KLayout and the SKY130 kit.
+Its last line is the verdict, and only `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-`make layout` draws the CDAC array into `build/gds/`, runs
-`signoff run signoff/cdac.toml` and redraws `doc/cdac_array.png`.
-`make -j2 crossings` runs the shortest bench of each block at the range
-crossings of `benches/crossings.toml` (not part of CI), and
-`tools/crossings_report.py` writes `doc/crossings.rst` from its logs.
-`make cal CORNER=...` and `make sndr SEEDS=20` are not built yet and stop
-with a message.
+Other targets, none of them part of CI:
+
+| Target | What it runs |
+|---|---|
+| `make tt` | every bench of `signoff/hogbit.toml` at the typical corner, one after the other, ending with each row's figure; a bench that crashed or printed no figure makes it exit non-zero; logs in `build/tt/` |
+| `make sndr SEEDS=20` | the `sndr` bench at every corner for that many mismatch draws, then the table of SNDR before and after calibration and the plots in `doc/` (see `doc/sndr.rst`) |
+| `make cal CORNER=tt` | a full foreground calibration on transistors, one pair a weight, with the 1r-first sequencer, then a mid-scale conversion; each weight is printed beside its value from the drawn capacitances and from the model; `SEED=S` runs two mismatch draws of that seed (see `doc/calibration.rst`) |
+| `make layout` | the CDAC drawing, `signoff run signoff/cdac.toml` and `doc/cdac_array.png` |
+| `make -j2 crossings` | the shortest bench of each block at the range crossings of `benches/crossings.toml`; `tools/crossings_report.py` writes `doc/crossings.rst` from the logs |
 
 ## Layout of the sources
 
@@ -270,10 +268,11 @@ with a message.
 |---|---|
 | `xschem/` | leaf cells: bootstrap_switch, plate_driver, top_reset, cdac_array, preamp, strongarm |
 | `spice/` | hand-written levels above them: comparator and hogbit_core |
-| `rtl/` | the sequencer and its d_cosim wrapper |
-| `benches/` | ngspice decks and the whole-converter command benches |
-| `hogbit/` | measurement and deck-writing code used by the benches |
-| `tools/` | the CDAC layout script and the writers of the README's results table, doc/crossings.rst and the `make tt` summary |
+| `rtl/` | the sequencer, its d_cosim wrapper and the real-number model hogbit_model |
+| `benches/` | ngspice decks, the whole-converter command benches, the model runner and the logic bench (Verilator, and Icarus for the reset test) |
+| `flow/` | the OpenROAD flow configuration, constraints and bench script for the sequencer |
+| `hogbit/` | measurement and deck-writing code used by the benches: converter decks, the model's parameters, SNDR, flow reports |
+| `tools/` | the CDAC layout script and the writers of the README's results table, doc/crossings.rst, the `make tt` summary and the `make sndr` table and plots |
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the signoff configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes, range crossings and the layout picture |
+| `signoff/` | the signoff configurations, the locked limits and the pending list |
+| `doc/` | datasheet, design review, design notes, range crossings, model SNDR, transistor calibration and their plots |
