@@ -67,8 +67,8 @@ steps up on P and down on N while bit 0 (one LSB unit) steps down on P and
 up on N. Tracking follows for three cycles with a full-scale input step,
 then the sampling instant, and after 20 ns the first trial of a conversion.
 Its bits and drive_en come from an XSPICE flop on clk_seq with a
-clock-to-output delay of 1 ns (``CLOCK_TO_OUTPUT`` in ``hogbit/bench.py``),
-a stand-in until the flow reports its worst delay. comp_en stays low in
+clock-to-output delay of 2.67 ns (``CLOCK_TO_OUTPUT`` in ``hogbit/bench.py``,
+the flow bench's worst at its slow Liberty corner). comp_en stays low in
 that trial, as in the ``dac`` bench, so no latch kickback reaches the
 settled value read 92 ns after the clock edge. The residual is read at the
 clock's fall plus the latch-clock delay from the first evaluation.
@@ -81,12 +81,12 @@ that the plan and review R24 assumed, so the weights are close to their
 design values even before calibration.
 
 Typical values at tt (sample 1, extracted CDAC): the fitted top-plate ground
-is 146 fF a side, of which 42 to 45 fF is the array's own and the rest the
-comparator input and the switches, which gives alpha = 0.843. The bridge
-node's fitted ground, 40.5 to 41.6 fF, is within the fit's resolution of the
-array's own 41.1 to 41.2 fF. tau_s is 2.5 ns, set by top_reset pulling the
+is 144 fF a side, of which 42 to 45 fF is the array's own and the rest the
+comparator input and the switches, which gives alpha = 0.844. The bridge
+node's fitted ground, 40.5 to 41.7 fF, is within the fit's resolution of the
+array's own 41.1 to 41.2 fF. tau_s is 2.3 ns, set by top_reset pulling the
 kicked top plates back rather than by the bootstrapped switch, and
-dac_residual is -2e-5 (a slight overshoot).
+dac_residual is -3e-5 (a slight overshoot).
 
 Results
 -------
@@ -94,30 +94,30 @@ Results
 The table comes from ``make sndr SEEDS=20``, which runs
 ``signoff sim signoff/hogbit.toml sndr --corner C --samples 20`` at each
 corner in turn on two cores and then ``tools/sndr_report.py``, which also
-draws the two plots below. The run took 8.5 minutes, and each sample 8.1 to
-18.3 s of CPU (median 12.4 s over the 80).
+draws the two plots below. The run took 11 minutes, and each sample 9.0 to
+16.1 s of CPU (median 12.0 s over the 80).
 
 =======  ==============  =============  =============  ============  ============  =============  =============
 Corner   Before, median  Before, worst  After, median  After, worst  Gain, median  Alpha, median  CPU s, median
 =======  ==============  =============  =============  ============  ============  =============  =============
-tt       59.41           55.79          61.03          60.78         1.59          0.8435         11.8
-ss_cold  59.90           55.96          61.14          60.83         1.09          0.8645         9.4
-ss_hot   59.74           55.93          60.91          60.61         1.10          0.8608         15.6
-ff_hot   58.78           55.50          60.79          60.60         2.06          0.8168         11.6
+tt       59.25           55.63          61.02          60.73         1.74          0.8429         10.9
+ss_cold  59.65           55.84          61.11          60.83         1.36          0.8640         11.0
+ss_hot   59.57           55.80          60.93          60.55         1.12          0.8604         12.1
+ff_hot   58.62           55.31          60.78          60.44         2.20          0.8162         13.9
 =======  ==============  =============  =============  ============  ============  =============  =============
 
 Before is the reset weights, after is the calibrated run of the same draw,
 gain is their difference, and CPU is the whole bench a sample (three decks,
-two model runs and Python). On the shared 8-core machine the same deck took
-8.2 to 14.5 s at tt from one draw to the next. Figures are from the model with parameters from the
-extracted CDAC and the schematic of every other block.
+two model runs and Python), measured on the shared 8-core machine. Figures
+are from the model with parameters from the extracted CDAC and the schematic
+of every other block.
 
 .. image:: sndr_spectrum.png
 
 .. image:: sndr_histogram.png
 
 Every draw meets the 57 dB row after calibration. The reset weights lose
-most where the comparator offset is large (55.8 dB at tt in draw 18, with
+most where the comparator offset is large (55.6 dB at tt in draw 18, with
 7.4 mV at the comparator input): the offset shifts the codes of a 0 dBFS
 sine into the clamp, and calibration removes it together with the
 bridge-node gain. The gain is far from the 8 dB stretch row, as review R10
@@ -127,8 +127,9 @@ times better than assumed there.
 The planted fault ``cdac_bridge_one_unit`` leaves one bridge unit on P
 (``tests/faults/cdac_bridge_one_unit.patch``) and puts the other between
 top_p and vss, in the schematic and in the layout. On a patched copy,
-``signoff sim signoff/hogbit.toml sndr --corner tt --samples 3`` read
-48.1 to 49.0 dB after calibration and 41.8 to 41.9 dB with reset weights,
+``signoff sim signoff/hogbit.toml sndr --corner tt --samples 3``, run
+before the last comparator and clock changes, read 48.1 to 49.0 dB after
+calibration and 41.8 to 41.9 dB with reset weights,
 so the sndr row fails at its first corner. The extracted bridge_p_top is
 36.4 fF against 73.4 fF on N, and the calibration measures the 16-unit
 weight as 783 LSB-segment steps, against 518 in draw 1 of the sound array.
