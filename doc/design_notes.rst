@@ -637,6 +637,21 @@ Calibration range at 3.5 sigma of offset
    listed misses). Widening the range would take more lift or LSB units in
    the drawn array, which was not done.
 
+Calibration gain short of the stretch row
+   The specification's stretch asks calibration to raise the median SNDR
+   by 8 dB. The first ``make sndr SEEDS=20`` (model, extracted CDAC) gave
+   a mean gain of 1.65 to 2.46 dB a corner, and the run after the
+   comparator and clock changes 1.77 to 2.51 dB (CI run of commit 4dc4d01,
+   the same draws as ``make sndr``). The reset weights already reach 58.6
+   to 59.7 dB at the median, against 61.9 dB for an ideal 10-bit
+   quantiser, because the kit's MIM units match to 0.12% each (review
+   R24). What calibration removes is mostly the comparator offset, which
+   pushes a 0 dBFS sine into the clamp, and the bridge-node gain; the
+   draws with the largest offset gain 5.3 to 5.7 dB. No change of the
+   calibration can add 8 dB to a median that sits 2.3 to 3.3 dB below the
+   quantisation limit, so the row is left as measured and unmet in
+   signoff/pending.
+
 Sequencer flow
 --------------
 

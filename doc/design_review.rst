@@ -6,8 +6,7 @@ requirements and the plan. Each finding below came with a failing case; the
 table keeps the case, its severity, what we changed and the test or run that
 covers it. R1 to R15 are from the first review of the plan. A1 to A4 are from
 a second reading of the plan and the specification, taken up with the first
-whole-converter build. A test marked *not yet run* belongs to a part that is
-not built yet, and stands in ``signoff/pending`` until it is.
+whole-converter build.
 R16 to R27 come from the review of the first whole-converter build.
 
 .. list-table::
@@ -50,8 +49,9 @@ R16 to R27 come from the review of the first whole-converter build.
      - ``logic`` bench (model): bridge gain 64/67 with unequal MSB
        capacitors and offsets of both signs, normalised weights and offset
        within 0.25 LSB, the 16-unit LSB weight within 0.1 LSB, calibrated
-       codes within 0.85 LSB. Model SNDR with C_P from the netlist is *not
-       yet run*.
+       codes within 0.85 LSB. ``sndr`` (model, C_P and every capacitance
+       from the extracted array at each corner and draw): 60.44 dB at worst
+       after calibration over 80 draws (``make sndr SEEDS=20``).
    * - R4
      - Each search code is the floor of its residue, so plain means read
        every weight half a step low.
@@ -102,8 +102,9 @@ R16 to R27 come from the review of the first whole-converter build.
      - With the kit's MIM matching, calibration can't add 8 dB.
      - note
      - None. The stretch row prints and gates nothing.
-     - ``sndr`` bench prints SNDR before and after calibration, *not yet
-       run*.
+     - ``sndr`` prints SNDR before and after calibration for every draw:
+       median gain 1.1 to 2.2 dB a corner (``make sndr SEEDS=20``, model);
+       the stretch row calibration_gain prints as missed.
    * - R11
      - A bridge node starting all low reaches -0.6 V, where the reset
        junction conducts.
@@ -133,8 +134,9 @@ R16 to R27 come from the review of the first whole-converter build.
        57 dB.
      - medium
      - Design target of 0.15 LSB for comparator noise.
-     - ``noise`` bench against 0.15 LSB; ``sndr`` at every corner *not yet
-       run*.
+     - ``noise`` bench against 0.15 LSB; ``sndr`` at every corner, 20
+       draws each, with the noise from each draw's own .noise estimate:
+       every draw at least 60.44 dB after calibration.
    * - R15
      - Gaps in the plan: nothing formed pg and ng, calibration-frame
        controls were unstated, and the device-voltage rule was unclear.
@@ -188,16 +190,20 @@ R16 to R27 come from the review of the first whole-converter build.
        conversion offset and os/2 is right.
      - The ``logic`` bench, in which each side of the model moves only with
        its own dac bits, holds mid-scale at 512 with offsets of 10 mV of
-       both signs. ``make cal`` at a mismatch seed with an offset of at
-       least 1.5 sigma is *not yet run*.
+       both signs. ``make cal CORNER=tt SEED=1`` (transistors, extracted
+       CDAC) at a draw whose offset is 1.7 sigma: after the calibration the
+       mid-scale input read 511.75, with the 1r searches at c_up 28 and
+       c_down 36 (``doc/calibration.rst``).
    * - R17
      - Alpha taken from the array alone misses the comparator input and the
        switch junctions, so offset and noise are referred 11 to 15% low.
      - medium
      - The model takes alpha, or the top-plate parasitic, from a deck with
        the real comparator and switches attached.
-     - ``sndr`` prints alpha; ``model_agreement`` on the staircase. Both
-       *not yet run*.
+     - ``sndr`` prints alpha for each draw, from a unit step of the core
+       with its comparator and switches: medians 0.816 (ff_hot) to 0.864
+       (ss_cold). ``model_agreement`` on the staircase: 1 LSB at every
+       corner in the CI run, at the row's limit.
    * - R18
      - Coupling from an LSB-segment plate or track into a top plate adds
        0.94 LSB per fF to that uncalibrated bit, and a lift net's coupling
@@ -224,8 +230,11 @@ R16 to R27 come from the review of the first whole-converter build.
      - low
      - The flow requires the DAC bits within 3 ns of clk, and the converter
        decks' bridges carry the flow's worst clock-to-output delay.
-     - The flow's clock-to-output delay and the dac deck timed from it are
-       *not yet run*.
+     - The ``flow`` bench prints clock_to_output_ns, 2.67 ns at the slow
+       Liberty corner (to dac_p[0]). The converter decks' d_cosim carries
+       that delay, and ``dac`` reads its error at the latch instant, 28.6 ns
+       after the bit's edge: 0.002 to 0.088 LSB over the corners in the CI
+       run.
    * - R21
      - ``noise`` and ``offset`` referred their results to the input with a
        fixed alpha of 0.81, against 0.795 to 0.891 measured.
@@ -253,11 +262,15 @@ R16 to R27 come from the review of the first whole-converter build.
        in reset.
      - ``dac`` at every corner (``dac_settling`` row).
    * - R24
-     - The unit mismatch was taken as 0.11%; the kit gives 2.8% over the
-       square root of the area in um2, 0.7% for a 4 x 4 um unit.
+     - The unit mismatch was taken as 0.11%; the kit was read as giving
+       2.8% over the square root of the area in um2, 0.7% for a 4 x 4 um
+       unit.
      - note
-     - The schematic's comment uses 0.7%. Every unit is its own instance in
-       the schematic and in the extraction, so each gets its own draw.
+     - The kit's model in fact uses 0.47% over the square root of the area
+       (``sw_mm_cmim`` of 4.7e-3), 0.12% for a unit, and the 256 units of
+       a draw spread by 0.11 to 0.12% (``sndr`` decks). Every unit is its
+       own instance in the schematic and in the extraction, so each gets
+       its own draw.
      - ``make netlist`` gives 192 cap_mim_m3_1 instances; the benches'
        extracted netlist keeps all 256 units (with the dummies) apart.
    * - R25
@@ -266,7 +279,8 @@ R16 to R27 come from the review of the first whole-converter build.
      - note
      - None; the extracted array's parasitics make the residue arbitrary.
      - ``msb_weight`` on the extracted array at every corner: 0.14 to
-       0.38 LSB in the CI run, no longer a fixed half step.
+       0.73 LSB in the CI run of commit 4dc4d01, no longer a fixed half
+       step.
    * - R26
      - The CDAC schematic was written by a generator script.
      - low

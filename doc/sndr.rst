@@ -149,10 +149,11 @@ so its averaging and rounding are those of the logic.
 
 The staircase bench runs the same model, with reset weights, on its eight
 levels at the staircase's own corner and seed, and prints the largest code
-difference as ``agree_lsb`` (row model_agreement). At tt
-(``signoff sim signoff/hogbit.toml staircase --corner tt``, extracted CDAC)
-the model gave the transistor codes at seven levels and 972 against 973 at
-level 972.8, so agree_lsb is 1 LSB, at the row's limit. The transistor
-figures of that run are those of the README (error_lsb 0.5706,
-power_mw 0.1197). The model and its parameter decks added about 10 s of
-CPU to the bench's 285 s.
+difference as ``agree_lsb`` (row model_agreement). In the CI run of
+commit 4dc4d01 (extracted CDAC) the model gave 972 against the
+transistors' 973 at level 972.8 at every corner, and at ss_hot also 578
+against 577 at level 577.83; every other level agreed, so agree_lsb is
+1 LSB, at the row's limit. With the reset weights every code
+is a whole number, and the model's 972 is the ideal code of that level.
+The model and its parameter decks add about 10 s of CPU to the staircase's
+five minutes a corner.

@@ -6,7 +6,7 @@ S {}
 E {}
 T {cap_mim_m3_1 units of 4 x 4 um (about 34 fF), large enough for kT/C near 0.05 LSB, each its own instance
 so that every unit gets its own mismatch draw.
-The kit gives a unit 2.8% over the square root of its area in um2, 0.7% for 4 x 4 um.
+The kit gives a unit 0.47% over the square root of its area in um2, 0.12% for 4 x 4 um.
 No wire loads here: the drawn array is simulated from its extraction.} 0 -460 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p0 lab=top_p}
 C {devices/iopin.sym} -300 30 0 0 {name=p1 lab=top_n}

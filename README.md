@@ -7,7 +7,8 @@ bottom plates of the MSB segment of a two-segment MIM capacitor DAC. A
 PMOS-input preamplifier and a StrongARM latch compare the two top plates, and
 a SystemVerilog sequencer runs the binary search and a foreground calibration
 that measures each MSB-segment weight with the already calibrated lower
-array. Its main figure is SNDR after calibration.
+array. Its main figure is SNDR after calibration. The datasheet is
+doc/datasheet.rst.
 
 ```
  vinp --100R--> bootstrap_switch --> MSB bottom plates      vcm_top --> top_reset
@@ -23,127 +24,156 @@ array. Its main figure is SNDR after calibration.
 ## Results
 
 Every figure in this section comes from one `.ci/run` on a clean clone of
-commit 9193d94 (8 cores), unless it names another run. Each analog block is
-transistors from its schematic, with junction areas and wire estimates,
-except the CDAC array, which every bench simulates as Magic's capacitance
-extraction of its drawn layout (signoff's "met on the schematic" refers to
-the other blocks). The specification holds the typical staircase on the
-schematic; once the array is drawn signoff simulates its extraction in every
-bench, so staircase_typical now runs on the extracted array too. Corners are
-tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot
-(1.98 V, 85 C). A row with samples is the worst of that many fixed-seed
-mismatch samples at each corner; the margin is the least distance to the
-limit over the corners. The table is printed by
+commit 4dc4d01 (8 cores), unless it names another run. `signoff run
+signoff/hogbit.toml` ended in SIGNOFF PASS and `signoff run
+signoff/cdac.toml` in SIGNOFF PASS. Each analog block is transistors from
+its schematic, with junction areas and wire estimates, except the CDAC
+array, which every bench simulates as Magic's capacitance extraction of its
+drawn layout (signoff's "met on the schematic" refers to the other blocks).
+The rows sndr, calibration_gain and model_agreement come from the
+real-number model, whose parameters the same bench measures on those
+netlists at each corner and draw; the flow and power_logic rows come from
+the stock OpenROAD flow on the sequencer, and logic_bench and logic_reset
+from the logic bench. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). A row with samples
+is the worst of that many fixed-seed mismatch samples at each corner (the
+mean for calibration_gain); the margin is the least distance to the limit
+over the corners. The table is printed by
 `tools/results_table.py signoff/hogbit.toml build/signoff/hogbit/spec/values.csv`.
 
 | Row | Bench | Limit | tt | ss_cold | ss_hot | ff_hot | Least margin | Samples |
 |---|---|---|---|---|---|---|---|---|
 | staircase_typical | staircase | at most 2 LSB | 0.5706 |  |  |  | 1.43 |  |
-| staircase_corners | staircase | at most 3 LSB | 0.5706 | 0.5706 | 1.142 | 0.5706 | 1.86 |  |
-| msb_weight | msb_weight | at most 1 LSB | 0.178 | 0.1371 | 0.3781 | 0.1933 | 0.622 |  |
+| staircase_corners | staircase | at most 3 LSB | 0.5706 | 0.5706 | 0.5706 | 0.5706 | 2.43 |  |
+| msb_weight | msb_weight | at most 1 LSB | 0.6957 | 0.1371 | 0.1371 | 0.7331 | 0.267 |  |
 | settling | settle | at most 0.25 LSB | 5.107e-05 | 5.199e-05 | 0.0002071 | 0.004624 | 0.245 |  |
-| comparator_noise | noise | at most 0.25 LSB rms | 0.09636 | 0.07448 | 0.1017 | 0.1394 | 0.111 |  |
-| comparator_noise_stretch | noise | at most 0.18 LSB rms | 0.09636 | 0.07448 | 0.1017 | 0.1394 | 0.0406 (stretch) |  |
-| comparator_offset | offset | none mV | 3.426 |  |  |  |  (stretch) |  |
-| power_analog | staircase | at most 0.7 mW | 0.1197 |  |  |  | 0.58 |  |
+| comparator_noise | noise | at most 0.25 LSB rms | 0.09636 | 0.07448 | 0.1017 | 0.1375 | 0.113 |  |
+| comparator_noise_stretch | noise | at most 0.18 LSB rms | 0.09636 | 0.07448 | 0.1017 | 0.1375 | 0.0425 (stretch) |  |
+| comparator_offset | offset | none mV | 3.408 |  |  |  |  (stretch) |  |
+| power_analog | staircase | at most 0.7 mW | 0.1208 |  |  |  | 0.579 |  |
+| power_logic | flow | at most 0.7 mW | 0.48 |  |  |  | 0.22 |  |
+| sndr | sndr | at least 57 dB | 60.73 | 60.83 | 60.55 | 60.44 | 3.44 | 20 |
+| calibration_gain | sndr | at least 8 dB | 2.141 | 1.88 | 1.771 | 2.507 | -6.23 (stretch) |  |
+| model_agreement | staircase | at most 1 LSB | 1 | 1 | 1 | 1 | 0 |  |
+| logic_bench | logic | at most 0 | 0 |  |  |  | 0 |  |
+| logic_reset | logic | at most 0 | 0 |  |  |  | 0 |  |
+| flow_slack_slow | flow | at least 0 ns | 0.2331 |  |  |  | 0.233 |  |
+| flow_slack_fast | flow | at least 0 ns | 0.1898 |  |  |  | 0.19 |  |
+| flow_violations | flow | at most 0 | 0 |  |  |  | 0 |  |
 | device_voltage | stress | at least 0 V | 0.03419 | 0.02293 | 0.03402 | 0.0371 | 0.0229 |  |
 | switch_turn_off | stress | at most 0.5 ns | 0.2054 | 0.2811 | 0.2914 | 0.1562 | 0.209 |  |
-| dac_settling | dac | at most 0.25 LSB | 0.0083 | 0.001821 | 0.0586 | 0.02027 | 0.191 |  |
+| dac_settling | dac | at most 0.25 LSB | 0.01401 | 0.00242 | 0.08819 | 0.03609 | 0.162 |  |
 | bridge_low_conversion | dac | at least -0.3 V | -0.09598 | -0.09835 | -0.09787 | -0.09304 | 0.202 |  |
-| comparator_pair_headroom | comparator | at least 0.05 V | 0.3005 | 0.4905 | 0.2887 | 0.1122 | 0.0622 |  |
+| comparator_pair_headroom | comparator | at least 0.05 V | 0.3005 | 0.4904 | 0.2888 | 0.1121 | 0.0621 |  |
 | comparator_tail_headroom | comparator | at least 0.05 V | 0.3749 | 0.1506 | 0.2637 | 0.5793 | 0.101 |  |
-| latch_overdrive | comparator | at least 0.15 V | 0.3102 | 0.1949 | 0.2949 | 0.4269 | 0.0449 |  |
+| latch_overdrive | comparator | at least 0.15 V | 0.3102 | 0.1949 | 0.2949 | 0.4268 | 0.0449 |  |
 | preamp_gain | comparator | at least 3 | 4.954 | 5.121 | 4.791 | 4.32 | 1.32 |  |
-| decision_time | comparator | at most 15 ns | 3.968 | 6.408 | 5.927 | 3.073 | 8.59 |  |
+| decision_time | comparator | at most 15 ns | 4.473 | 7.293 | 6.615 | 3.51 | 7.71 |  |
 | comp_held | comparator | at most 0 | 0 | 0 | 0 | 0 | 0 |  |
 | comparator_decisions | comparator | at most 0 | 0 | 0 | 0 | 0 | 0 |  |
-| latch_device_voltage | comparator | at most 0.1 V | 0.07781 | 0.06151 | 0.07055 | 0.05125 | 0.0222 |  |
-| comparator_device_voltage | comparator | at least 0 V | 0.0207 | 0.02917 | 0.02866 | 0.01623 | 0.0162 |  |
+| latch_device_voltage | comparator | at most 0.1 V | 0.07415 | 0.05755 | 0.06565 | 0.04885 | 0.0259 |  |
+| comparator_device_voltage | comparator | at least 0 V | 0.02585 | 0.03582 | 0.03435 | 0.02582 | 0.0258 |  |
 | comparator_memory | memory | at most 0.1 mV | 0.007203 | 0.007284 | 0.007224 | 0.007124 | 0.0927 |  |
-| comparator_pair_headroom_mismatch | comparator | at least 0.05 V | 0.2792 | 0.4675 | 0.2667 | 0.09202 | 0.042 | 5 |
-| comparator_tail_headroom_mismatch | comparator | at least 0.05 V | 0.3657 | 0.1413 | 0.2544 | 0.5698 | 0.0913 | 5 |
-| latch_overdrive_mismatch | comparator | at least 0.15 V | 0.2904 | 0.1734 | 0.2744 | 0.4082 | 0.0234 | 5 |
-| preamp_gain_mismatch | comparator | at least 3 | 4.874 | 5.007 | 4.73 | 4.079 | 1.08 | 5 |
-| decision_time_mismatch | comparator | at most 15 ns | 4.213 | 7.149 | 6.332 | 3.198 | 7.85 | 5 |
+| comparator_pair_headroom_mismatch | comparator | at least 0.05 V | 0.2794 | 0.4678 | 0.2667 | 0.09201 | 0.042 | 5 |
+| comparator_tail_headroom_mismatch | comparator | at least 0.05 V | 0.3676 | 0.1433 | 0.2563 | 0.5717 | 0.0933 | 5 |
+| latch_overdrive_mismatch | comparator | at least 0.15 V | 0.2946 | 0.1771 | 0.2782 | 0.4129 | 0.0271 | 5 |
+| preamp_gain_mismatch | comparator | at least 3 | 4.802 | 4.888 | 4.662 | 4.081 | 1.08 | 5 |
+| decision_time_mismatch | comparator | at most 15 ns | 4.839 | 8.294 | 7.233 | 3.735 | 6.71 | 5 |
 | comp_held_mismatch | comparator | at most 0 | 0 | 0 | 0 | 0 | 0 | 5 |
 | comparator_decisions_mismatch | comparator | at most 0 | 0 | 0 | 0 | 0 | 0 | 5 |
-| latch_device_voltage_mismatch | comparator | at most 0.1 V | 0.08137 | 0.06334 | 0.07401 | 0.05862 | 0.0186 | 5 |
-| comparator_device_voltage_mismatch | comparator | at least 0 V | 0.01833 | 0.025 | 0.02599 | 0.01477 | 0.0148 | 5 |
+| latch_device_voltage_mismatch | comparator | at most 0.1 V | 0.0762 | 0.05806 | 0.06768 | 0.0537 | 0.0238 | 5 |
+| comparator_device_voltage_mismatch | comparator | at least 0 V | 0.0238 | 0.03372 | 0.03232 | 0.02454 | 0.0238 | 5 |
 | aperture | aperture | at most 1 LSB | 0 | 0 | 0 | 0 | 1 |  |
-| bridge_low_calibration | hold | at least -0.3 V | -0.0878 | -0.087 | -0.0854 | -0.0861 | 0.212 |  |
+| bridge_low_calibration | hold | at least -0.3 V | -0.088 | -0.0872 | -0.0854 | -0.0861 | 0.212 |  |
 | hold_1r_weight | hold | at most 1 LSB | 0.0243 | 0.0504 | 0.0504 | 0.1166 | 0.883 |  |
-| top_low_conversion | hold | at least -0.3 V | -0.1357 | -0.1708 | -0.1431 | -0.1028 | 0.129 |  |
-| top_low_calibration | hold | at least -0.3 V | -0.1273 | -0.1455 | -0.2121 | -0.0823 | 0.0879 |  |
-| bridge_high_calibration | hold | at least 0 V | 0.9076 | 0.706 | 0.6894 | 1.085 | 0.689 |  |
-| latch_device_voltage_hot_typical | comparator | at most 0.1 V | 0.07785 |  |  |  | 0.0222 | 2 |
-| latch_device_voltage_fast_low_supply | comparator | at most 0.1 V |  |  |  | 0.05915 | 0.0408 |  |
-| comparator_device_voltage_hot_typical | comparator | at least 0 V | 0.01878 |  |  |  | 0.0188 | 2 |
-| comparator_device_voltage_fast_low_supply | comparator | at least 0 V |  |  |  | 0.03206 | 0.0321 |  |
+| top_low_conversion | hold | at least -0.3 V | -0.1357 | -0.1709 | -0.1433 | -0.1028 | 0.129 |  |
+| top_low_calibration | hold | at least -0.3 V | -0.1272 | -0.1459 | -0.2123 | -0.0834 | 0.0877 |  |
+| bridge_high_calibration | hold | at least 0 V | 0.9079 | 0.706 | 0.6893 | 1.084 | 0.689 |  |
+| latch_device_voltage_hot_typical | comparator | at most 0.1 V | 0.07287 |  |  |  | 0.0271 | 2 |
+| latch_device_voltage_fast_low_supply | comparator | at most 0.1 V |  |  |  | 0.0544 | 0.0456 |  |
+| comparator_device_voltage_hot_typical | comparator | at least 0 V | 0.02713 |  |  |  | 0.0271 | 2 |
+| comparator_device_voltage_fast_low_supply | comparator | at least 0 V |  |  |  | 0.04165 | 0.0416 |  |
 
-comparator_offset is the sigma of 30 samples at tt, in mV at the converter
-input, about 2.9 mV at the comparator input with alpha near 0.84 at tt,
-against the plan's 4 mV budget.
-comparator_noise is an estimate from .noise, since ngspice has no periodic
-noise analysis. The rows with `_hot_typical` and `_fast_low_supply` run at
-the range crossings where the first build failed (85 C at both supply ends
-with the typical process, 1.62 V with the fast process; see
-doc/crossings.rst).
+The goal power_total_mw, analog plus logic power, is 0.601 mW against
+0.7 mW. comparator_offset is the sigma of 30 samples at tt, in mV at the
+converter input, about 2.9 mV at the comparator input, against the plan's
+4 mV budget. comparator_noise is an estimate from .noise, since ngspice has
+no periodic noise analysis. The rows with `_hot_typical` and
+`_fast_low_supply` run at the range crossings where the first build failed
+(85 C at both supply ends with the typical process, 1.62 V with the fast
+process; see doc/crossings.rst).
+
+calibration_gain is a stretch row and misses: calibration raises the mean
+SNDR by 1.8 to 2.5 dB a corner against 8 dB. The kit's MIM units match to
+about 0.12%, so the reset weights already give 58.6 to 59.7 dB at the
+median and calibration mainly lifts the draws with a large comparator
+offset (the worst reset-weight draw is 55.3 dB, the worst calibrated one
+60.4 dB). It stands in signoff/pending and gates nothing. Further figures of
+the model are in doc/sndr.rst, and the transistor calibration runs of
+`make cal` in doc/calibration.rst.
 
 The thinnest margins, and why they stand:
 
+- model_agreement, exactly at its 1 LSB limit at every corner: with the
+  reset weights every code is a whole number, and at the top level (972.8)
+  the model reads 972 while the transistors read 973, so the transistor
+  converter sits at least 0.2 LSB higher there. The other levels agree,
+  except 577.83 at ss_hot (578 in the model, 577 on transistors).
 - device_voltage, 0.023 V at ss_cold: set by the bootstrapped switch's link
-  devices, not by the plate drivers (the driver's worst is 2.037 V against
-  2.08 V at ff_hot).
-- comparator_device_voltage, 0.015 V at ff_hot in the worst mismatch sample:
-  set by the StrongARM output reset PMOS, gate to drain, at the reset edge.
-  At the crossing ff, -40 C, 1.98 V with high passives it is 0.3 mV over in
-  one sample (signoff/pending).
-- latch_overdrive, 0.023 V at ss_cold in the worst sample, and
+  devices, not by the plate drivers.
+- comparator_device_voltage, 0.024 V at tt in the worst mismatch sample:
+  set by the StrongARM output reset PMOS, gate to drain, at the reset edge,
+  after each output gained a 4 fF gate capacitor (doc/design_notes.rst,
+  "Output reset PMOS at the fast cold crossing").
+- latch_overdrive, 0.027 V at ss_cold in the worst sample, and
   comparator_pair_headroom, 0.042 V at ff_hot in the worst sample: both
   follow the preamplifier's load V_GS, which pulls them in opposite
-  directions. The loads and the latch pair are both lvt devices at L = 2 um,
-  so the latch input tracks its own threshold.
+  directions.
 - top_low_calibration, 0.088 V at ss_hot: the lowest top plate in the 1r
-  calibration pair, after the plate drivers were balanced (it was -0.35 to
-  -0.39 V in the first build).
+  calibration pair.
+- flow_slack_fast and flow_slack_slow, 0.19 and 0.23 ns: the flow repairs
+  only until timing is met, with 0.1 ns of hold and 0.2 ns of setup margin
+  asked of it.
+- msb_weight, 0.73 LSB at ff_hot: one up/down pair quantises each search,
+  so up to half an LSB of the figure is the measurement's own step. The
+  previous CI run, before the comparator's output capacitors, the clkbuf_8
+  on the sequencer clock and the 2.67 ns clock-to-output delay, read 0.18
+  to 0.38 LSB; one search result has since moved by one step at tt and
+  ff_hot, and back by one at ss_hot.
 
 The staircase codes at tt depend on the run: two of the eight levels (51.2
 and 446.17) sit within about 0.2 LSB of a code edge and follow the time
-step and small reference transients, so error_lsb reads 0.57, 0.71 or
+step and small reference transients, so error_lsb has read 0.57, 0.71 or
 1.14 LSB in runs of the same circuit (see doc/design_notes.rst, "Staircase
-levels on a code edge"). The ss_hot figure of staircase_corners, 1.14 LSB,
-has the same cause.
+levels on a code edge").
 
-Rows that are not built yet, all in signoff/pending: sndr and
-calibration_gain (the model), model_agreement (the staircase prints no
-agree_lsb without the model), logic_bench and logic_reset, the three flow
-rows, power_logic and the power_total_mw goal (the analog part is 0.12 mW
-at tt).
-
-The planted fault `bootstrap_unboosted` (the boost capacitor's bottom plates
-tied to vss) is caught by the settling row, and `cdac_unit_wrong_bit` by
-LVS of the drawn array.
+Planted faults, each caught in the CI run: `bootstrap_unboosted` (the boost
+capacitor's bottom plates tied to vss) by the settling row,
+`cdac_unit_wrong_bit` by LVS of the drawn array, `cdac_bridge_one_unit` (one
+bridge unit on P, in the schematic and the layout) by the sndr row through
+the model, and `sequencer_uncentred` (the half-step centring removed from
+the weight average) by the logic bench.
 
 ## CI time
 
-The clean-clone `.ci/run` of commit 9193d94 took 8 min 44 s on 8 cores
-(60 minutes of CPU), within the 30-minute aim. By report.json:
+The clean-clone `.ci/run` of commit 4dc4d01 took 25 min 15 s on 8 cores,
+within the 30-minute aim. By report.json:
 
 | Configuration | Check | Seconds |
 |---|---|---|
-| cdac | drc | 4.0 |
-| cdac | lvs | 0.8 |
-| cdac | pex | 0.8 |
-| cdac | spec | 1.6 |
-| cdac | faults | 1.8 |
-| hogbit | spec | 467 |
-| hogbit | faults | 8.7 |
+| cdac | drc | 6 |
+| cdac | lvs | 1 |
+| cdac | pex | 1 |
+| cdac | spec | 2 |
+| cdac | faults | 2 |
+| hogbit | spec | 963 |
+| hogbit | faults | 457 |
 
-The build and the unit tests took about a minute. On 2 cores, 60 minutes
-of CPU spread evenly would take about 35 minutes, within the plan's 100;
-that was not run. The longest benches are the staircase and the
-whole-converter benches (aperture, msb_weight, hold), then the comparator
-with its five mismatch samples at each corner.
+The build and the unit tests took about two minutes. The hogbit spec check
+is set by the flow bench, which routes the sequencer on two cores in about
+12 minutes, and by the sndr bench's 80 samples of about 12 s of CPU each;
+the bridge fault reruns those 80 samples on a rebuilt and re-extracted
+array. CI was not timed on 2 cores.
 
 ## Reference inputs
 
