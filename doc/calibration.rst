@@ -159,3 +159,19 @@ below it, so it carries their excess as well as its own, and the scaling
 to 1024 removes what is common to all six. The model, with its seeded
 comparator noise, reads up to one step higher than the transistors. A
 nominal run takes about 17 minutes of one core.
+
+Earlier runs
+------------
+
+Before the StrongARM's output capacitors, the clkbuf_8 on the sequencer
+clock and the 2.67 ns clock-to-output delay went in, the same bench ran
+once at tt without the model column (``signoff sim benches/cal.toml cal
+--corner tt --samples 0``). Its raw weights were 32.50, 32.75, 65.25,
+130.75, 261.50 and 522.25 steps and its mid-scale code 511.75. That run
+compared them with netlist weights counted in unit capacitors rather than
+LSB-segment steps, which showed a false error of 27 steps on the 16-unit
+capacitor; the bench now scales the netlist weights so that the LSB
+segment counts 47 steps. The 1r pair alone, run on eight draws of that
+circuit (seeds 1 to 4), gave offsets of -2.5 to +4 steps; the largest,
++4 steps in draw 30002, belonged to a circuit that the later changes
+replaced, so the high-offset run was made on the draw found afterwards.
