@@ -660,6 +660,15 @@ The sequencer goes through the kit's stock OpenROAD flow (sky130hd) from
 flow's routed layout, with parasitics from its own extraction, timed by
 OpenSTA one Liberty corner at a time with the 5% derate.
 
+Of the closing settings for a stock flow, the flow takes CORNERS = slow
+fast with both Liberty lists and a hold margin of 0.1 ns. It does not
+re-source the SDC after the clock tree with its ports counted from the mean
+clock arrival at the registers (SKIP_CTS_REPAIR_TIMING with POST_CTS_TCL):
+the DAC bits drive the analog core, whose latch clock comes from clk
+through kit gates, not from the sequencer's tree, so their 3 ns is counted
+from the clk pin with the tree's delay included, which is the stricter
+budget. No conb_1 is placed, so its padding is not needed.
+
 DAC bits late from the clock
    The first run (``CORE_UTILIZATION`` 40, ``ss_100C_1v60`` as the slow
    corner, clk driven by a buf_1 as in hogbit_core) left the DAC bits
