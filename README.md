@@ -156,24 +156,27 @@ the weight average) by the logic bench.
 
 ## CI time
 
-The clean-clone `.ci/run` of commit 4dc4d01 took 25 min 15 s on 8 cores,
-within the 30-minute aim. By report.json:
+The clean-clone `.ci/run` of commit 69704a6, with an empty HOME, took
+23 min 49 s on 8 cores and 113 minutes of CPU, within the 30-minute aim.
+Its figures are identical to the run of 4dc4d01 above, which took 25 min
+15 s. By report.json of the 69704a6 run:
 
 | Configuration | Check | Seconds |
 |---|---|---|
-| cdac | drc | 6 |
+| cdac | drc | 5 |
 | cdac | lvs | 1 |
 | cdac | pex | 1 |
 | cdac | spec | 2 |
 | cdac | faults | 2 |
-| hogbit | spec | 963 |
-| hogbit | faults | 457 |
+| hogbit | spec | 834 |
+| hogbit | faults | 498 |
 
 The build and the unit tests took about two minutes. The hogbit spec check
 is set by the flow bench, which routes the sequencer on two cores in about
 12 minutes, and by the sndr bench's 80 samples of about 12 s of CPU each;
 the bridge fault reruns those 80 samples on a rebuilt and re-extracted
-array. CI was not timed on 2 cores.
+array. On 2 cores, 113 minutes of CPU spread evenly would take about an
+hour, within the plan's 100 minutes; CI was not timed on 2 cores.
 
 ## Reference inputs
 
