@@ -21,16 +21,14 @@ vcm cm 0 {vcm_top}
 vthreshold_p threshold_p cm {threshold/2}
 vthreshold_n threshold_n cm {-threshold/2}
 
-* Clock high first, so every evaluation starts from a clean reset. latch_clk is buffered as in the core.
+* Clock high first, so every evaluation starts from a clean reset
 vclock clock_drive 0 pulse({vdd} 0 {period/2} 2n 2n {period/2 - 2n} {period})
 rclock clock_drive clock 100
 venable enable_drive 0 {vdd}
 renable enable_drive enable 100
 xclock_buffer clock 0 0 vdd vdd clock_buffered sky130_fd_sc_hd__buf_2
 xenable_inverter enable 0 0 vdd vdd enable_n sky130_fd_sc_hd__inv_1
-xlatch_gate clock_buffered enable_n 0 0 vdd vdd latch_gate sky130_fd_sc_hd__nor2_1
-xlatch_buffer latch_gate 0 0 vdd vdd latch_clk sky130_fd_sc_hd__buf_2
-clatch_wire latch_clk 0 10f
+xlatch_clock clock_buffered enable_n latch_clk vdd 0 latch_clock
 
 * Differential input, one value per cycle, changed early in the clock-high phase
 * Evaluations: -large, +small, -small, +small, +small, -small, +large, -small, -large, +small

@@ -455,9 +455,9 @@ module logic_tb;
 
   // Offset at plus or minus 3.5 sigma with four units on each bridge node: no
   // search may end at either end of its lower array. Sigma is the offset bench's
-  // 2.88 mV at the comparator input (30 samples, tt). The plan's budget of 4 mV
+  // 3.28 mV at the comparator input (30 samples, tt). The plan's budget of 4 mV
   // runs too, as a listed miss, because the lower array has no room for it.
-  localparam real OFFSET_SIGMA_V = 2.88e-3;
+  localparam real OFFSET_SIGMA_V = 3.28e-3;
   localparam real OFFSET_BUDGET_V = 4.0e-3;
 
   task automatic case_calibration_range(input real sign, input real sigma, input bit miss);

@@ -12,16 +12,14 @@ Hogbit comparator decision memory
 vsupply vdd 0 {vdd}
 vcm cm 0 {vcm_top}
 
-* Clock high for the first 15 ns, then two evaluations, with latch_clk buffered as in the core
+* Clock high for the first 15 ns, then two evaluations
 vclock clock_drive 0 pulse({vdd} 0 15n 2n 2n {period/2 - 2n} {period})
 rclock clock_drive clock 100
 venable enable_drive 0 pwl(0 {vdd} 55n {vdd} 57n {vdd} 200n {vdd})
 renable enable_drive enable 100
 xclock_buffer clock 0 0 vdd vdd clock_buffered sky130_fd_sc_hd__buf_2
 xenable_inverter enable 0 0 vdd vdd enable_n sky130_fd_sc_hd__inv_1
-xlatch_gate clock_buffered enable_n 0 0 vdd vdd latch_gate sky130_fd_sc_hd__nor2_1
-xlatch_buffer latch_gate 0 0 vdd vdd latch_clk sky130_fd_sc_hd__buf_2
-clatch_wire latch_clk 0 10f
+xlatch_clock clock_buffered enable_n latch_clk vdd 0 latch_clock
 
 * Bottom plates step to the large input, then 3 ns after the clock rise to the small one
 vtop_p drive_p cm pwl(0 0 2n 0 49.25n 0 51.25n 0 200n 0)

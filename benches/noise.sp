@@ -55,7 +55,7 @@ venable enable_drive 0 {vdd}
 renable enable_drive enable 100
 xclock_buffer clock 0 0 vdd vdd clock_buffered sky130_fd_sc_hd__buf_2
 xenable_inverter enable 0 0 vdd vdd enable_n sky130_fd_sc_hd__inv_1
-xlatch_clock clock_buffered enable_n 0 0 vdd vdd latch_clk sky130_fd_sc_hd__nor2_1
+xlatch_clock clock_buffered enable_n latch_clk vdd 0 latch_clock
 xcomp cm cm latch_clk comp vdd 0 comparator
 xcomp_load comp 0 0 vdd vdd comp_buffered sky130_fd_sc_hd__buf_2
 

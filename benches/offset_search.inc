@@ -14,7 +14,7 @@ venable enable_drive 0 {vdd}
 renable enable_drive enable 100
 xclock_buffer clock 0 0 vdd vdd clock_buffered sky130_fd_sc_hd__buf_2
 xenable_inverter enable 0 0 vdd vdd enable_n sky130_fd_sc_hd__inv_1
-xlatch_clock clock_buffered enable_n 0 0 vdd vdd latch_clk sky130_fd_sc_hd__nor2_1
+xlatch_clock clock_buffered enable_n latch_clk vdd 0 latch_clock
 
 * Differential input around vcm_top, set per trial
 vtop_p drive_p cm dc 0

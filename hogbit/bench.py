@@ -94,6 +94,22 @@ def input_steps(levels, vcm, vref, first_change, edge=2e-9):
     return positive[1:], negative[1:]
 
 
+# hogbit_core's ports in order, with vss on ground
+CORE_PORTS = (["vinp", "vinn", "vref", "vcm_top", "clk", "clk_seq", "reset_top", "convert",
+               "drive_en", "comp_en", "lift"] + DAC_P + DAC_N + ["comp", "vdd", "0"])
+
+
+def supply_lines(env):
+    """vdd, and vref and vcm_top through the reference source resistance."""
+    return [
+        f"vdd vdd 0 {env.vdd}",
+        f"vref vref_source 0 {env.vref}",
+        f"rref vref_source vref {env.reference_ohms:g}",
+        f"vcm vcm_source 0 {env.vcm_top}",
+        f"rcm vcm_source vcm_top {env.reference_ohms:g}",
+    ]
+
+
 def converter_deck(env, sequencer, stop, inputs, cal_start=None, saved=(), output="waves.txt",
                    comp_delay=0.0):
     """Deck text: the core with every control from the sequencer through bridges.
@@ -107,8 +123,6 @@ def converter_deck(env, sequencer, stop, inputs, cal_start=None, saved=(), outpu
     outputs = ["cal_busy_d", "valid_d"] + [f"{name}_d" for name in DATA] + \
         [f"{name}_d" for name in CONTROLS + DAC_N + DAC_P]
     driven = CONTROLS + DAC_N + DAC_P
-    core_ports = ["vinp", "vinn", "vref", "vcm_top", "clk", "clk_seq", "reset_top", "convert",
-                  "drive_en", "comp_en", "lift"] + DAC_P + DAC_N + ["comp", "vdd", "0"]
     probes = ["cal_busy", "valid"] + DATA
     save = " ".join(["i(vdd)", "i(vref)", "i(vcm)"] + [f"v({name})" for name in saved])
     lines = [
@@ -119,11 +133,7 @@ def converter_deck(env, sequencer, stop, inputs, cal_start=None, saved=(), outpu
         f".include {env.root}/spice/hogbit_core.spice",
         "",
         "* Supply, and references through their source resistance",
-        f"vdd vdd 0 {vdd}",
-        f"vref vref_source 0 {env.vref}",
-        f"rref vref_source vref {env.reference_ohms:g}",
-        f"vcm vcm_source 0 {env.vcm_top}",
-        f"rcm vcm_source vcm_top {env.reference_ohms:g}",
+        *supply_lines(env),
         "",
         "* Clock and input through 100 ohm with 2 ns edges",
         f"vclk clk_source 0 pulse(0 {vdd} {CLOCK_DELAY} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
@@ -136,7 +146,7 @@ def converter_deck(env, sequencer, stop, inputs, cal_start=None, saved=(), outpu
         f"vrst rst 0 pwl(0 {vdd} 5n {vdd} 7n 0 {RESET_RELEASE} 0 {RESET_RELEASE + 2e-9} {vdd})",
         f"vcal cal 0 {cal}",
         "",
-        "xcore " + " ".join(core_ports) + " hogbit_core",
+        "xcore " + " ".join(CORE_PORTS) + " hogbit_core",
         "",
         "* Sequencer",
         "aclk [cal rst clk_seq] [cal_l rst_l clk_l] to_logic",
@@ -217,20 +227,26 @@ def cal_start_pulse(vdd):
     return [(0, 0), (200e-9, 0), (202e-9, vdd), (400e-9, vdd), (402e-9, 0)]
 
 
+def pair_bits(time, waves, vdd, cal_bit, read_up, read_down):
+    """DAC bits of one up/down pair, bit 0 first, read at the end of each search."""
+    if measure.sample_at(time, waves["cal_busy"], read_up) < 0.5:
+        raise MeasureError(f"the sequencer was not calibrating at the weight of bit {cal_bit}")
+
+    # DAC names run from bit 11 down to bit 0
+    up_bits = logic_levels(time, waves, DAC_P, read_up, vdd)[::-1]
+    down_bits = logic_levels(time, waves, DAC_N, read_down, vdd)[::-1]
+    if up_bits[cal_bit] != 1 or down_bits[cal_bit] != 1:
+        raise MeasureError(f"bit {cal_bit} was not switched high in its frames")
+    return up_bits, down_bits
+
+
 def calibration_pair(env, time, waves, cal_bit):
     """One up/down pair on capacitor cal_bit, weighed with the netlist's capacitors.
 
     Returns the two search codes, the weight they give and the capacitor's
     own weight, all in LSB-segment units.
     """
-    if measure.sample_at(time, waves["cal_busy"], READ_UP) < 0.5:
-        raise MeasureError("the sequencer was not calibrating in the up frame")
-
-    # DAC names run from bit 11 down to bit 0
-    up_bits = logic_levels(time, waves, DAC_P, READ_UP, env.vdd)[::-1]
-    down_bits = logic_levels(time, waves, DAC_N, READ_DOWN, env.vdd)[::-1]
-    if up_bits[cal_bit] != 1 or down_bits[cal_bit] != 1:
-        raise MeasureError("the measured capacitor was not switched high in its frame")
+    up_bits, down_bits = pair_bits(time, waves, env.vdd, cal_bit, READ_UP, READ_DOWN)
 
     header = open(env.header).read()
     area, bias = measure.kit_mim_parameters(header, os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -262,13 +278,7 @@ def calibration_weights(time, waves, vdd, pairs):
     rows, offset = [], None
     for index in range(pairs):
         bit = 6 + index
-        read_up, read_down = calibration_reads(index)
-        if measure.sample_at(time, waves["cal_busy"], read_up) < 0.5:
-            raise MeasureError(f"the sequencer was not calibrating at the weight of bit {bit}")
-        up_bits = logic_levels(time, waves, DAC_P, read_up, vdd)[::-1]
-        down_bits = logic_levels(time, waves, DAC_N, read_down, vdd)[::-1]
-        if up_bits[bit] != 1 or down_bits[bit] != 1:
-            raise MeasureError(f"bit {bit} was not switched high in its frames")
+        up_bits, down_bits = pair_bits(time, waves, vdd, bit, *calibration_reads(index))
         code_up = measure.search_code(weights, up_bits, range(bit), 0)
         code_down = measure.search_code(weights, down_bits, range(bit), 0)
         weights[bit] = measure.calibrated_weight(code_up, code_down)

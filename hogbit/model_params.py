@@ -271,9 +271,6 @@ def core_deck(env, mim, output):
              (LATCH_FALL - edge / 2, vdd), (LATCH_FALL + edge / 2, 0)]
     low, high = vcm_in - vref / 2, vcm_in + vref / 2
     half = vdd / 2
-    core_ports = (["vinp", "vinn", "vref", "vcm_top", "clk", "clk_seq", "reset_top", "convert",
-                   "drive_en", "comp_en", "lift"] + [f"dac_p{bit}" for bit in reversed(BITS)]
-                  + [f"dac_n{bit}" for bit in reversed(BITS)] + ["comp", "vdd", "0"])
     lines = [
         "* Hogbit core: array parasitics, sampling and first-trial settling",
         f".include {env.header}",
@@ -282,11 +279,7 @@ def core_deck(env, mim, output):
         f".include {env.root}/spice/hogbit_core.spice",
         "",
         "* Supply, references and input through their source resistance",
-        f"vdd vdd 0 {vdd}",
-        f"vref vref_source 0 {vref}",
-        f"rref vref_source vref {env.reference_ohms:g}",
-        f"vcm vcm_source 0 {env.vcm_top}",
-        f"rcm vcm_source vcm_top {env.reference_ohms:g}",
+        *bench.supply_lines(env),
         f"vinp_source inp_source 0 {bench.pwl([(0, low), (TRACK - edge, low), (TRACK, high)])}",
         f"vinn_source inn_source 0 {bench.pwl([(0, high), (TRACK - edge, high), (TRACK, low)])}",
         "rinp inp_source vinp 100",
@@ -323,7 +316,7 @@ def core_deck(env, mim, output):
         + " ".join(list(flop) + list(gated)) + "] to_core",
         f".model to_core dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
         "",
-        "xcore " + " ".join(core_ports) + " hogbit_core",
+        "xcore " + " ".join(bench.CORE_PORTS) + " hogbit_core",
         "",
         ".control",
         "set num_threads=1",

@@ -1,5 +1,13 @@
 * Hogbit comparator with preamp, StrongARM and NAND set/reset latch
 
+* Latch clock, as the core forms it and every comparator bench drives it: high while clock_b
+* and enable_n are both low
+.subckt latch_clock clock_b enable_n latch_clk vdd vss
+xgate clock_b enable_n vss vss vdd vdd latch_gate sky130_fd_sc_hd__nor2_1
+xbuffer latch_gate vss vss vdd vdd latch_clk sky130_fd_sc_hd__buf_2
+cw_latch latch_clk vss 10f
+.ends
+
 .subckt comparator top_p top_n latch_clk comp vdd vss
 xpre top_p top_n pre_p pre_n vdd vss preamp
 xarm pre_p pre_n arm_p arm_n latch_clk vdd vss strongarm

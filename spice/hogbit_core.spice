@@ -49,13 +49,11 @@ xsbuf sample_g vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
 * Latch clock: evaluates while clk is low and comp_en is high
 xce comp_en vss vss vdd vdd ce sky130_fd_sc_hd__buf_1
 xcen ce vss vss vdd vdd ce_n sky130_fd_sc_hd__inv_1
-xlc clk_b ce_n vss vss vdd vdd latch_g sky130_fd_sc_hd__nor2_1
-xlcbuf latch_g vss vss vdd vdd latch_clk sky130_fd_sc_hd__buf_2
+xlatch_clock clk_b ce_n latch_clk vdd vss latch_clock
 
 * Wire estimates
 cw_sample sample vss 20f
 cw_sample_top sample_top vss 15f
-cw_latch latch_clk vss 10f
 cw_de de vss 25f
 cw_de_n de_n vss 25f
 

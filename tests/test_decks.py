@@ -153,3 +153,14 @@ def test_device_voltage_refuses_missing_node(tmp_path):
     assert margin is None
     assert device is None
     assert "error: device voltages missing" in log
+
+
+def test_dac_deck_reads_at_the_converter_decks_latch_instant():
+    # The plain deck cannot import the delay, so it is typed in and held equal here
+    from hogbit import bench
+    text = open(os.path.join(ROOT, "benches", "dac.sp")).read()
+    found = re.findall(r"^let read_at = 51e-9 - (\S+) \+ (\S+)$", text, flags=re.MULTILINE)
+    assert len(found) == 1
+    delay, half_period = (float(value) for value in found[0])
+    assert delay == pytest.approx(bench.CLOCK_TO_OUTPUT, rel=1e-9)
+    assert half_period == pytest.approx(bench.CLOCK_PERIOD / 2, rel=1e-9)
