@@ -259,7 +259,7 @@ def test_offset_deck_shares_the_search_and_adds_the_latch_run():
     # The offset bench includes the same search
     assert "$ROOT/benches/offset_search.inc" in open(os.path.join(ROOT, "benches/offset.sp")).read()
     assert lines.index(search) < lines.index(".control")
-    assert "tran 20p 12n" in text and "latch_t_int" in text
+    assert "tran 20p 30n" in text and "latch_t_int" in text
     # No second comparator ahead of the searched one
     assert "xalpha" not in text
 
