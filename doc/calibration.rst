@@ -40,8 +40,12 @@ All three were run on the same commit with
 ``make cal CORNER=tt``, ``make cal CORNER=ss_cold`` and
 ``make cal CORNER=tt SEED=1`` (two mismatch draws of seed 1, plus the
 nominal circuit). Draw 10001 of seed 1 was picked for its converter offset
-of -4 calibration steps, -5.86 mV at the input, which is 1.7 times the
-offset bench's sigma of 3.43 mV. It was found with the bench's 1r pair
+of -4 calibration steps, -5.86 mV at the input, which was 1.7 times the
+offset bench's sigma of 3.43 mV then, and is 1.5 times its 3.90 mV since
+the offset bench takes the core's latch clock (design notes, "Comparator
+benches clocked unlike the core"). The runs came before the latch clock
+became one subcircuit, which leaves the core's devices and their order, and
+so its mismatch draws, as they were. It was found with the bench's 1r pair
 alone (``signoff sim benches/cal.toml cal_offset --corner tt --samples 2
 --seed S`` for S = 1, 2 and 4). The model's offset of the same draw differs,
 because its offset deck draws the comparator's mismatch in a smaller

@@ -43,45 +43,45 @@ Key figures
      - V
      - vref = 1.5 V; 1 LSB is 2.93 mV
    * - SNDR after calibration, 0 dBFS near Nyquist, worst of 20 draws a corner
-     - 60.44 (ff_hot)
+     - 60.45 (ff_hot)
      - dB
-     - model, sndr bench in the CI run of commit 4dc4d01
+     - model, sndr bench in the CI run of the code of commit 6a6255f
    * - SNDR after calibration, median of 20 draws a corner
-     - 60.78 to 61.11
+     - 60.75 to 61.04
      - dB
      - model, ``make sndr SEEDS=20`` (the same draws)
    * - SNDR with the reset weights, median of 20 draws a corner
-     - 58.62 to 59.65
+     - 58.26 to 59.37
      - dB
      - model, ``make sndr SEEDS=20``
    * - Staircase error after an endpoint fit, eight levels over 90% of full scale
      - 0.57
      - LSB
-     - CI run of commit 4dc4d01, transistors, extracted CDAC, worst corner
+     - CI run of the code of commit 6a6255f, transistors, extracted CDAC, worst corner
    * - Model against transistors on the staircase
      - 1
      - LSB
-     - CI run of commit 4dc4d01, tt
+     - CI run of the code of commit 6a6255f, tt
    * - Comparator noise referred to the input (.noise estimate)
      - 0.138
      - LSB rms
-     - CI run of commit 4dc4d01, worst corner
+     - CI run of the code of commit 6a6255f, worst corner
    * - Comparator offset referred to the input, sigma of 30 draws (untrimmed; calibrated out)
-     - 3.41
+     - 3.90
      - mV
-     - CI run of commit 4dc4d01, tt
+     - CI run of the code of commit 6a6255f, tt
    * - Sampled input error 187 ns after a full-scale step
      - 0.0046
      - LSB
-     - CI run of commit 4dc4d01, worst corner
+     - CI run of the code of commit 6a6255f, worst corner
    * - Analog power (supply and references) at 1 MS/s
      - 0.121
      - mW
-     - CI run of commit 4dc4d01, tt, staircase
+     - CI run of the code of commit 6a6255f, tt, staircase
    * - Logic power at 16 MHz
      - 0.48
      - mW
-     - CI run of commit 4dc4d01, flow bench, tt Liberty
+     - CI run of the code of commit 6a6255f, flow bench, tt Liberty
    * - Total power
      - 0.60
      - mW
@@ -178,7 +178,7 @@ MSB weights sum to 1024 codes.
 Performance
 -----------
 
-Transistor figures from the CI run of commit 4dc4d01, with the CDAC
+Transistor figures from the CI run of the code of commit 6a6255f, with the CDAC
 extracted from its layout and every other block from its schematic, at the
 four corners of the specification: tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Mismatch rows are
@@ -237,10 +237,10 @@ the worst of five fixed-seed samples.
      - 4.08
      - 3
    * - Model SNDR after calibration, worst of 20 draws, dB
+     - 60.65
+     - 60.66
      - 60.73
-     - 60.83
-     - 60.55
-     - 60.44
+     - 60.45
      - 57
 
 Power at 1 MS/s and tt is 0.121 mW from vdd, vref and vcm_top during the
@@ -251,7 +251,7 @@ tree take 85% of it. The sequencer meets timing at
 the kit's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
 corners with a 5% derate, with 0.23 ns and 0.19 ns of slack, and its DAC
 bits arrive 2.67 ns after the clock at the slow corner, against 3 ns.
-Comparator offset is 3.41 mV sigma at the input (30 samples at tt),
+Comparator offset is 3.90 mV sigma at the input (30 samples at tt),
 untrimmed; the calibration measures it and takes it out of every code.
 
 Model SNDR
@@ -345,7 +345,7 @@ array (sections 3.2 and 4.2). Hogbit differs as follows.
 Limits not met
 --------------
 
-Calibration raises the mean SNDR by 1.8 to 2.5 dB (model, 20 draws a corner),
+Calibration raises the mean SNDR by 1.9 to 2.6 dB (model, 20 draws a corner),
 against the specification's stretch of 8 dB. The kit's MIM units match to
 about 0.12% each, so the uncalibrated converter is already near its noise
 floor and calibration mainly lifts the draws with large offsets. This row

@@ -583,6 +583,21 @@ Output reset PMOS at the fast cold crossing
    (``signoff sim signoff/hogbit.toml comparator --corner ss_cold,ff_hot
    --samples 5``, schematic).
 
+Comparator benches clocked unlike the core
+   The core drives latch_clk from a NOR2 through a buf_2 with 10 fF of
+   wire, but the ``offset`` and ``noise`` benches, and with them the
+   model's offset and noise decks, drove it from the bare NOR2, and the
+   ``comparator`` and ``memory`` benches each wrote the core's buffer out
+   by hand. The latch clock is now one subcircuit, ``latch_clock`` in
+   ``spice/comparator.spice``, which the core and all four benches use.
+   With the core's sharper edge the offset bench reads a sigma of 3.90 mV
+   at the converter input and 3.28 mV at the comparator, against 3.41 and
+   2.88 mV before, and one of its 30 samples sits at 9.7 mV at the
+   comparator (``signoff sim signoff/hogbit.toml offset --corner tt``,
+   schematic, extracted CDAC). The noise estimate did not move (0.1375 LSB
+   at ff_hot). The ``logic`` bench's range case now takes 3.5 times
+   3.28 mV and still ends no search at an end of the lower array.
+
 Model parameters
 ----------------
 
@@ -615,6 +630,17 @@ Model parameters over their CPU budget
    ``make sndr SEEDS=20`` a sample took 8.1 to 18.3 s of CPU (median
    12.4 s) on the shared machine.
 
+Latch integration window too short at ss_cold
+   Once the model's offset deck took the core's buffered latch clock, one
+   of 80 draws in the CI run of commit 6e26e9f (ss_cold, draw 13) stopped
+   the ``sndr`` bench: the run that times the latch's integration ended
+   12 ns into the deck, 4.9 ns after latch_clk rose, with both StrongARM
+   outputs still at vdd, so the measure failed and no noise band could be
+   set. The run now lasts 30 ns, which stays inside the evaluation phase
+   (the clock rises again near 36 ns), and the 20 ns bound on the
+   integration time is unchanged. All 80 draws then ran (``signoff sim
+   signoff/hogbit.toml sndr --samples 20`` at each corner).
+
 Model and logic bench
 ---------------------
 
@@ -628,10 +654,11 @@ Calibration range at 3.5 sigma of offset
    both signs of offset. At the plan's offset budget of 4.0 mV sigma two of
    the 16 searches on each side still end at the top, with 0.36 mV of
    comparator noise. The lower array has room for the offset that the
-   comparator has, not for the budget: at the offset bench's 2.88 mV sigma
-   (30 samples, tt, schematic) 3.5 sigma moves the search by 9 units and
-   every search ends inside the array. The bench now runs the range case at
-   3.5 times 2.88 mV as a counted case, and at 3.5 times 4.0 mV as a listed
+   comparator has, not for the budget: at the offset bench's 3.28 mV sigma
+   (30 samples, tt, schematic, with the core's latch clock) 3.5 sigma moves
+   the search by about 10 units and every search ends inside the array. The
+   bench now runs the range case at 3.5 times 3.28 mV as a counted case, and
+   at 3.5 times 4.0 mV as a listed
    miss that prints its failures without counting them
    (``signoff sim signoff/hogbit.toml logic --corner tt``: failures 0, two
    listed misses). Widening the range would take more lift or LSB units in
@@ -641,14 +668,15 @@ Calibration gain short of the stretch row
    The specification's stretch asks calibration to raise the median SNDR
    by 8 dB. The first ``make sndr SEEDS=20`` (model, extracted CDAC) gave
    a mean gain of 1.65 to 2.46 dB a corner, and the run after the
-   comparator and clock changes 1.77 to 2.51 dB (CI run of commit 4dc4d01,
-   the same draws as ``make sndr``). The reset weights already reach 58.6
-   to 59.7 dB at the median, against 61.9 dB for an ideal 10-bit
-   quantiser, because the kit's MIM units match to 0.12% each (review
+   comparator and clock changes 1.77 to 2.51 dB (CI run of commit 4dc4d01),
+   and the run after the latch clock became one subcircuit 1.93 to 2.63 dB
+   (``sndr`` at each corner, 20 draws, the draws of the CI run). The reset
+   weights reach 58.3 to 59.4 dB at the median, against 61.9 dB for an
+   ideal 10-bit quantiser, because the kit's MIM units match to 0.12% each (review
    R24). What calibration removes is mostly the comparator offset, which
    pushes a 0 dBFS sine into the clamp, and the bridge-node gain; the
-   draws with the largest offset gain 5.3 to 5.7 dB. No change of the
-   calibration can add 8 dB to a median that sits 2.3 to 3.3 dB below the
+   draws with the largest offset gain 5.6 to 6.1 dB. No change of the
+   calibration can add 8 dB to a median that sits 2.5 to 3.6 dB below the
    quantisation limit, so the row is left as measured and unmet in
    signoff/pending.
 

@@ -50,7 +50,7 @@ R16 to R27 come from the review of the first whole-converter build.
        capacitors and offsets of both signs, normalised weights and offset
        within 0.25 LSB, the 16-unit LSB weight within 0.1 LSB, calibrated
        codes within 0.85 LSB. ``sndr`` (model, C_P and every capacitance
-       from the extracted array at each corner and draw): 60.44 dB at worst
+       from the extracted array at each corner and draw): 60.45 dB at worst
        after calibration over 80 draws (``make sndr SEEDS=20``).
    * - R4
      - Each search code is the floor of its residue, so plain means read
@@ -73,8 +73,8 @@ R16 to R27 come from the review of the first whole-converter build.
      - medium
      - LSB segment 16, 16r, 8, 4, 2, 1 with a 15-unit dummy, 47 units of
        range.
-     - ``offset`` bench, 30 samples (2.88 mV sigma at the comparator).
-       ``logic`` bench (model) at plus and minus 3.5 times 2.88 mV with
+     - ``offset`` bench, 30 samples (3.28 mV sigma at the comparator).
+       ``logic`` bench (model) at plus and minus 3.5 times 3.28 mV with
        C_P of 4 units: no search ends at an end of the lower array. At 3.5
        times the plan's 4 mV budget two of 16 searches a side end at the
        top, kept as a listed miss (see ``doc/design_notes.rst``).
@@ -103,7 +103,7 @@ R16 to R27 come from the review of the first whole-converter build.
      - note
      - None. The stretch row prints and gates nothing.
      - ``sndr`` prints SNDR before and after calibration for every draw:
-       median gain 1.1 to 2.2 dB a corner (``make sndr SEEDS=20``, model);
+       median gain 1.6 to 2.5 dB a corner (``make sndr SEEDS=20``, model);
        the stretch row calibration_gain prints as missed.
    * - R11
      - A bridge node starting all low reaches -0.6 V, where the reset
@@ -136,7 +136,7 @@ R16 to R27 come from the review of the first whole-converter build.
      - Design target of 0.15 LSB for comparator noise.
      - ``noise`` bench against 0.15 LSB; ``sndr`` at every corner, 20
        draws each, with the noise from each draw's own .noise estimate:
-       every draw at least 60.44 dB after calibration.
+       every draw at least 60.45 dB after calibration.
    * - R15
      - Gaps in the plan: nothing formed pg and ng, calibration-frame
        controls were unstated, and the device-voltage rule was unclear.
@@ -191,7 +191,7 @@ R16 to R27 come from the review of the first whole-converter build.
      - The ``logic`` bench, in which each side of the model moves only with
        its own dac bits, holds mid-scale at 512 with offsets of 10 mV of
        both signs. ``make cal CORNER=tt SEED=1`` (transistors, extracted
-       CDAC) at a draw whose offset is 1.7 sigma: after the calibration the
+       CDAC) at a draw whose offset is 1.5 sigma: after the calibration the
        mid-scale input read 511.75, with the 1r searches at c_up 28 and
        c_down 36 (``doc/calibration.rst``).
    * - R17

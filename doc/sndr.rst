@@ -91,19 +91,21 @@ dac_residual is -3e-5 (a slight overshoot).
 Results
 -------
 
-The table comes from ``make sndr SEEDS=20``, which runs
-``signoff sim signoff/hogbit.toml sndr --corner C --samples 20`` at each
-corner in turn on two cores and then ``tools/sndr_report.py``, which also
-draws the two plots below. The run took 11 minutes, and each sample 9.0 to
-16.1 s of CPU (median 12.0 s over the 80).
+The table comes from the commands of ``make sndr SEEDS=20``,
+``signoff sim -j 2 signoff/hogbit.toml sndr --corner C --samples 20`` at
+each corner (here the four corners side by side rather than in turn), and
+then ``tools/sndr_report.py``, which also draws the two plots below. They
+ran after the latch clock became one subcircuit (design notes, "Comparator
+benches clocked unlike the core"), and the draws are those of the CI run.
+Each sample took 11.3 to 16.9 s of CPU (median 14.1 s over the 80).
 
 =======  ==============  =============  =============  ============  ============  =============  =============
 Corner   Before, median  Before, worst  After, median  After, worst  Gain, median  Alpha, median  CPU s, median
 =======  ==============  =============  =============  ============  ============  =============  =============
-tt       59.25           55.63          61.02          60.73         1.74          0.8429         10.9
-ss_cold  59.65           55.84          61.11          60.83         1.36          0.8640         11.0
-ss_hot   59.57           55.80          60.93          60.55         1.12          0.8604         12.1
-ff_hot   58.62           55.31          60.78          60.44         2.20          0.8162         13.9
+tt       58.96           55.19          60.99          60.65         2.10          0.8429         13.8
+ss_cold  59.37           55.11          61.04          60.66         1.63          0.8640         13.9
+ss_hot   59.29           55.27          60.97          60.73         1.66          0.8604         14.3
+ff_hot   58.26           54.54          60.75          60.45         2.47          0.8162         14.1
 =======  ==============  =============  =============  ============  ============  =============  =============
 
 Before is the reset weights, after is the calibrated run of the same draw,
@@ -117,8 +119,8 @@ of every other block.
 .. image:: sndr_histogram.png
 
 Every draw meets the 57 dB row after calibration. The reset weights lose
-most where the comparator offset is large (55.6 dB at tt in draw 18, with
-7.4 mV at the comparator input): the offset shifts the codes of a 0 dBFS
+most where the comparator offset is large (55.2 dB at tt in draw 1, with
+9.7 mV at the comparator input): the offset shifts the codes of a 0 dBFS
 sine into the clamp, and calibration removes it together with the
 bridge-node gain. The gain is far from the 8 dB stretch row, as review R10
 expected, and smaller than R24's 3.5 dB because the MIM units match six

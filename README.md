@@ -23,8 +23,9 @@ doc/datasheet.rst.
 
 ## Results
 
-Every figure in this section comes from one `.ci/run` on a clean clone of
-commit 4dc4d01 (8 cores), unless it names another run. `signoff run
+Every figure in this section comes from one `.ci/run` on a clean clone
+(8 cores) of the code of commit 6a6255f, the last commit to change a
+circuit, bench, the logic or the model, unless it names another run. `signoff run
 signoff/hogbit.toml` ended in SIGNOFF PASS and `signoff run
 signoff/cdac.toml` in SIGNOFF PASS. Each analog block is transistors from
 its schematic, with junction areas and wire estimates, except the CDAC
@@ -49,11 +50,11 @@ over the corners. The table is printed by
 | settling | settle | at most 0.25 LSB | 5.107e-05 | 5.199e-05 | 0.0002071 | 0.004624 | 0.245 |  |
 | comparator_noise | noise | at most 0.25 LSB rms | 0.09636 | 0.07448 | 0.1017 | 0.1375 | 0.113 |  |
 | comparator_noise_stretch | noise | at most 0.18 LSB rms | 0.09636 | 0.07448 | 0.1017 | 0.1375 | 0.0425 (stretch) |  |
-| comparator_offset | offset | none mV | 3.408 |  |  |  |  (stretch) |  |
+| comparator_offset | offset | none mV | 3.902 |  |  |  |  (stretch) |  |
 | power_analog | staircase | at most 0.7 mW | 0.1208 |  |  |  | 0.579 |  |
 | power_logic | flow | at most 0.7 mW | 0.48 |  |  |  | 0.22 |  |
-| sndr | sndr | at least 57 dB | 60.73 | 60.83 | 60.55 | 60.44 | 3.44 | 20 |
-| calibration_gain | sndr | at least 8 dB | 2.141 | 1.88 | 1.771 | 2.507 | -6.23 (stretch) |  |
+| sndr | sndr | at least 57 dB | 60.65 | 60.66 | 60.73 | 60.45 | 3.45 | 20 |
+| calibration_gain | sndr | at least 8 dB | 2.289 | 1.931 | 1.941 | 2.628 | -6.07 (stretch) |  |
 | model_agreement | staircase | at most 1 LSB | 1 | 1 | 1 | 1 | 0 |  |
 | logic_bench | logic | at most 0 | 0 |  |  |  | 0 |  |
 | logic_reset | logic | at most 0 | 0 |  |  |  | 0 |  |
@@ -96,7 +97,7 @@ over the corners. The table is printed by
 
 The goal power_total_mw, analog plus logic power, is 0.601 mW against
 0.7 mW. comparator_offset is the sigma of 30 samples at tt, in mV at the
-converter input, about 2.9 mV at the comparator input, against the plan's
+converter input, 3.3 mV at the comparator input, against the plan's
 4 mV budget. comparator_noise is an estimate from .noise, since ngspice has
 no periodic noise analysis. The rows with `_hot_typical` and
 `_fast_low_supply` run at the range crossings where the first build failed
@@ -104,11 +105,11 @@ no periodic noise analysis. The rows with `_hot_typical` and
 process; see doc/crossings.rst).
 
 calibration_gain is a stretch row and misses: calibration raises the mean
-SNDR by 1.8 to 2.5 dB a corner against 8 dB. The kit's MIM units match to
-about 0.12%, so the reset weights already give 58.6 to 59.7 dB at the
+SNDR by 1.9 to 2.6 dB a corner against 8 dB. The kit's MIM units match to
+about 0.12%, so the reset weights already give 58.3 to 59.4 dB at the
 median and calibration mainly lifts the draws with a large comparator
-offset (the worst reset-weight draw is 55.3 dB, the worst calibrated one
-60.4 dB). It stands in signoff/pending and gates nothing. Further figures of
+offset (the worst reset-weight draw is 54.5 dB, the worst calibrated one
+60.45 dB). It stands in signoff/pending and gates nothing. Further figures of
 the model are in doc/sndr.rst, and the transistor calibration runs of
 `make cal` in doc/calibration.rst.
 
