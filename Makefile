@@ -85,18 +85,17 @@ check: test
 	  signoff run $$config || exit 1; \
 	done
 
-# Every bench runs to the end; a row whose part is not built yet (signoff/pending)
-# is told apart from a bench that failed
+# Every bench runs to the end, side by side on the machine's cores, the longest
+# first; a stretch row, or a row on signoff/pending, is told apart from a failure
+CORES ?= $(shell nproc)
+
 tt: all
 	@rm -rf build/tt && mkdir -p build/tt
-	@for bench in $(BENCHES); do \
-	  echo "signoff sim signoff/hogbit.toml $$bench --corner tt"; \
-	  signoff sim signoff/hogbit.toml $$bench --corner tt > build/tt/$$bench.log 2>&1; \
-	  echo $$? > build/tt/$$bench.rc; \
-	  grep -E '^(row|$$bench tt:)' build/tt/$$bench.log; \
-	done
+	@printf '%s\n' $(BENCHES) | xargs -P $(CORES) -n 1 sh -c \
+	  'signoff sim signoff/hogbit.toml $$0 --corner tt -j 2 --out build/tt/$$0 > build/tt/$$0.log 2>&1; \
+	   echo $$? > build/tt/$$0.rc; echo "signoff sim signoff/hogbit.toml $$0 --corner tt: exit $$(cat build/tt/$$0.rc)"'
 	@echo
-	@python3 tools/tt_summary.py build/tt signoff/pending
+	@python3 tools/tt_summary.py build/tt signoff/pending signoff/hogbit.toml
 
 # Range crossings, outside CI: the shortest bench of each block at every crossing
 # corner of benches/crossings.toml. Runs of one bench share a folder, so each

@@ -6,6 +6,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import tt_summary  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "tt")
+CONFIG = os.path.join(CASES, "config.toml")
 
 
 def test_pending_row_is_not_a_failure():
@@ -38,12 +39,12 @@ def test_missed_row_fails_unless_pending():
 
 
 def test_whole_folder(capsys):
-    assert tt_summary.main(CASES, os.path.join(CASES, "pending")) == 1
+    assert tt_summary.main(CASES, os.path.join(CASES, "pending"), CONFIG) == 1
     assert "3 benches at tt, 2 failed" in capsys.readouterr().out
 
 
 def test_empty_folder_fails(tmp_path):
-    assert tt_summary.main(str(tmp_path), os.path.join(CASES, "pending")) == 1
+    assert tt_summary.main(str(tmp_path), os.path.join(CASES, "pending"), CONFIG) == 1
 
 
 def test_row_without_limit_is_printed():
@@ -51,3 +52,22 @@ def test_row_without_limit_is_printed():
     lines, failures = tt_summary.summarise({"offset": (0, text)}, {})
     assert failures == 0
     assert lines == ["offset: comparator_offset measured on the schematic: 3.55 mV (no limit) at tt, sigma of 30 samples"]
+
+
+def test_missed_stretch_row_is_not_a_failure():
+    text = "row calibration_gain, missed on the schematic: 2.29 dB (at least 8) at tt, mean of 20 samples\n"
+    stretch = tt_summary.stretch_rows(CONFIG)
+    lines, failures = tt_summary.summarise({"sndr": (1, text)}, {}, stretch)
+    assert failures == 0
+    assert "stretch row" in lines[0]
+    assert tt_summary.summarise({"sndr": (1, text)}, {}, set())[1] == 1
+
+
+def test_stretch_rows_come_from_the_included_file_too():
+    assert tt_summary.stretch_rows(CONFIG) == {"calibration_gain", "comparator_noise_stretch"}
+
+
+def test_pending_list_takes_project_keys_without_colon():
+    pending = tt_summary.pending_rows(os.path.join(CASES, "pending"))
+    assert pending["calibration_gain"] == "stretch row, measured and unmet"
+    assert "hogbit" not in pending

@@ -4,21 +4,41 @@
 import pathlib
 import re
 import sys
+import tomllib
 
 ROW = re.compile(r"^row (\S+), (met|missed|not measured|measured)\b(.*)$")
 
 
 def pending_rows(path):
+    """Rows of the pending list by name: signoff's hogbit:spec:ROW keys and the project's own ROW keys."""
     rows = {}
     for line in pathlib.Path(path).read_text().splitlines():
         words = line.split(None, 1)
-        if len(words) == 2 and words[0].startswith("hogbit:spec:"):
+        if len(words) != 2:
+            continue
+        if words[0].startswith("hogbit:spec:"):
             rows[words[0].split(":", 2)[2]] = words[1].strip()
+        elif ":" not in words[0]:
+            rows[words[0]] = words[1].strip()
     return rows
 
 
-def summarise(logs, pending):
-    """Lines to print and the number of failures, from {bench: (exit code, log text)}."""
+def stretch_rows(config):
+    """Names of the stretch rows of a configuration and the files it includes."""
+    text = pathlib.Path(config).read_text()
+    table = tomllib.loads(text)
+    names = {row["name"] for row in table.get("spec", []) if row.get("stretch")}
+    included = table.get("include")
+    for path in [included] if isinstance(included, str) else included or []:
+        names |= stretch_rows(path)
+    return names
+
+
+def summarise(logs, pending, stretch=frozenset()):
+    """Lines to print and the number of failures, from {bench: (exit code, log text)}.
+
+    A missed stretch row, or a row on the pending list, is printed but is no failure.
+    """
     lines, failures = [], 0
     for bench, (code, text) in logs.items():
         rows = [ROW.match(line) for line in text.splitlines()]
@@ -34,16 +54,20 @@ def summarise(logs, pending):
             elif state == "not measured":
                 lines.append(f"{bench}: {name} FAILED, not measured{rest}")
                 failures += 1
+            elif state == "missed" and name in stretch:
+                lines.append(f"{bench}: {name} missed, a stretch row that gates nothing{rest}")
+            elif state == "missed" and name in pending:
+                lines.append(f"{bench}: {name} missed, pending ({pending[name]}){rest}")
             else:
                 lines.append(f"{bench}: {name} {state}{rest}")
-                failures += state == "missed" and name not in pending
+                failures += state == "missed"
         if code != 0 and all(row.group(2) in ("met", "measured") for row in rows):
             lines.append(f"{bench}: signoff sim exited {code}")
             failures += 1
     return lines, failures
 
 
-def main(folder, pending_path):
+def main(folder, pending_path, config):
     logs = {}
     for log in sorted(pathlib.Path(folder).glob("*.log")):
         code = int(log.with_suffix(".rc").read_text())
@@ -51,11 +75,14 @@ def main(folder, pending_path):
     if not logs:
         print(f"no bench logs in {folder}", file=sys.stderr)
         return 1
-    lines, failures = summarise(logs, pending_rows(pending_path))
+    lines, failures = summarise(logs, pending_rows(pending_path), stretch_rows(config))
     print("\n".join(lines))
     print(f"{len(logs)} benches at tt, {failures} failed")
     return 1 if failures else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(*sys.argv[1:3]))
+    if len(sys.argv) != 4:
+        print("usage: tt_summary.py FOLDER PENDING CONFIG", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(main(*sys.argv[1:4]))

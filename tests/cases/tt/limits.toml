@@ -1,0 +1,5 @@
+[[spec]]
+name = "calibration_gain"
+figure = "sndr.gain_db"
+min = 8
+stretch = true
