@@ -188,8 +188,8 @@ module hogbit_run #(
   end
 
   initial begin
-    string params_path, input_path, codes_path, weights_path, seed_text;
-    int calibrate, codes_file;
+    string params_path, input_path, codes_path, weights_path, residues_path, seed_text;
+    int calibrate, codes_file, residues_file;
     longint unsigned seed;
     real inputs [$];
 
@@ -213,6 +213,8 @@ module hogbit_run #(
     end
     if (!$value$plusargs("weights=%s", weights_path))
       weights_path = "";
+    if (!$value$plusargs("residues=%s", residues_path))
+      residues_path = "";
 
     // Parameters after time zero, once the model has marked every one unset
     #1;
@@ -221,6 +223,12 @@ module hogbit_run #(
     codes_file = $fopen(codes_path, "w");
     if (codes_file == 0)
       stop({"cannot write codes file ", codes_path});
+    residues_file = 0;
+    if (residues_path != "") begin
+      residues_file = $fopen(residues_path, "w");
+      if (residues_file == 0)
+        stop({"cannot write residues file ", residues_path});
+    end
     model.set_seed(seed);
     apply(0.0);
     cycle_limit = 16 * (inputs.size() + 4) + (calibrate ? 16 * 16 * 256 : 0);
@@ -246,10 +254,15 @@ module hogbit_run #(
     for (int n = 0; n < inputs.size(); n++) begin
       @(posedge valid);
       @(negedge clk) $fdisplay(codes_file, "%0d", data);
+      // The last latch fired at fall 15, and no latch fires at fall 0
+      if (residues_file != 0)
+        $fdisplay(residues_file, "%0.9e %0d", model.residue_v, model.decision);
       if (n + 1 < inputs.size())
         apply(inputs[n + 1]);
     end
     $fclose(codes_file);
+    if (residues_file != 0)
+      $fclose(residues_file);
     $finish;
   end
 

@@ -82,10 +82,18 @@ def pwl(points):
 
 def input_steps(levels, vcm, vref, first_change, edge=2e-9):
     """Differential input sources holding one level a frame, stepping mid-conversion."""
+    changes = [first_change + index * FRAME for index in range(len(levels) - 1)]
+    return input_schedule(levels, changes, vcm, vref, edge)
+
+
+def input_schedule(levels, changes, vcm, vref, edge=2e-9):
+    """Differential input sources: the first level from time zero, each next one from its change time."""
+    if len(changes) != len(levels) - 1 or any(b <= a for a, b in zip([0.0] + changes, changes)):
+        raise MeasureError("each level after the first needs a later change time")
     positive, negative = [(0.0, 0.0)], [(0.0, 0.0)]
     for index, code in enumerate(levels):
         half = vref * (2.0 * code / 1024.0 - 1.0) / 2.0
-        start = 0.0 if index == 0 else first_change + (index - 1) * FRAME
+        start = 0.0 if index == 0 else changes[index - 1]
         if index:
             positive.append((start, positive[-1][1]))
             negative.append((start, negative[-1][1]))
@@ -111,11 +119,12 @@ def supply_lines(env):
 
 
 def converter_deck(env, sequencer, stop, inputs, cal_start=None, saved=(), output="waves.txt",
-                   comp_delay=0.0):
+                   comp_delay=0.0, resets=()):
     """Deck text: the core with every control from the sequencer through bridges.
 
     comp_delay holds comp back from the sequencer by that much more than the
-    clock, as a slow clock tree or comparator route would.
+    clock, as a slow clock tree or comparator route would. resets lists the
+    (assert, release) times of rst_n pulses after the one at the start.
     """
     positive, negative = inputs
     vdd = env.vdd
@@ -143,7 +152,7 @@ def converter_deck(env, sequencer, stop, inputs, cal_start=None, saved=(), outpu
         f"vinn_source inn_source 0 {pwl(negative)}",
         "rinp inp_source vinp 100",
         "rinn inn_source vinn 100",
-        f"vrst rst 0 pwl(0 {vdd} 5n {vdd} 7n 0 {RESET_RELEASE} 0 {RESET_RELEASE + 2e-9} {vdd})",
+        f"vrst rst 0 {reset_source(vdd, resets)}",
         f"vcal cal 0 {cal}",
         "",
         "xcore " + " ".join(CORE_PORTS) + " hogbit_core",
@@ -166,8 +175,10 @@ def converter_deck(env, sequencer, stop, inputs, cal_start=None, saved=(), outpu
         ".ic v(comp)=0",
         "",
         "* Trapezoidal steps of up to 2 ns let the latch's decision point wander by",
-        "* about a millivolt; Gear integration holds it within a few microvolts",
-        ".option method=gear",
+        "* about a millivolt; Gear integration holds it within a few microvolts.",
+        "* A 0.1 LSB decision needs reltol 1e-4, and with it device bypass moves",
+        "* no residue by more than 0.03 LSB",
+        ".option method=gear reltol=1e-4 bypass=1",
         "",
         ".control",
         "set num_threads=1",
@@ -181,6 +192,16 @@ def converter_deck(env, sequencer, stop, inputs, cal_start=None, saved=(), outpu
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def reset_source(vdd, resets=()):
+    """rst_n: low from 5 ns to RESET_RELEASE, then low again over each (assert, release) pair."""
+    points = [(0, vdd), (5e-9, vdd), (7e-9, 0), (RESET_RELEASE, 0), (RESET_RELEASE + 2e-9, vdd)]
+    for low, high in resets:
+        if not points[-1][0] < low < high:
+            raise MeasureError("rst_n pulses must follow one another")
+        points += [(low, vdd), (low + 2e-9, 0), (high, 0), (high + 2e-9, vdd)]
+    return pwl(points)
 
 
 def run_deck(env, text, name):

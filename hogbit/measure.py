@@ -126,6 +126,30 @@ def endpoint_fit_errors(levels, codes):
     return (codes - fitted) / gain
 
 
+def effective_inputs(codes, residues, dropped, alpha, vref):
+    """Each conversion's input in codes, from its code and the residue at its last latch.
+
+    residues are top_p - top_n at the last latch in volts, and dropped is that
+    latch's comp (1 when top_p is above top_n, so the last trial bit was
+    dropped and its level was the code plus one). The residue is referred to
+    the input through alpha: one code moves the top-plate difference by
+    alpha x 2 vref / 1024.
+    """
+    codes = np.asarray(codes, dtype=float)
+    residues = np.asarray(residues, dtype=float)
+    dropped = np.asarray(dropped)
+    if not codes.size or codes.shape != residues.shape or codes.shape != dropped.shape:
+        raise MeasureError(f"{codes.size} codes, {residues.size} residues and {dropped.size} decisions")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(residues))):
+        raise MeasureError("a code or residue is not a number")
+    if not np.all((dropped == 0) | (dropped == 1)):
+        raise MeasureError("a decision is neither 0 nor 1")
+    if not (0 < alpha <= 1 and vref > 0):
+        raise MeasureError(f"alpha {alpha} or vref {vref} is out of range")
+    step = alpha * 2 * vref / 1024
+    return codes + dropped - residues / step
+
+
 def worst_magnitude(values):
     """Largest magnitude in a list, whatever its sign."""
     values = np.asarray(values, dtype=float)

@@ -1,5 +1,6 @@
 """Conversions on the real-number model through its Verilator runner."""
 
+import math
 import os
 import subprocess
 
@@ -46,12 +47,15 @@ def convert(root, folder, params, differences, calibrate, seed, name, runner=RUN
     inputs = os.path.join(folder, f"{name}_input.txt")
     codes = os.path.join(folder, f"{name}_codes.txt")
     weights = os.path.join(folder, f"{name}_weights.txt")
+    residues = os.path.join(folder, f"{name}_residues.txt")
     log = os.path.join(folder, f"{name}.log")
     write_inputs(inputs, differences)
-    if os.path.exists(codes):
-        os.remove(codes)
+    for stale in (codes, residues):
+        if os.path.exists(stale):
+            os.remove(stale)
     command = [runner, f"+params={params}", f"+input={inputs}", f"+codes={codes}",
-               f"+calibrate={int(bool(calibrate))}", f"+seed={int(seed)}", f"+weights={weights}"]
+               f"+calibrate={int(bool(calibrate))}", f"+seed={int(seed)}", f"+weights={weights}",
+               f"+residues={residues}"]
     with open(log, "w") as handle:
         result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     if result.returncode != 0:
@@ -66,3 +70,23 @@ def read_weights(path):
         if len(words) == 2:
             weights[words[0]] = float(words[1])
     return weights
+
+
+def read_residues(path, count):
+    """Top-plate difference at each conversion's last latch, in volts, and that latch's decision."""
+    residues, decisions = [], []
+    for number, line in enumerate(open(path), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            residue = float(words[0])
+        except ValueError:
+            residue = math.nan
+        if len(words) != 2 or words[1] not in ("0", "1") or not math.isfinite(residue):
+            raise MeasureError(f"{path}:{number}: '{line.strip()}' is not a residue and a decision")
+        residues.append(residue)
+        decisions.append(int(words[1]))
+    if len(residues) != count:
+        raise MeasureError(f"{path}: {len(residues)} residues for {count} conversions")
+    return np.array(residues), np.array(decisions)

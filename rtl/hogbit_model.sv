@@ -60,6 +60,11 @@ module hogbit_model #(
   real top_latched [2];
   int  conversions_sampled;
 
+  // Last latch: top-plate difference it decided on (offset and noise left out)
+  // and its decision, read by benches for each conversion's effective input
+  real residue_v = 0.0;
+  logic decision = 1'b0;
+
   // Parameter names as in the parameter file: nine shared ones, then 29 for
   // each side. The lookup stays out of line, since Verilator would otherwise
   // copy the whole name table into every caller.
@@ -318,7 +323,9 @@ module hogbit_model #(
         solve_nodes(s);
         top_latched[s] = top[s] + dac_residual * (previous - top[s]);
       end
-      comp <= top_latched[P] - top_latched[N] + offset_v + noise_v * gaussian() > 0.0;
+      residue_v = top_latched[P] - top_latched[N];
+      decision = residue_v + offset_v + noise_v * gaussian() > 0.0;
+      comp <= decision;
     end
   end
 

@@ -109,3 +109,27 @@ def test_calibration_weights_refuse_a_bit_between_levels():
     waves["dac_p2"][1] = 0.9
     with pytest.raises(MeasureError):
         bench.calibration_weights(time, waves, 1.8, 1)
+
+
+def test_input_schedule_steps_at_each_change():
+    positive, negative = bench.input_schedule([0, 1024, 512], [1e-6, 2e-6], 0.75, 1.5)
+    assert positive[0] == pytest.approx((2e-9, 0.0))
+    assert negative[0] == pytest.approx((2e-9, 1.5))
+    assert positive[1] == pytest.approx((1e-6, 0.0))
+    assert positive[2] == pytest.approx((1.002e-6, 1.5))
+    assert positive[-1] == pytest.approx((2.002e-6, 0.75))
+
+
+def test_input_schedule_refuses_changes_out_of_order():
+    with pytest.raises(MeasureError):
+        bench.input_schedule([0, 1, 2], [2e-6, 1e-6], 0.75, 1.5)
+    with pytest.raises(MeasureError):
+        bench.input_schedule([0, 1, 2], [1e-6], 0.75, 1.5)
+
+
+def test_reset_source_adds_later_pulses_in_order():
+    assert bench.reset_source(1.8, [(1e-6, 1.03e-6)]).endswith("1e-06 1.8 1.002e-06 0 1.03e-06 0 1.032e-06 1.8)")
+    with pytest.raises(MeasureError):
+        bench.reset_source(1.8, [(2e-6, 1e-6)])
+    with pytest.raises(MeasureError):
+        bench.reset_source(1.8, [(10e-9, 20e-9)])

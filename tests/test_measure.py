@@ -276,3 +276,23 @@ def test_in_lsb_steps_refuses_bad_input():
         measure.in_lsb_steps([1.0] * 11)
     with pytest.raises(measure.MeasureError):
         measure.in_lsb_steps([0.0] * 6 + [1.0] * 6)
+
+
+def test_effective_inputs_add_the_residue_to_the_last_trial_level():
+    step = 0.8 * 2 * 1.5 / 1024
+    # kept last bit: the input lies 0.3 above the code; dropped: 0.4 below code plus one
+    effective = measure.effective_inputs([10, 10], [-0.3 * step, 0.4 * step], [0, 1], 0.8, 1.5)
+    assert effective == pytest.approx([10.3, 10.6])
+
+
+def test_effective_inputs_refuse_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.effective_inputs([1, 2], [0.0], [0, 0], 0.8, 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.effective_inputs([1], [math.nan], [0], 0.8, 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.effective_inputs([1], [0.0], [2], 0.8, 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.effective_inputs([1], [0.0], [0], 0.0, 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.effective_inputs([], [], [], 0.8, 1.5)

@@ -78,3 +78,20 @@ def test_model_failure_is_reported(runner, tmp_path):
 def test_missing_runner_fails(tmp_path):
     with pytest.raises(MeasureError):
         model_run.convert(str(tmp_path), tmp_path, IDEAL, [0.0], False, 1, "none")
+
+
+def test_residues_file_is_read_with_decisions(tmp_path):
+    path = tmp_path / "residues.txt"
+    path.write_text("-1.5e-03 0\n2.0e-04 1\n")
+    residues, decisions = model_run.read_residues(path, 2)
+    assert residues.tolist() == [-1.5e-3, 2e-4]
+    assert decisions.tolist() == [0, 1]
+
+
+@pytest.mark.parametrize("text", ["1e-3 0\n", "1e-3 0\nnan 1\n", "1e-3 0\n2e-4 2\n", "1e-3 0\n2e-4\n",
+                                  "1e-3 0\nabc 1\n"])
+def test_residues_file_with_a_wrong_count_or_line_fails(tmp_path, text):
+    path = tmp_path / "residues.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        model_run.read_residues(path, 2)

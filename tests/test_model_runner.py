@@ -5,6 +5,8 @@ import subprocess
 
 import pytest
 
+from hogbit import measure, model_run
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RUNNER = os.path.join(ROOT, "build", "model", "hogbit_run")
 UNIT = 34e-15
@@ -35,7 +37,7 @@ def write_parameters(path, values, extra=""):
     path.write_text("\n".join(lines) + "\n" + extra)
 
 
-def run(tmp_path, values, inputs, calibrate=0, seed=1, extra=""):
+def run(tmp_path, values, inputs, calibrate=0, seed=1, extra="", residues=None):
     if not os.path.exists(RUNNER):
         pytest.fail(f"{RUNNER} is missing; run make model")
     params = tmp_path / "model.params"
@@ -44,7 +46,8 @@ def run(tmp_path, values, inputs, calibrate=0, seed=1, extra=""):
     input_file.write_text("".join(f"{value}\n" for value in inputs))
     codes = tmp_path / "codes.txt"
     result = subprocess.run([RUNNER, f"+params={params}", f"+input={input_file}", f"+codes={codes}",
-                             f"+calibrate={calibrate}", f"+seed={seed}"],
+                             f"+calibrate={calibrate}", f"+seed={seed}"]
+                            + ([f"+residues={residues}"] if residues else []),
                             capture_output=True, text=True, timeout=120)
     return result, codes
 
@@ -60,6 +63,20 @@ def test_ideal_array_gives_the_floor_of_each_input(tmp_path):
     assert result.returncode == 0, result.stderr
     words = [int(line) for line in codes.read_text().split()]
     assert words == [4 * int(x) for x in positions]
+
+
+def test_ideal_array_effective_input_is_the_input(tmp_path):
+    positions = [0.2, 100.5, 300.9, 511.7, 512.1, 700.6, 1000.4]
+    residues = tmp_path / "residues.txt"
+    result, codes = run(tmp_path, ideal_parameters(), [differential(x) for x in positions],
+                        residues=residues)
+    assert result.returncode == 0, result.stderr
+    words = [int(line) for line in codes.read_text().split()]
+    residue, dropped = model_run.read_residues(residues, len(positions))
+    # The bridge through the driven LSB segment adds 2 x 62/64 units to the top plate
+    alpha = 32 / (32 + 5.5 + 2 * 62 / 64)
+    effective = measure.effective_inputs([word / 4 for word in words], residue, dropped, alpha, VREF)
+    assert effective == pytest.approx(positions, abs=0.01)
 
 
 def test_same_seed_same_codes_after_calibration(tmp_path):
