@@ -13,6 +13,8 @@ RELEASE = "xcore.sample_top"
 MSB_PLATES = [f"xcore.bp_{side}{bit}" for side in "pn" for bit in range(11, 5, -1)]
 TOP_PLATES = ["xcore.top_p", "xcore.top_n"]
 STEP_TOLERANCE = 50e-12
+# The input returns to the held level after frame 0's first trial, well before frame 1 samples
+RETURN = 0.4 * bench.FRAME
 
 
 def top_release(env, time, sample_top, frame):
@@ -35,34 +37,36 @@ def main():
     # Release time
     # The top plates open some gate delays after rise 3. That lag changes with the
     # corner and can differ by about 0.1 ns between frames of one run, so we run the
-    # steady input up to frame 1's release first. The second run follows it point for
+    # steady input up to frame 0's release first. The second run follows it point for
     # point until the step, which then starts on the release and not partly ahead of it.
     steady = bench.input_steps([HELD_CODE], env.vcm_in, env.vref, 0.0)
-    deck = bench.converter_deck(env, sequencer, bench.clock_rise(1, 4), steady,
+    deck = bench.converter_deck(env, sequencer, bench.clock_rise(0, 4), steady,
                                 saved=[RELEASE], output="timing.txt")
     bench.run_deck(env, deck, "aperture_timing")
     time, waves = bench.read_waves(env, "timing.txt", [RELEASE])
-    step_start = top_release(env, time, waves[RELEASE], 1)
+    step_start = top_release(env, time, waves[RELEASE], 0)
 
-    # Two conversions, the second stepped at its release
-    inputs = bench.input_steps([HELD_CODE, STEP_CODE], env.vcm_in, env.vref, step_start)
+    # Two conversions: frame 0 stepped at its release, frame 1 holding the same
+    # level throughout, so its code is the one that frame 0 should give
+    inputs = bench.input_schedule([HELD_CODE, STEP_CODE, HELD_CODE], [step_start, RETURN],
+                                  env.vcm_in, env.vref)
     stop = 2.05 * bench.FRAME
     saved = ["valid"] + bench.DATA + [RELEASE] + MSB_PLATES + TOP_PLATES
     deck = bench.converter_deck(env, sequencer, stop, inputs, saved=saved)
     bench.run_deck(env, deck, "aperture")
     time, waves = bench.read_waves(env, "waves.txt", saved)
 
-    release = top_release(env, time, waves[RELEASE], 1)
+    release = top_release(env, time, waves[RELEASE], 0)
     if abs(release - step_start) > STEP_TOLERANCE:
         bench.fail(f"the step started {(step_start - release) * 1e12:+.0f} ps from the release "
-                   "of frame 1, so it does not test the sampling instant")
+                   "of frame 0, so it does not test the sampling instant")
 
     _, words = measure.decode_words(time, waves["valid"], [waves[name] for name in bench.DATA])
     if len(words) != 2:
         bench.fail(f"valid pulsed {len(words)} times in 2 conversions")
-    code_held, code_stepped = [word / 4.0 for word in words]
+    code_stepped, code_held = [word / 4.0 for word in words]
 
-    window = (release, bench.clock_rise(1, 4))
+    window = (release, bench.clock_rise(0, 4))
     bottom, bottom_node = measure.lowest_in_window(
         time, {name: waves[name] for name in MSB_PLATES}, *window)
     top, top_node = measure.lowest_in_window(
@@ -77,9 +81,9 @@ def main():
         residues = [measure.sample_at(time, waves["xcore.top_p"] - waves["xcore.top_n"], when)
                     for when in before_last]
         print(f"# top-plate difference before the last decision {residues[0] * 1e3:+.2f} mV "
-              f"in frame 0, {residues[1] * 1e3:+.2f} mV in frame 1")
+              f"in frame 0 (stepped), {residues[1] * 1e3:+.2f} mV in frame 1 (held)")
 
-    lag = release - bench.clock_rise(1, 3)
+    lag = release - bench.clock_rise(0, 3)
     print(f"# top plates open {lag * 1e12:.0f} ps after rise 3, step starts "
           f"{(step_start - release) * 1e12:+.1f} ps from it")
     print(f"# lowest MSB bottom plate {bottom_node}, lowest top plate {top_node}")
