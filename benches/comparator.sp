@@ -68,44 +68,70 @@ set num_threads=1
 let period = 62.5e-9
 let cycles = 10
 
-* Threshold search, one reset and one evaluation a trial, comp read before the next clock rise.
-* Two bracket trials at plus and minus 20 mV, then bisection to 20 uV.
-save v(comp) v(vdd)
+* Threshold search, one reset and one evaluation a trial, comp read before the next clock rise:
+* bisection over plus and minus 20 mV to 20 uV, then a trial at an end of the range only if the
+* search never left it, so a threshold outside the range is still refused. The operating point is
+* already a settled reset, so the search cuts the first clock-high phase to 2 ns. A trial stops 1 ns
+* after a StrongARM output has fallen to a tenth of the supply, when comp has settled.
+save v(comp) v(vdd) v(xcomp.arm_p) v(xcomp.arm_n)
+let supply = @vsupply[dc]
+let decided = 0.1*supply
+set decided = $&decided
+alter @vclock[pulse] = [ $&supply 0 2e-9 2e-9 2e-9 29.25e-9 62.5e-9 ]
+set t_register = 32.25e-9
 set low = -20e-3
 set high = 20e-3
 set bottom_set = 0
 set top_set = 1
 set step = 0
 repeat 13
-  if $step eq 0
-    set trial = $low
+  set run = 1
+  if $step lt 11
+    let middle = ($low + $high)/2
+    set trial = $&middle
   else
-    if $step eq 1
+    set run = 0
+    if ($step eq 11) and ($low eq -20e-3)
+      set run = 1
+      set trial = $low
+    end
+    if ($step eq 12) and ($high eq 20e-3)
+      set run = 1
       set trial = $high
-    else
-      let middle = ($low + $high)/2
-      set trial = $&middle
     end
   end
-  alterparam threshold = $trial
-  reset
-  tran 100p 61.5n
-  meas tran comp_trial find v(comp) at=61.5e-9
-  let trial_set = comp_trial gt v(vdd)[0]/2
-  if $step eq 0
-    set bottom_set = $&trial_set
-  else
-    if $step eq 1
-      set top_set = $&trial_set
-    else
+  if $run eq 1
+    let half_trial = $trial/2
+    alter vthreshold_p dc = $&half_trial
+    let half_trial = -$trial/2
+    alter vthreshold_n dc = $&half_trial
+    stop when v(xcomp.arm_p) < $decided
+    stop when v(xcomp.arm_n) < $decided
+    tran 100p $t_register
+    delete all
+    let t_read = min(time[length(time) - 1] + 1e-9, $t_register)
+    if time[length(time) - 1] lt t_read
+      stop when time > $&t_read
+      resume
+      delete all
+    end
+    meas tran comp_trial find v(comp) at=$&t_read
+    let trial_set = comp_trial gt v(vdd)[0]/2
+    if $step lt 11
       if trial_set
         set high = $trial
       else
         set low = $trial
       end
+    else
+      if $step eq 11
+        set bottom_set = $&trial_set
+      else
+        set top_set = $&trial_set
+      end
     end
+    destroy all
   end
-  destroy all
   let next = $step + 1
   set step = $&next
 end
@@ -124,7 +150,11 @@ save v(vss) v(xcomp.xpre.pbias) v(xcomp.xpre.nbias) v(xcomp.arm_p) v(xcomp.arm_n
 save @m.xcomp.xpre.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcomp.xpre.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xcomp.xpre.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xcomp.xarm.xm1.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xcomp.xarm.xm2.msky130_fd_pr__nfet_01v8_lvt[vth]
-tran 10p 640n
+* Steps held to trtol 1 under a 50 ps ceiling take a fifth of the time points of a uniform 10 ps
+* step. The device-voltage peaks then read up to 0.7 mV higher than with the 10 ps step, and within
+* about 0.1 mV and 2 ps of a 10 ps ceiling at trtol 1.
+option trtol=1
+tran 50p 640n
 
 let half = v(vdd)[0]/2
 let input = v(top_p) - v(top_n)

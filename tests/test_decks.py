@@ -164,3 +164,56 @@ def test_dac_deck_reads_at_the_converter_decks_latch_instant():
     delay, half_period = (float(value) for value in found[0])
     assert delay == pytest.approx(bench.CLOCK_TO_OUTPUT, rel=1e-9)
     assert half_period == pytest.approx(bench.CLOCK_PERIOD / 2, rel=1e-9)
+
+
+# Threshold searches on a stand-in comparator with a known flip point
+
+SEARCH_STEP_MV = 40 / 2048
+
+
+def expected_flip_mv(flip_mv):
+    """Centre of the search's 20 uV cell holding the flip; an input exactly at the flip leaves comp low."""
+    index = np.floor((flip_mv + 20) / SEARCH_STEP_MV + 1e-9)
+    return -20 + (index + 0.5) * SEARCH_STEP_MV
+
+
+def run_search(circuit, control, flip_mv, tmp_path, figure):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = (f"search test\n.param vdd=1.8 vcm_top=0.5 flip={flip_mv * 1e-3:g}\n"
+            f".include {os.path.join(CASES, 'search_stand_ins.spice')}\n{circuit}\n{control}\n.end\n")
+    (tmp_path / "search.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    found = re.findall(rf"^{figure} = (\S+)$", result.stdout, re.M)
+    return (float(found[0]) if found else None), result.stdout + result.stderr
+
+
+def offset_search(flip_mv, tmp_path):
+    return run_search(f".include {ROOT}/benches/offset_search.inc", "", flip_mv, tmp_path, "comparator_offset_mv")
+
+
+def comparator_search(flip_mv, tmp_path):
+    bench = os.path.join(ROOT, "benches/comparator.sp")
+    circuit = deck_section(bench, ".param period", "xcomp_load")
+    control = deck_section(bench, ".control", "let threshold_mv")
+    return run_search(circuit, control + '\necho "threshold_mv = $&threshold_mv"\n.endc', flip_mv, tmp_path,
+                      "threshold_mv")
+
+
+@pytest.mark.parametrize("search", [offset_search, comparator_search])
+@pytest.mark.parametrize("flip_mv", [2.5, -7.3, -19.995, 19.99])
+def test_search_finds_a_known_flip(search, flip_mv, tmp_path):
+    # 2.5 mV is a trial point itself, and the last two leave the search on an end of its range
+    found, log = search(flip_mv, tmp_path)
+    assert found == pytest.approx(expected_flip_mv(flip_mv), abs=1e-4), log
+    assert abs(found - flip_mv) < SEARCH_STEP_MV
+    # Every decided trial stops early
+    assert "condition met: stop  when v(xcomp.arm_" in log
+
+
+@pytest.mark.parametrize("search", [offset_search, comparator_search])
+@pytest.mark.parametrize("flip_mv", [25.0, -25.0])
+def test_search_refuses_a_flip_outside_its_range(search, flip_mv, tmp_path):
+    found, log = search(flip_mv, tmp_path)
+    assert found is None
+    assert "outside plus or minus 20 mV" in log
