@@ -73,6 +73,32 @@ that trial, as in the ``dac`` bench, so no latch kickback reaches the
 settled value read 92 ns after the clock edge. The residual is read at the
 clock's fall plus the latch-clock delay from the first evaluation.
 
+The core deck keeps the whole core, although each parameter needs only a
+few of its blocks, because ngspice draws every device's mismatch in netlist
+order. A deck with fewer blocks draws new mismatch for the blocks it keeps.
+As a check, a step deck with only the array, top_reset, the comparator, the
+bootstrapped switches and the two stepped plate drivers matched the core's
+fitted top-plate ground within 0.4 fF at tt without mismatch, but differed
+by up to 5.6 fF (alpha by 0.25%) at seeds 1 to 3. tau_s also moves by a few
+percent between draws.
+
+The deck runs at trtol 7, like the converter decks, since ngspice would
+drop it to 1 beside the XSPICE flop, and it uses the KLU solver. That
+halves its CPU time. At trtol 7 ngspice would cross the latch clock's
+first edge in one or two steps and put the latch-clock delay up to 0.3 ns
+short, so the clock source carries a breakpoint every 100 ps for 1.5 ns
+after the middle of its first fall. Against trtol 1, at tt and ff_hot
+without mismatch and at seeds 1 to 3, alpha moves by less than 0.02%,
+tau_s by up to 1.9% and dac_residual by up to 6.3e-6, and sndr_db by at
+most 0.04 dB. Both figures depend on the 2 ns step ceiling by as much: at
+ff_hot seed 2, 0.5 ns steps give a tau_s of 1.86 ns against 1.70 to 1.73 ns,
+and a dac_residual of -7.3e-5 to -7.8e-5 against -6.7e-5 to -7.3e-5.
+
+The offset deck stops each bisection trial 1 ns after the latch has
+decided, and tries an end of the search range only when the search ends
+on it. The noise deck takes the preamplifier and latch circuits of the
+noise bench, which come first in that bench, so they keep their draws.
+
 Each run checks the MIM draws. With ``MC_MM_SWITCH`` at 0 every unit must
 equal its nominal value, and with it at 1 the units must spread. The kit's
 ``sw_mm_cmim`` of 4.7e-3 gives a 4 x 4 um unit a sigma of 0.12%, and the

@@ -40,6 +40,12 @@ FINAL_READ = FIRST_TRIAL + 92e-9
 READ_BEFORE = 0.1e-9
 CONTROL_EDGE = 100e-12
 
+# At trtol 7 ngspice crosses the latch clock's first rising edge in one or two steps, which put
+# the latch-clock delay up to 0.3 ns short. The clock source carries a breakpoint every
+# LATCH_POINT from the middle of its first falling edge to LATCH_WINDOW after it.
+LATCH_POINT = 100e-12
+LATCH_WINDOW = 1.5e-9
+
 # Settling fit: from the last time the error is above FIT_HIGH of the step
 # to the last time it is above FIT_LOW
 FIT_HIGH = 1e-2
@@ -233,6 +239,15 @@ def residual_fraction(before, at_latch, final):
 
 # Decks
 
+def first_fall(vdd, edge):
+    """Clock points of the first falling edge, every LATCH_POINT from its middle over the latch window."""
+    points = [(START_FALL - edge / 2, vdd)]
+    for index in range(round(LATCH_WINDOW / LATCH_POINT) + 1):
+        offset = index * LATCH_POINT
+        points.append((START_FALL + offset, vdd * max(0.0, 0.5 - offset / edge)))
+    return points
+
+
 def core_deck(env, mim, output):
     """Deck text: the core with its controls from sources and one sequencer flop.
 
@@ -266,9 +281,9 @@ def core_deck(env, mim, output):
     for name in list(flop) + list(gated):
         sources.pop(name, None)
 
-    clock = [(0, vdd), (START_FALL - edge / 2, vdd), (START_FALL + edge / 2, 0),
-             (FIRST_TRIAL - edge / 2, 0), (FIRST_TRIAL + edge / 2, vdd),
-             (LATCH_FALL - edge / 2, vdd), (LATCH_FALL + edge / 2, 0)]
+    clock = [(0, vdd)] + first_fall(vdd, edge) + [
+        (FIRST_TRIAL - edge / 2, 0), (FIRST_TRIAL + edge / 2, vdd),
+        (LATCH_FALL - edge / 2, vdd), (LATCH_FALL + edge / 2, 0)]
     low, high = vcm_in - vref / 2, vcm_in + vref / 2
     half = vdd / 2
     lines = [
@@ -320,6 +335,10 @@ def core_deck(env, mim, output):
         "",
         ".control",
         "set num_threads=1",
+        "* trtol back to 7 beside the XSPICE flop, as in the converter decks; KLU in place of Sparse",
+        "* only changes the solver",
+        "set xtrtol=7",
+        "option klu",
         "save " + " ".join(CORE_VECTORS),
         f"tran 2n {FINAL_READ + 1e-9:.6g}",
         f"wrdata {output} " + " ".join(CORE_VECTORS),
@@ -327,6 +346,16 @@ def core_deck(env, mim, output):
     lines += [f"show c.xcore.xcdac.{name.lower()}.c1 : capacitance" for name in mim]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def latch_instant(time, clock, latch_clock, half):
+    """The first trial's latch instant: its clock fall plus the latch-clock delay of the first evaluation."""
+    start_fall = crossing(time, clock, half, 0.0, rising=False)
+    latch_rise = crossing(time, latch_clock, half, 0.0, rising=True)
+    if latch_rise > START_FALL + LATCH_WINDOW:
+        raise MeasureError(f"the latch clock rose at {latch_rise:.4g} s, after its finely stepped window")
+    trial_fall = crossing(time, clock, half, FIRST_TRIAL + bench.CLOCK_PERIOD / 4, rising=False)
+    return trial_fall + latch_rise - start_fall
 
 
 def read_core(env, time, waves):
@@ -363,11 +392,7 @@ def read_core(env, time, waves):
         abs(float(np.interp(reset_off, time, waves[f"v(xcore.bp_p{bit})"] - waves[f"v(xcore.bp_n{bit})"]
                             - top_difference - input_difference))) for bit in TRACKED_BITS)
 
-    # Latch instant: the clock's fall plus the delay of the latch clock's gates
-    start_fall = crossing(time, waves["v(clk)"], half, 0.0, rising=False)
-    latch_delay = crossing(time, waves["v(xcore.latch_clk)"], half, 0.0, rising=True) - start_fall
-    latch = crossing(time, waves["v(clk)"], half, FIRST_TRIAL + bench.CLOCK_PERIOD / 4, rising=False) \
-        + latch_delay
+    latch = latch_instant(time, waves["v(clk)"], waves["v(xcore.latch_clk)"], half)
     difference = top_difference
     before = float(np.interp(FIRST_TRIAL, time, difference))
     at_latch = float(np.interp(latch, time, difference))
@@ -409,9 +434,14 @@ def offset_deck(env):
         "alter vtop_p dc = $&input",
         "alter vtop_n dc = $&input_n",
         "save v(latch_clk) v(xcomp.arm_p) v(xcomp.arm_n)",
-        "* The evaluation lasts until the clock rises again near 36 ns; 30 ns leaves room for the",
-        "* slowest draw at ss_cold, whose outputs had not left vdd 5 ns after the latch clock",
+        "* The evaluation lasts until the clock rises again near 33 ns; 30 ns leaves room for the",
+        "* slowest draw at ss_cold, whose outputs had not left vdd 5 ns after the latch clock.",
+        "* The run stops once an output is below half the supply, where their mean is well past",
+        "* the 100 mV drop that ends the integration.",
+        f"stop when v(xcomp.arm_p) < {env.vdd / 2:g}",
+        f"stop when v(xcomp.arm_n) < {env.vdd / 2:g}",
         "tran 20p 30n",
+        "delete all",
         "let arm_cm = (v(xcomp.arm_p) + v(xcomp.arm_n))/2",
         f"meas tran t_clock when v(latch_clk)={env.vdd / 2:g} rise=1",
         f"meas tran t_fall when arm_cm={env.vdd - 0.1:g} fall=1",
@@ -423,10 +453,23 @@ def offset_deck(env):
     return "\n".join(lines) + "\n"
 
 
+# First line of the noise bench's parts that only the bench uses: the comparator that times T_int,
+# the attenuation fixture and the poly resistor check
+NOISE_BENCH_ONLY = "* Whole comparator at a balanced input, for T_int"
+
+
 def noise_deck(env, band):
-    """The noise bench's circuit with its .noise runs, the latch band given."""
-    lines = _deck_parts(os.path.join(env.root, "benches/noise.sp"), env.root)
+    """The noise bench's preamplifier and latch circuits with its .noise runs, the latch band given.
+
+    The bench's own T_int, alpha and poly resistor parts are left out. They follow
+    the preamplifier and latch in the bench, so those keep their mismatch draws.
+    """
+    path = os.path.join(env.root, "benches/noise.sp")
+    lines = _deck_parts(path, env.root)
     start = next(index for index, line in enumerate(lines) if line.strip().lower() == ".control")
+    if NOISE_BENCH_ONLY not in lines[:start]:
+        raise MeasureError(f"{path} has no line '{NOISE_BENCH_ONLY}'")
+    start = lines.index(NOISE_BENCH_ONLY)
     control = [
         ".control",
         "set num_threads=1",

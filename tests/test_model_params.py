@@ -260,6 +260,9 @@ def test_offset_deck_shares_the_search_and_adds_the_latch_run():
     assert "$ROOT/benches/offset_search.inc" in open(os.path.join(ROOT, "benches/offset.sp")).read()
     assert lines.index(search) < lines.index(".control")
     assert "tran 20p 30n" in text and "latch_t_int" in text
+    # The latch run stops once an output is below half the supply
+    assert lines.index("stop when v(xcomp.arm_p) < 0.9") < lines.index("tran 20p 30n")
+    assert "stop when v(xcomp.arm_n) < 0.9" in lines
     # No second comparator ahead of the searched one
     assert "xalpha" not in text
 
@@ -267,9 +270,23 @@ def test_offset_deck_shares_the_search_and_adds_the_latch_run():
 def test_noise_deck_keeps_the_circuit_and_sets_the_band():
     text = model_params.noise_deck(fake_env(), 2.2e8)
     assert "xload pre_p pre_n" in text
+    assert "xlatch latch_p latch_n" in text
     assert "noise v(sense) vlatch_p dec 20 100 2.2e+08" in text
     assert text.count(".control") == 1
     assert "poly_noise_ratio" not in text
+    # The bench's T_int comparator, alpha fixture and poly resistor stay behind
+    for instance in ("xcomp ", "xalpha_array", "xpoly"):
+        assert instance not in text
+
+
+def test_noise_deck_needs_the_bench_only_marker(tmp_path):
+    (tmp_path / "benches").mkdir()
+    bench = open(os.path.join(ROOT, "benches/noise.sp")).read()
+    (tmp_path / "benches/noise.sp").write_text(bench.replace(model_params.NOISE_BENCH_ONLY, "* T_int"))
+    env = fake_env()
+    env.root = str(tmp_path)
+    with pytest.raises(MeasureError):
+        model_params.noise_deck(env, 2.2e8)
 
 
 def test_run_seed_from_signoff_or_the_header(tmp_path, monkeypatch):
@@ -312,3 +329,52 @@ def test_parameter_weights_need_a_bridge():
     caps["bridge_p_top"] = 0.0
     with pytest.raises(MeasureError):
         model_params.parameter_weights(caps, "p")
+
+
+def test_core_deck_runs_at_trtol_7_and_shows_every_unit():
+    env = fake_env()
+    env.vref, env.vcm_in, env.vcm_top, env.reference_ohms = 1.5, 0.75, 0.5, 100.0
+    lines = model_params.core_deck(env, ["X0", "X17"], "core.txt").splitlines()
+    transient = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert lines.index("set xtrtol=7") < transient
+    assert lines.index("option klu") < transient
+    assert "show c.xcore.xcdac.x17.c1 : capacitance" in lines[transient:]
+
+
+def test_first_fall_follows_the_clock_ramp():
+    points = model_params.first_fall(1.8, 2e-9)
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    assert points[1] == (pytest.approx(model_params.START_FALL), pytest.approx(0.9))
+    assert points[-1] == (pytest.approx(model_params.START_FALL + model_params.LATCH_WINDOW), 0.0)
+    # Every point lies on the straight 2 ns edge from 1.8 V to 0
+    for time, volts in points:
+        edge_start = model_params.START_FALL - 1e-9
+        assert volts == pytest.approx(max(0.0, 1.8 * (1 - (time - edge_start) / 2e-9)), abs=1e-12)
+    assert times[2] - times[1] == pytest.approx(model_params.LATCH_POINT)
+
+
+def clock_waves(latch_delay):
+    time = np.linspace(0, 400e-9, 400001)
+    fall, trial_fall = model_params.START_FALL, model_params.LATCH_FALL
+    clock = np.interp(time, [0, fall - 1e-9, fall + 1e-9, model_params.FIRST_TRIAL - 1e-9,
+                             model_params.FIRST_TRIAL + 1e-9, trial_fall - 1e-9, trial_fall + 1e-9],
+                      [1.8, 1.8, 0, 0, 1.8, 1.8, 0])
+    latch_clock = np.interp(time, [0, fall + latch_delay - 50e-12, fall + latch_delay + 50e-12, 1],
+                            [0, 0, 1.8, 1.8])
+    return time, clock, latch_clock
+
+
+@pytest.mark.parametrize("delay", [0.47e-9, 1.2e-9])
+def test_latch_instant_adds_the_latch_clock_delay(delay):
+    time, clock, latch_clock = clock_waves(delay)
+    latch = model_params.latch_instant(time, clock, latch_clock, 0.9)
+    assert latch == pytest.approx(model_params.LATCH_FALL + delay, abs=1e-12)
+
+
+def test_latch_instant_refuses_a_late_or_missing_latch_clock():
+    time, clock, latch_clock = clock_waves(model_params.LATCH_WINDOW + 0.1e-9)
+    with pytest.raises(MeasureError):
+        model_params.latch_instant(time, clock, latch_clock, 0.9)
+    with pytest.raises(MeasureError):
+        model_params.latch_instant(time, clock, np.zeros_like(time), 0.9)
