@@ -140,6 +140,14 @@ two model runs and Python), measured on the shared 8-core machine. Figures
 are from the model with parameters from the extracted CDAC and the schematic
 of every other block.
 
+The same 80 draws were run again after the deck changes above (trtol 7 in
+the core deck, the shorter offset search, the smaller noise deck). Every
+median and worst in the table moved by at most 0.04 dB (the ss_hot gain
+median, now 1.70 dB), and alpha by at most 0.0001. Those runs took 7.8 to
+18.1 s of CPU a sample (median 12.6 s) on the shared machine, whose load
+varied. Run back to back on draws 1 to 3 at tt and ff_hot, the old decks
+took 16.8 s of ngspice CPU a draw and the new ones 8.7 s, median.
+
 .. image:: sndr_spectrum.png
 
 .. image:: sndr_histogram.png
