@@ -339,6 +339,23 @@ Sequencer out of reset with wrong codes at ss_hot
    With the extracted array and the final comparator, the clean-clone CI
    run reads 0.05 LSB at ss_hot and 0.12 LSB at worst (ff_hot).
 
+Model and transistors one code apart
+   At 4 of 24 held-out levels the model's and the transistors' codes
+   differed by one (tt, nominal draw). Each conversion's effective input,
+   the code of its last trial plus the top-plate difference left at the
+   last latch over alpha x 2 vref / 1024, now comes from the staircase run
+   and from the model for the same inputs. On the staircase at tt the two
+   lie within 0.14 LSB at every level, and within 0.03 LSB over the
+   full-scale changes and the conversion after a reset. The sampled charge,
+   the weights and the DAC residue of the model therefore follow the
+   transistors, and a code differs where the two effective inputs fall on
+   either side of a code edge: at the 972.8 level the transistors read
+   973.14 and the model 973.00, so the codes are 973 and 972. A wrong last
+   decision of the latch would also move a code by one while the effective
+   input stays put, since the residue and the kept bits move together; the
+   row model_effective_input therefore judges the model, and the locked
+   whole-code row model_agreement sees both.
+
 Staircase levels on a code edge
    Two staircase levels at tt convert within about 0.2 LSB of a code edge,
    51.2 and 446.17. After the plate-driver change the deck read 51 and 445
@@ -399,6 +416,23 @@ Comparator decisions wandered in converter decks
    flip point moves by about a millivolt. The decks now use Gear integration,
    which gives the same decisions as 50 ps trapezoidal steps on that pair
    for about the same run time.
+
+Wrong decisions at the converter decks' own truncation tolerance
+   Any XSPICE device in a deck makes ngspice lower trtol from 7 to 1, which
+   roughly doubles the time points of a converter run. Raising it back to 7
+   (``set xtrtol=7``) at the default reltol of 1e-3 let the StrongARM keep
+   the previous decision against up to 2.2 mV of top-plate difference, about
+   0.9 LSB (staircase at tt, extracted CDAC: codes 49, 183 and 315 for
+   inputs whose residues put them at 50.88, 182.54 and 314.34, error_lsb
+   1.995). A Newton tolerance of 1e-3 of a 1 V node is about the signal that
+   the latch resolves near its threshold, as the comparator bench already
+   noted for 0.55 mV decisions. The converter decks now run trtol 7 with
+   reltol 1e-4 and device bypass. On the first four staircase conversions
+   at tt every one of the 48 decisions follows the sign of the top-plate
+   difference, the effective inputs lie within 0.03 LSB of a run at trtol 1
+   and reltol 1e-4, and the run takes 17% less CPU than the old setting
+   (trtol 1, reltol 1e-3) and 45% less than trtol 1 with reltol 1e-4
+   (scratch decks of four frames, all run side by side).
 
 NAND latch starting metastable
    The operating point leaves the NAND latch balanced near 0.8 V, and it
@@ -640,6 +674,36 @@ Latch integration window too short at ss_cold
    (the clock rises again near 36 ns), and the 20 ns bound on the
    integration time is unchanged. All 80 draws then ran (``signoff sim
    signoff/hogbit.toml sndr --samples 20`` at each corner).
+
+Latch-clock delay read short at trtol 7
+   With the model's core deck at trtol 7, the latch clock's first edge was
+   crossed in one or two time points, and the deck read the clock delay as
+   173 ps against 473 ps, which moved dac_residual by 1.2e-5. The deck now
+   places clock breakpoints every 100 ps over the first 1.5 ns of the
+   evaluation and fails if the edge falls outside that window.
+
+Smaller block decks redraw the mismatch
+   ngspice draws each device's mismatch in netlist order, so a deck with
+   fewer blocks than hogbit_core changes the draws of the blocks it keeps.
+   A step deck of the array, top_reset, the comparator, the switches and two
+   drivers matched the core's top-plate ground within 0.4 fF without
+   mismatch, but was up to 5.6 fF off at seeds 1 to 3 (alpha 0.25%). The
+   model keeps one whole core deck, now at trtol 7 with the KLU solver
+   (6.1 s against 10.7 s of CPU a draw, run back to back).
+
+Comparator peaks under-resolved by a uniform step
+   The comparator bench's uniform 10 ps step read the latch-pair and
+   device-voltage peaks 0.2 to 0.8 mV low against a run at trtol 1 with
+   10 ps steps. Its pattern run now uses trtol 1 under a 50 ps ceiling
+   (ff_hot, seed 2: 0.0520 V against 0.0521 V, the old deck 0.0513 V), and
+   every search trial stops 1 ns after the latch decides.
+
+Settling figures follow the core deck's step ceiling
+   At ff_hot, seed 2, a core deck with 0.5 ns steps gives tau_s 1.86 ns
+   against 1.70 to 1.73 ns at the 2 ns ceiling, and dac_residual -7.3e-5 to
+   -7.8e-5 against -6.7e-5 to -7.3e-5. Both stay far below what moves a
+   code (the residual is 0.0001 of a step), and the deck keeps the 2 ns
+   ceiling. This is not mended.
 
 Model and logic bench
 ---------------------

@@ -296,3 +296,101 @@ R16 to R27 come from the review of the first whole-converter build.
        time constant and the pull-down and pull-up are near balanced.
      - ``hold`` at every corner: rows ``top_low_conversion`` and
        ``top_low_calibration`` hold the lowest top plate to -0.3 V.
+
+R28 to R35 come from the third review, of the build after the model, the
+logic and the flow, and of the plan for the second input range and tracking.
+R28, R29 and R31 belong to the second input range and to background weight
+tracking, which are not built yet; they are listed with the run planned for
+each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R28
+     - A second range that drove plates between 0 and 0.75 V would pull
+       both top plates about 0.3 V down and put the lvt pair in triode at
+       ff_hot.
+     - high
+     - Range 1 switches the plates between vref1n = 0.375 V and
+       vref1p = 1.125 V, centred on the input common mode.
+     - Not built yet (second input range): a range-1 converter run at every
+       corner printing the top plates' common mode at the latch instants,
+       and the offset deck at the range-1 operating point.
+   * - R29
+     - Tracking updates of weights that the rescale had already scaled creep
+       up by the bridge gain, and a cal_start between the halves of a
+       tracking pair leaves half a pair in the average.
+     - high
+     - A raw weight set for calibration and tracking, a conversion set
+       written by the divider and taken over at a frame boundary, and
+       rst_n and cal_start clearing pair sums and half pairs.
+     - Not built yet (background tracking): logic-bench cases and a model
+       run with a known step after calibration.
+   * - R30
+     - CI after the model, logic and flow took 49 min on 8 cores and
+       245 min of CPU, past what a 2-core machine finishes in 120 min.
+     - high
+     - The flow first and cheaper, the bridge fault aimed at the nominal
+       ``sndr`` draw, the model's block decks and the comparator searches
+       shortened, the aperture run a frame shorter, and the full-scale
+       changes of R34 carried by the staircase run.
+     - ``/usr/bin/time`` on the clean-clone ``.ci/run`` and report.json's
+       seconds for each check, in the README.
+   * - R31
+     - The built comparator's 0.40 mV of noise at ff_hot is 0.275 range-1
+       LSB, over the 0.25 LSB row.
+     - medium
+     - Cut the comparator noise at ff_hot by at least 10% with the second
+       range.
+     - Not built yet (second input range): the noise deck printing noise in
+       range-1 LSB at every corner.
+   * - R32
+     - A drawn preamplifier held to an offset sigma within 10% of the
+       schematic's is a coin toss, while a systematic offset from the
+       layout hardly moves the sigma.
+     - medium
+     - A deterministic row on the systematic offset, and the 30-sample
+       sigma held to the plan's 4 mV at the comparator input.
+     - ``offset`` rows comparator_systematic_offset (mismatch off, at most
+       0.3 mV at tt, ss_cold and ff_hot) and comparator_offset_budget
+       (sigma of 30 samples at tt, at most 4 mV), on the schematic until
+       the comparator is drawn.
+   * - R33
+     - The R27 plate drivers pulled up faster than down, so at the second
+       trial of a near-zero conversion both top plates kicked up to 1.72 V
+       at ss_hot, vdd + 0.1 V there, with no row on a top plate's high side
+       or on top_reset's device voltages.
+     - medium
+     - PLATE_DRIVER_FIX
+     - PLATE_DRIVER_RUN
+   * - R34
+     - No transistor run converted a full-scale change of input between
+       consecutive samples, or a frame after rst_n asserted in
+       mid-conversion.
+     - low
+     - The node limits hold from the sampling instant to the end of the
+       frame; while tracking a top plate may reach the junction clamp,
+       which the README states.
+     - ``staircase`` at every corner: after the eight levels it converts
+       1.3 and 1022.6, is reset at rise 8 of a conversion of 2.4, and
+       converts 1021.7 from the reset state. Rows full_scale_switching
+       (effective input against the model's, at most 0.5 LSB),
+       held_top_low, held_top_high, held_bridge_low and held_bridge_high
+       over every frame from its sampling instant; the extremes while
+       tracking are printed.
+   * - R35
+     - Whole-code agreement hid model errors: at 4 of 24 held-out levels
+       the codes differed by one.
+     - medium
+     - The converter benches and the model print each conversion's
+       effective input (the last trial's code plus the last-latch residue
+       over alpha x 2 vref / 1024). They agree within 0.14 LSB at tt on the
+       staircase (design notes, "Model and transistors one code apart").
+     - ``staircase`` row model_effective_input at every corner, at most
+       0.5 LSB, and full_scale_switching for the R34 conversions.
