@@ -98,8 +98,8 @@ tt: all
 	@python3 tools/tt_summary.py build/tt signoff/pending signoff/hogbit.toml
 
 # Range crossings, outside CI: the shortest bench of each block at every crossing
-# corner of benches/crossings.toml. Runs of one bench share a folder, so each
-# bench walks its corners in turn; `make -j5 crossings` runs the benches side by side.
+# corner of benches/crossings.toml. Each bench has its own run folder and walks
+# its corners in turn on two cores; `make -j5 crossings` runs the benches side by side.
 CROSSING_CORNERS := $(shell awk '/^name = / {gsub(/"/, "", $$3); print $$3}' benches/crossings.toml)
 CROSSING_BENCHES := settle stress dac comparator noise
 
@@ -108,7 +108,8 @@ crossings: $(CROSSING_BENCHES:%=crossings-%)
 crossings-%: all
 	@mkdir -p build/crossings
 	@for corner in $(CROSSING_CORNERS); do \
-	  signoff sim benches/crossings.toml $* --corner $$corner > build/crossings/$*.$$corner.log 2>&1; \
+	  signoff sim benches/crossings.toml $* --corner $$corner -j 2 --out build/crossings/$* \
+	    > build/crossings/$*.$$corner.log 2>&1; \
 	  echo "$* $$corner: exit $$?"; \
 	done
 
