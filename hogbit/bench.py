@@ -226,8 +226,11 @@ READ_UP = 2 * FRAME - 0.3 * CLOCK_PERIOD
 READ_DOWN = 3 * FRAME - 0.3 * CLOCK_PERIOD
 
 
-def cal_start_pulse(vdd):
-    return [(0, 0), (200e-9, 0), (202e-9, vdd), (400e-9, vdd), (402e-9, 0)]
+def cal_start_pulse(vdd, frame=0):
+    """cal_start pulse inside one conversion frame; the pair follows that frame."""
+    shift = frame * FRAME
+    return [(0, 0)] + [(shift + time, level) for time, level in
+                       ((200e-9, 0), (202e-9, vdd), (400e-9, vdd), (402e-9, 0))]
 
 
 def pair_bits(time, waves, vdd, cal_bit, read_up, read_down):
@@ -243,13 +246,15 @@ def pair_bits(time, waves, vdd, cal_bit, read_up, read_down):
     return up_bits, down_bits
 
 
-def calibration_pair(env, time, waves, cal_bit):
+def calibration_pair(env, time, waves, cal_bit, frame=0):
     """One up/down pair on capacitor cal_bit, weighed with the netlist's capacitors.
 
-    Returns the two search codes, the weight they give and the capacitor's
-    own weight, all in LSB-segment units.
+    frame is the conversion frame that took the cal_start pulse. Returns the
+    two search codes, the weight they give and the capacitor's own weight, all
+    in LSB-segment units.
     """
-    up_bits, down_bits = pair_bits(time, waves, env.vdd, cal_bit, READ_UP, READ_DOWN)
+    shift = frame * FRAME
+    up_bits, down_bits = pair_bits(time, waves, env.vdd, cal_bit, READ_UP + shift, READ_DOWN + shift)
 
     header = open(env.header).read()
     area, bias = measure.kit_mim_parameters(header, os.environ.get("PDK_ROOT", "/opt/pdk"))

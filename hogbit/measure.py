@@ -68,6 +68,42 @@ def lowest_in_window(time, signals, start, stop):
     return lowest, where
 
 
+def largest_device_voltage(time, nodes, devices, windows):
+    """Largest gate-source, gate-drain or drain-source voltage over several windows.
+
+    nodes maps a net to its waveform, devices maps a device to its (drain,
+    gate, source) nets, and windows lists (start, stop) pairs. Returns the
+    voltage, the device and the terminal pair that reached it.
+    """
+    time = np.asarray(time, dtype=float)
+    if not devices:
+        raise MeasureError("no devices to check")
+    if not windows:
+        raise MeasureError("no windows to search")
+    across = {}
+    for device, terminals in devices.items():
+        if len(terminals) != 3:
+            raise MeasureError(f"{device}: {len(terminals)} terminals, not drain, gate and source")
+        waves = []
+        for net in terminals:
+            if net not in nodes:
+                raise MeasureError(f"{device}: no waveform for {net}")
+            wave = np.asarray(nodes[net], dtype=float)
+            if wave.shape != time.shape:
+                raise MeasureError(f"{net}: {wave.size} points against {time.size} times")
+            waves.append(wave)
+        drain, gate, source = waves
+        across[(device, "gate-source")] = -np.abs(gate - source)
+        across[(device, "gate-drain")] = -np.abs(gate - drain)
+        across[(device, "drain-source")] = -np.abs(drain - source)
+    largest, where = -math.inf, None
+    for start, stop in windows:
+        lowest, key = lowest_in_window(time, across, start, stop)
+        if -lowest > largest:
+            largest, where = -lowest, key
+    return largest, where[0], where[1]
+
+
 def sample_at(time, signal, when):
     """Signal values at the given times (linear interpolation)."""
     return np.interp(when, time, signal)

@@ -5,10 +5,14 @@
 * ng swings to vref, not vdd, so both devices see 1.5 V of drive at every corner and the
 * pull-down injects less channel charge into a plate left floating. pg stays on vdd, so the
 * off PMOS is reverse biased and does not leak into a tracking plate.
-.subckt hogbit_msb_slice bit de de_n bp vref vdd vss units=1
+* ng rises through the NOR's series PMOS from vref, the slow edge, so the NOR is one size up on
+* the NAND. With nor2_1 a falling plate lagged a rising one by 0.5 to 0.9 ns, and a floating top
+* plate kicked up 0.55 V at the second trial. A larger NOR makes the plates fall so fast that
+* the top plate dips below -0.28 V at the start of a calibration frame, before top_reset holds it.
+.subckt hogbit_msb_slice bit de de_early_n bp vref vdd vss units=1
 xbuf bit vss vss vdd vdd b sky130_fd_sc_hd__buf_1
 xpg b de vss vss vdd vdd pg sky130_fd_sc_hd__nand2_1
-xng b de_n vss vss vref vref ng sky130_fd_sc_hd__nor2_1
+xng b de_early_n vss vss vref vref ng sky130_fd_sc_hd__nor2_2
 xdrv bp pg ng vref vss plate_driver m={units}
 cw_pg pg vss 4f
 cw_ng ng vss 4f
@@ -32,8 +36,13 @@ xclk clk vss vss vdd vdd clk_b sky130_fd_sc_hd__buf_2
 xclkseq clk_b vss vss vdd vdd clk_seq sky130_fd_sc_hd__clkbuf_8
 
 * Driver enable
+* The NORs take their enable one inverter from drive_en and the NANDs two buffer stages
+* from it, so the slow ng edge starts first and every pull-down holds its plate as the
+* pull-ups come on at the first trial. sample waits on de_n, after de, so it still rises
+* only once every pull-up is off.
 xde drive_en vss vss vdd vdd de sky130_fd_sc_hd__buf_2
 xden de vss vss vdd vdd de_n sky130_fd_sc_hd__inv_2
+xdeearly drive_en vss vss vdd vdd de_early_n sky130_fd_sc_hd__inv_2
 
 * Top-plate reset and sampling
 * sample ends about 1 ns after sample_top, through two delay cells, so the top plates open first
@@ -56,24 +65,25 @@ cw_sample sample vss 20f
 cw_sample_top sample_top vss 15f
 cw_de de vss 25f
 cw_de_n de_n vss 25f
+cw_de_early_n de_early_n vss 25f
 
 * Sampling switches, one bootstrapped gate a side with a switch for each MSB plate
 xsp vinp bp_p11 bp_p10 bp_p9 bp_p8 bp_p7 bp_p6 sample vdd vss bootstrap_switch
 xsn vinn bp_n11 bp_n10 bp_n9 bp_n8 bp_n7 bp_n6 sample vdd vss bootstrap_switch
 
 * MSB bottom plates
-xmp11 dac_p11 de de_n bp_p11 vref vdd vss hogbit_msb_slice units=16
-xmp10 dac_p10 de de_n bp_p10 vref vdd vss hogbit_msb_slice units=8
-xmp9 dac_p9 de de_n bp_p9 vref vdd vss hogbit_msb_slice units=4
-xmp8 dac_p8 de de_n bp_p8 vref vdd vss hogbit_msb_slice units=2
-xmp7 dac_p7 de de_n bp_p7 vref vdd vss hogbit_msb_slice units=1
-xmp6 dac_p6 de de_n bp_p6 vref vdd vss hogbit_msb_slice units=1
-xmn11 dac_n11 de de_n bp_n11 vref vdd vss hogbit_msb_slice units=16
-xmn10 dac_n10 de de_n bp_n10 vref vdd vss hogbit_msb_slice units=8
-xmn9 dac_n9 de de_n bp_n9 vref vdd vss hogbit_msb_slice units=4
-xmn8 dac_n8 de de_n bp_n8 vref vdd vss hogbit_msb_slice units=2
-xmn7 dac_n7 de de_n bp_n7 vref vdd vss hogbit_msb_slice units=1
-xmn6 dac_n6 de de_n bp_n6 vref vdd vss hogbit_msb_slice units=1
+xmp11 dac_p11 de de_early_n bp_p11 vref vdd vss hogbit_msb_slice units=16
+xmp10 dac_p10 de de_early_n bp_p10 vref vdd vss hogbit_msb_slice units=8
+xmp9 dac_p9 de de_early_n bp_p9 vref vdd vss hogbit_msb_slice units=4
+xmp8 dac_p8 de de_early_n bp_p8 vref vdd vss hogbit_msb_slice units=2
+xmp7 dac_p7 de de_early_n bp_p7 vref vdd vss hogbit_msb_slice units=1
+xmp6 dac_p6 de de_early_n bp_p6 vref vdd vss hogbit_msb_slice units=1
+xmn11 dac_n11 de de_early_n bp_n11 vref vdd vss hogbit_msb_slice units=16
+xmn10 dac_n10 de de_early_n bp_n10 vref vdd vss hogbit_msb_slice units=8
+xmn9 dac_n9 de de_early_n bp_n9 vref vdd vss hogbit_msb_slice units=4
+xmn8 dac_n8 de de_early_n bp_n8 vref vdd vss hogbit_msb_slice units=2
+xmn7 dac_n7 de de_early_n bp_n7 vref vdd vss hogbit_msb_slice units=1
+xmn6 dac_n6 de de_early_n bp_n6 vref vdd vss hogbit_msb_slice units=1
 
 * LSB segment and lift
 xlp5 dac_p5 bp_p5 vref vdd vss hogbit_lsb_slice units=16

@@ -109,3 +109,13 @@ def test_calibration_weights_refuse_a_bit_between_levels():
     waves["dac_p2"][1] = 0.9
     with pytest.raises(MeasureError):
         bench.calibration_weights(time, waves, 1.8, 1)
+
+
+def test_cal_start_pulse_moves_with_its_frame():
+    first = bench.cal_start_pulse(1.8)
+    fourth = bench.cal_start_pulse(1.8, 3)
+    assert first[0] == fourth[0] == (0, 0)
+    for (time, level), (later, same) in zip(first[1:], fourth[1:]):
+        assert later == pytest.approx(time + 3 * bench.FRAME)
+        assert same == level
+    assert max(level for _, level in fourth) == pytest.approx(1.8)

@@ -255,6 +255,70 @@ def test_lowest_in_window_refuses_bad_input():
         measure.lowest_in_window(time, {"a": good, "b": garbled}, 0.1, 0.9)
 
 
+def reset_switch_waves():
+    time = np.linspace(0.0, 10.0, 101)
+    nodes = {
+        "gate": np.zeros_like(time),
+        "common": np.full_like(time, 0.5),
+        "top": np.full_like(time, 0.5),
+        "bridge": np.full_like(time, 0.5),
+    }
+    # top reaches 1.7 V at t = 3 with the gate low: 1.7 V gate to drain, 1.2 V drain to source
+    nodes["top"][30] = 1.7
+    # bridge dips to -0.4 V at t = 7: 0.9 V drain to source
+    nodes["bridge"][70] = -0.4
+    devices = {"top_switch": ("top", "gate", "common"), "bridge_switch": ("bridge", "gate", "common")}
+    return time, nodes, devices
+
+
+def test_largest_device_voltage_known_answer():
+    time, nodes, devices = reset_switch_waves()
+    voltage, device, pair = measure.largest_device_voltage(time, nodes, devices, [(0.5, 9.5)])
+    assert voltage == pytest.approx(1.7)
+    assert device == "top_switch"
+    assert pair == "gate-drain"
+
+
+def test_largest_device_voltage_picks_the_worst_in_both_orders():
+    time, nodes, devices = reset_switch_waves()
+    nodes["bridge"][70] = -1.9
+    for order in (["top_switch", "bridge_switch"], ["bridge_switch", "top_switch"]):
+        ordered = {name: devices[name] for name in order}
+        for windows in ([(0.5, 5.0), (5.0, 9.5)], [(5.0, 9.5), (0.5, 5.0)]):
+            voltage, device, pair = measure.largest_device_voltage(time, nodes, ordered, windows)
+            assert voltage == pytest.approx(2.4)
+            assert device == "bridge_switch"
+            assert pair == "drain-source"
+
+
+def test_largest_device_voltage_looks_only_inside_the_windows():
+    time, nodes, devices = reset_switch_waves()
+    voltage, device, pair = measure.largest_device_voltage(time, nodes, devices, [(5.0, 9.5)])
+    assert voltage == pytest.approx(0.9)
+    assert (device, pair) == ("bridge_switch", "drain-source")
+
+
+def test_largest_device_voltage_refuses_bad_input():
+    time, nodes, devices = reset_switch_waves()
+    with pytest.raises(measure.MeasureError):
+        measure.largest_device_voltage(time, nodes, {}, [(0.5, 9.5)])
+    with pytest.raises(measure.MeasureError):
+        measure.largest_device_voltage(time, nodes, devices, [])
+    with pytest.raises(measure.MeasureError):
+        measure.largest_device_voltage(time, nodes, {"short": ("top", "gate")}, [(0.5, 9.5)])
+    with pytest.raises(measure.MeasureError):
+        measure.largest_device_voltage(time, nodes, {"lost": ("top", "gate", "absent")}, [(0.5, 9.5)])
+    with pytest.raises(measure.MeasureError):
+        measure.largest_device_voltage(time, nodes, devices, [(0.5, 12.0)])
+    cut = dict(nodes, top=nodes["top"][:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.largest_device_voltage(time, cut, devices, [(0.5, 9.5)])
+    garbled = dict(nodes, top=nodes["top"].copy())
+    garbled["top"][40] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.largest_device_voltage(time, garbled, devices, [(0.5, 9.5)])
+
+
 def test_clock_rise_counts_the_first_edge_as_rise_one():
     from hogbit import bench
 
