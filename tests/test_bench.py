@@ -133,3 +133,13 @@ def test_reset_source_adds_later_pulses_in_order():
         bench.reset_source(1.8, [(2e-6, 1e-6)])
     with pytest.raises(MeasureError):
         bench.reset_source(1.8, [(10e-9, 20e-9)])
+
+
+def test_cal_start_pulse_moves_with_its_frame():
+    first = bench.cal_start_pulse(1.8)
+    fourth = bench.cal_start_pulse(1.8, 3)
+    assert first[0] == fourth[0] == (0, 0)
+    for (time, level), (later, same) in zip(first[1:], fourth[1:]):
+        assert later == pytest.approx(time + 3 * bench.FRAME)
+        assert same == level
+    assert max(level for _, level in fourth) == pytest.approx(1.8)
