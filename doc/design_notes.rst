@@ -211,6 +211,45 @@ Top plate dragged below its settled value
    calibration pair, held to -0.3 V by the rows top_low_conversion and
    top_low_calibration.
 
+Top plate kicked above vdd at the second trial
+   The 0.6/0.15 pull-up was faster than the 0.42/1 pull-down, and the kit
+   NOR that forms ng (nor2_1, with its series PMOS from vref) rose late, so
+   a falling plate lagged a rising one by 0.5 to 0.9 ns. At the second trial
+   of a near-zero conversion both top plates kicked up, and ``hold`` read
+   1.67 to 1.72 V over the corners, over vdd + 0.1 V at ss_hot. The pull-up
+   is now a pfet_01v8_lvt of 1.35/1, whose threshold tracks the NMOS's, ng
+   comes from a nor2_2, and the NOR's enable is one inverter from drive_en
+   so the slower ng edge starts first. The and3 that forms sample still
+   waits for de_n, so sample rises only once every pull-up is off. Half the
+   swing now takes the pull-up 0.98 (ss_cold) to 0.62 (ff_hot) times as
+   long as the pull-down. ``hold`` reads 1.22 to 1.33 V in conversion, held
+   by the row top_high_conversion; its conversions are 0.4, -24, 1040 and
+   1015 codes.
+
+Multiplier ignored on kit cells
+   ngspice applies ``m`` on a subcircuit call only to device lines that carry
+   their own ``m=``. xschem writes one on every device, but the kit's
+   standard cells have none, so a kit gate called with ``m=16`` stays one
+   gate and nothing warns. Gate strength is chosen by cell size.
+
+Calibration-start dip deeper with faster plates
+   At rise 0 of a calibration frame the P-side plates fall while the 1 um
+   top_reset switch is on. With the faster drivers top_p reaches -0.242 V at
+   ss_cold (it was -0.148 V), and -0.286 V with a nor2_4 on ng, so the NOR
+   stays a nor2_2. The row top_low_calibration holds it to -0.3 V. Changing
+   the plates a cycle before the reset, or a stronger reset switch, would
+   give more margin; neither was tried.
+
+top_reset above the device limit while on
+   While top_reset is on, a top plate that plates drag below ground puts
+   more than vdd + 0.1 V between its gate and the top plate: 1.99 V at tt
+   and 1.86 V at ss_cold at the start of a calibration frame, and 2.17 to
+   2.45 V for about a nanosecond while tracking after a full-scale change of
+   input (``hold``, printed as comments). The plan allows a top plate at the
+   junction clamp while tracking, and no row holds top_reset while it is on;
+   the row top_reset_device_voltage holds each switch while it is off, from
+   rise 3 to the end of every frame, calibration frames included.
+
 Top plate dip at the start of a calibration frame
    With a 0.42/0.7 pull-down driven from vdd, top_p fell to -0.35 V at rise 0
    of the first calibration frame (``hold``, tt and ss_cold, schematic).
