@@ -367,8 +367,15 @@ each.
        at ss_hot, vdd + 0.1 V there, with no row on a top plate's high side
        or on top_reset's device voltages.
      - medium
-     - PLATE_DRIVER_FIX
-     - PLATE_DRIVER_RUN
+     - A pfet_01v8_lvt 1.35/1 pull-up whose threshold tracks the 0.42/1
+       pull-down's, ng from a nor2_2 enabled one inverter earlier, so a
+       falling plate no longer lags a rising one (design notes, "Top plate
+       kicked above vdd at the second trial").
+     - ``hold`` at every corner converts 0.4, -24, 1040 and 1015 codes:
+       rows top_high_conversion (highest top plate at most vdd + 0.1 V),
+       top_low_conversion over the four frames, and
+       top_reset_device_voltage (each reset switch while off, conversion
+       and calibration frames).
    * - R34
      - No transistor run converted a full-scale change of input between
        consecutive samples, or a frame after rst_n asserted in
