@@ -33,7 +33,7 @@ at both ends of temperature and supply. These runs are not part of CI.
 {corners}
 
 Each bench ran as ``signoff sim benches/crossings.toml BENCH --corner
-CORNER`` (``make -j2 crossings``), with the benches settle (bootstrap_switch),
+CORNER`` (``make -j5 crossings``), with the benches settle (bootstrap_switch),
 stress (bootstrap_switch and plate_driver), dac (cdac_array, plate_driver and
 top_reset), comparator and noise (preamp and strongarm). Every row of
 signoff/hogbit.toml that the bench prints is judged at the crossing with its
@@ -50,17 +50,16 @@ The latch was mended (see the design notes, "Latch pair drain-source above
 the limit" and "Latch devices above the limit"), and those three cases stay
 in signoff/hogbit.toml as the rows latch_device_voltage_hot_typical,
 latch_device_voltage_fast_low_supply and their comparator_device_voltage
-twins. The second run, after the repairs, held every row at every crossing
-but one. At ff, -40 C and 1.98 V with high passives, the StrongARM output
-reset PMOS reached 2.0803 V gate to drain in one mismatch sample, 0.3 mV
-over vdd + 0.1 V. Each StrongARM output then gained a gate capacitor of
-about 4 fF (see the design notes, "Output reset PMOS at the fast cold
-crossing"), and the comparator bench took the core's buffer on latch_clk.
-The comparator, noise and dac benches were then run again at every
-crossing, and the second table holds those runs: every row holds at every
-crossing, with 0.0175 V of margin at worst on the comparator's device
-voltage. The settle and stress runs of the second table were made before
-the last three comparator changes, which neither bench contains.
+twins. A second run, after those repairs, missed one case: at ff, -40 C and
+1.98 V with high passives, the StrongARM output reset PMOS was 0.3 mV over
+vdd + 0.1 V gate to drain in one mismatch sample, which gate capacitors on
+the StrongARM outputs mended (design notes, "Output reset PMOS at the fast
+cold crossing"). The table below is the run after the plate drivers were
+balanced (design notes, "Top plate kicked above vdd at the second trial")
+and the comparator's searches were shortened, with every block as it is
+now: every row holds at every crossing. The comparator and noise benches
+ran just before the plate-driver change, which neither bench contains. The
+logs of the earlier runs are not kept.
 """
 
 
