@@ -290,11 +290,11 @@ Other targets, none of them part of CI:
 
 | Target | What it runs |
 |---|---|
-| `make tt` | every bench of `signoff/hogbit.toml` at the typical corner, one after the other, ending with each row's figure; a bench that crashed or printed no figure makes it exit non-zero; logs in `build/tt/` |
+| `make tt` | every bench of `signoff/hogbit.toml` at the typical corner, side by side on the machine's cores (`CORES=N` to change), ending with each row's figure; a bench that crashed or printed no figure, or a missed row that is neither a stretch row nor on `signoff/pending`, makes it exit non-zero; logs in `build/tt/` |
 | `make sndr SEEDS=20` | the `sndr` bench at every corner for that many mismatch draws, then the table of SNDR before and after calibration and the plots in `doc/` (see `doc/sndr.rst`) |
 | `make cal CORNER=tt` | a full foreground calibration on transistors, one pair a weight, with the 1r-first sequencer, then a mid-scale conversion; each weight is printed beside its value from the drawn capacitances and from the model; `SEED=S` runs two mismatch draws of that seed (see `doc/calibration.rst`) |
 | `make layout` | the CDAC drawing, `signoff run signoff/cdac.toml` and `doc/cdac_array.png` |
-| `make -j2 crossings` | the shortest bench of each block at the range crossings of `benches/crossings.toml`; `tools/crossings_report.py` writes `doc/crossings.rst` from the logs |
+| `make -j5 crossings` | the shortest bench of each block at the range crossings of `benches/crossings.toml`; `tools/crossings_report.py` writes `doc/crossings.rst` from the logs |
 
 ## Layout of the sources
 
