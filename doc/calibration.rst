@@ -36,20 +36,25 @@ several steps from the netlist value while the scaled error stays small.
 Runs
 ----
 
-All three were run on the same commit with
-``make cal CORNER=tt``, ``make cal CORNER=ss_cold`` and
-``make cal CORNER=tt SEED=1`` (two mismatch draws of seed 1, plus the
-nominal circuit). Draw 10001 of seed 1 was picked for its converter offset
-of -4 calibration steps, -5.86 mV at the input, which was 1.7 times the
-offset bench's sigma of 3.43 mV then, and is 1.5 times its 3.90 mV since
-the offset bench takes the core's latch clock (design notes, "Comparator
-benches clocked unlike the core"). The runs came before the latch clock
-became one subcircuit, which leaves the core's devices and their order, and
-so its mismatch draws, as they were. It was found with the bench's 1r pair
-alone (``signoff sim benches/cal.toml cal_offset --corner tt --samples 2
---seed S`` for S = 1, 2 and 4). The model's offset of the same draw differs,
-because its offset deck draws the comparator's mismatch in a smaller
-circuit.
+The runs below were made on commit 3438aa4, after the plate drivers were
+balanced (design notes, "Top plate kicked above vdd at the second trial")
+and the converter decks moved to reltol 1e-4, with ``make cal CORNER=tt``
+and ``make cal CORNER=tt SEED=1`` (two mismatch draws of seed 1, plus the
+nominal circuit, which gave the same figures as the first command). The
+run of draw 10002 was stopped before it finished, to free the machine for
+CI, and ``make cal CORNER=ss_cold`` was not repeated; the ss_cold row
+below is from the circuit before these changes.
+
+Draw 10001 of seed 1 was chosen earlier for its converter offset of -4
+calibration steps (-5.86 mV at the input, 1.5 sigma of the offset bench).
+The new plate drivers and the extra gate on drive_en come ahead of the
+comparator in the netlist, and ngspice draws each device's mismatch in
+netlist order, so the same draw now gives the comparator another offset:
+its 1r pair reads c_up 31 and c_down 33, an offset of -1 step. The R16 check
+(mid-scale within 1 LSB of 512 after calibrating a large offset) therefore
+rests on the logic bench around the model, and on the earlier transistor
+run of this draw described under "Earlier runs"; a new high-offset draw was
+not searched for.
 
 Scaled weight errors, measured against netlist, in LSB:
 
@@ -70,11 +75,20 @@ Scaled weight errors, measured against netlist, in LSB:
      - 0.003
      - 0.008
      - -0.013
-     - -0.094
-     - 0.335
+     - 0.151
+     - 0.091
      - 0
-     - 512.00
-   * - ss_cold, nominal
+     - 511.75
+   * - tt, seed 1, draw 10001
+     - 0.012
+     - -0.171
+     - 0.076
+     - 0.004
+     - -0.128
+     - 0.207
+     - -1
+     - 511.25
+   * - ss_cold, nominal (earlier circuit)
      - -0.236
      - 0.007
      - 0.015
@@ -83,30 +97,12 @@ Scaled weight errors, measured against netlist, in LSB:
      - 0.045
      - 0
      - 511.75
-   * - tt, seed 1, draw 10001
-     - 0.172
-     - -0.051
-     - -0.057
-     - -0.148
-     - -0.153
-     - 0.237
-     - -4
-     - 511.75
-   * - tt, seed 1, draw 10002
-     - -0.234
-     - 0.028
-     - -0.023
-     - 0.127
-     - 0.160
-     - -0.058
-     - 0
-     - 511.50
 
-Every scaled weight is within 0.34 LSB of the netlist, and every mid-scale
-code is within 0.5 LSB of 512, within the 1 LSB that the run asks. Draw
-10001 shows that the offset is taken out with the right weight (review
-R16): its searches read c_up 28 and c_down 36 on the 1r unit, and its
-mid-scale code is 511.75.
+Every scaled weight is within 0.25 LSB of the netlist, and both mid-scale
+codes of this run are within 0.75 LSB of 512, within the 1 LSB that the
+run asks (row calibrated_midscale of ``benches/cal.toml``). The model,
+given the same parameters, reads 511.50 for the nominal circuit and 511.25
+for draw 10001.
 
 Raw weights of the tt nominal run, in LSB-segment steps:
 
@@ -141,19 +137,19 @@ Raw weights of the tt nominal run, in LSB-segment steps:
      - 130.25
      - 130.75
      - 131.00
-     - 130.00
+     - 129.99
      - 131.50
    * - 8
      - 261.25
-     - 261.25
      - 261.75
+     - 262.00
      - 259.81
      - 262.75
    * - 16
-     - 523.00
-     - 523.00
-     - 523.50
-     - 519.09
+     - 522.25
+     - 523.25
+     - 523.25
+     - 519.08
      - 524.50
 
 The measured and modelled raw weights run above the netlist by an amount
@@ -162,11 +158,14 @@ that roughly doubles from one capacitor to the next, 4.4 steps on the
 below it, so it carries their excess as well as its own, and the scaling
 to 1024 removes what is common to all six. The model, with its seeded
 comparator noise, reads up to one step higher than the transistors. A
-nominal run takes about 17 minutes of one core.
+nominal run took about 24 minutes of one core on the shared machine.
 
 Earlier runs
 ------------
 
+Before the plate-driver balance the same runs read, for draw 10001, c_up 28 and c_down 36 on the 1r unit (-4 steps of offset), a
+mid-scale code of 511.75 and every scaled weight within 0.34 LSB of the
+netlist; that was the transistor check of R16 with a large offset.
 Before the StrongARM's output capacitors, the clkbuf_8 on the sequencer
 clock and the 2.67 ns clock-to-output delay went in, the same bench ran
 once at tt without the model column (``signoff sim benches/cal.toml cal
