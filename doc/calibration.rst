@@ -163,10 +163,10 @@ nominal run took about 24 minutes of one core on the shared machine.
 Earlier runs
 ------------
 
-Before the plate-driver balance the same runs read, for draw 10001, c_up 28 and c_down 36 on the 1r unit (-4 steps of offset), a
-mid-scale code of 511.75 and every scaled weight within 0.34 LSB of the
-netlist; that was the transistor check of R16 with a large offset.
-Before the StrongARM's output capacitors, the clkbuf_8 on the sequencer
+Before the plate-driver balance the same runs read, for draw 10001,
+c_up 28 and c_down 36 on the 1r unit (-4 steps of offset), a mid-scale
+code of 511.75 and every scaled weight within 0.34 LSB of the netlist; that
+was the transistor check of R16 with a large offset. Before the StrongARM's output capacitors, the clkbuf_8 on the sequencer
 clock and the 2.67 ns clock-to-output delay went in, the same bench ran
 once at tt without the model column (``signoff sim benches/cal.toml cal
 --corner tt --samples 0``). Its raw weights were 32.50, 32.75, 65.25,
