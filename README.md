@@ -24,21 +24,23 @@ doc/datasheet.rst.
 ## Results
 
 Every figure in this section comes from one `.ci/run` on a clean clone
-(8 cores) of the code of commit 6a6255f, the last commit to change a
-circuit, bench, the logic or the model, unless it names another run. `signoff run
-signoff/hogbit.toml` ended in SIGNOFF PASS and `signoff run
-signoff/cdac.toml` in SIGNOFF PASS. Each analog block is transistors from
-its schematic, with junction areas and wire estimates, except the CDAC
-array, which every bench simulates as Magic's capacitance extraction of its
-drawn layout (signoff's "met on the schematic" refers to the other blocks).
-The rows sndr, calibration_gain and model_agreement come from the
-real-number model, whose parameters the same bench measures on those
-netlists at each corner and draw; the flow and power_logic rows come from
-the stock OpenROAD flow on the sequencer, and logic_bench and logic_reset
-from the logic bench. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). A row with samples
-is the worst of that many fixed-seed mismatch samples at each corner (the
-mean for calibration_gain); the margin is the least distance to the limit
+(8 cores, with the locked limits beside it and an empty HOME) of commit
+d4c4406, unless it names another run. `signoff run signoff/cdac.toml`
+ended in SIGNOFF PASS and `signoff run signoff/hogbit.toml` in
+SIGNOFF PASS (58 of 58 spec items, 3 of 3 faults). Each analog block is transistors from its schematic, with
+junction areas and wire estimates, except the CDAC array, which every bench
+simulates as Magic's capacitance extraction of its drawn layout (signoff's
+"met on the schematic" refers to the other blocks). The rows sndr,
+sndr_nominal, calibration_gain and the model side of model_agreement,
+model_effective_input and full_scale_switching come from the real-number
+model, whose parameters the same bench measures on those netlists at each
+corner and draw; the flow and power_logic rows come from the stock OpenROAD
+flow on the sequencer, and logic_bench and logic_reset from the logic
+bench. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
+(1.62 V, 85 C) and ff_hot (1.98 V, 85 C). A row with samples is the worst
+of that many fixed-seed mismatch samples at each corner (the mean for
+calibration_gain, the sigma for comparator_offset and
+comparator_offset_budget); the margin is the least distance to the limit
 over the corners. The table is printed by
 `tools/results_table.py signoff/hogbit.toml build/signoff/hogbit/spec/values.csv`.
 
@@ -46,15 +48,15 @@ over the corners. The table is printed by
 |---|---|---|---|---|---|---|---|---|
 | staircase_typical | staircase | at most 2 LSB | 0.5706 |  |  |  | 1.43 |  |
 | staircase_corners | staircase | at most 3 LSB | 0.5706 | 0.5706 | 0.5706 | 0.5706 | 2.43 |  |
-| msb_weight | msb_weight | at most 1 LSB | 0.6957 | 0.1371 | 0.1371 | 0.7331 | 0.267 |  |
-| settling | settle | at most 0.25 LSB | 5.107e-05 | 5.199e-05 | 0.0002071 | 0.004624 | 0.245 |  |
+| msb_weight | msb_weight | at most 1 LSB | 0.1619 | 0.1371 | 0.1371 | 0.1933 | 0.807 |  |
+| settling | settle | at most 0.25 LSB | 5.152e-05 | 5.127e-05 | 0.0001526 | 0.004625 | 0.245 |  |
 | comparator_noise | noise | at most 0.25 LSB rms | 0.09636 | 0.07448 | 0.1017 | 0.1375 | 0.113 |  |
 | comparator_noise_stretch | noise | at most 0.18 LSB rms | 0.09636 | 0.07448 | 0.1017 | 0.1375 | 0.0425 (stretch) |  |
 | comparator_offset | offset | none mV | 3.902 |  |  |  |  (stretch) |  |
-| power_analog | staircase | at most 0.7 mW | 0.1208 |  |  |  | 0.579 |  |
+| power_analog | staircase | at most 0.7 mW | 0.1244 |  |  |  | 0.576 |  |
 | power_logic | flow | at most 0.7 mW | 0.48 |  |  |  | 0.22 |  |
-| sndr | sndr | at least 57 dB | 60.65 | 60.66 | 60.73 | 60.45 | 3.45 | 20 |
-| calibration_gain | sndr | at least 8 dB | 2.289 | 1.931 | 1.941 | 2.628 | -6.07 (stretch) |  |
+| sndr | sndr | at least 57 dB | 60.75 | 60.58 | 60.55 | 60.54 | 3.54 | 20 |
+| calibration_gain | sndr | at least 8 dB | 2.062 | 1.764 | 1.66 | 2.411 | -6.34 (stretch) |  |
 | model_agreement | staircase | at most 1 LSB | 1 | 1 | 1 | 1 | 0 |  |
 | logic_bench | logic | at most 0 | 0 |  |  |  | 0 |  |
 | logic_reset | logic | at most 0 | 0 |  |  |  | 0 |  |
@@ -63,121 +65,183 @@ over the corners. The table is printed by
 | flow_violations | flow | at most 0 | 0 |  |  |  | 0 |  |
 | device_voltage | stress | at least 0 V | 0.03419 | 0.02293 | 0.03402 | 0.0371 | 0.0229 |  |
 | switch_turn_off | stress | at most 0.5 ns | 0.2054 | 0.2811 | 0.2914 | 0.1562 | 0.209 |  |
-| dac_settling | dac | at most 0.25 LSB | 0.01401 | 0.00242 | 0.08819 | 0.03609 | 0.162 |  |
-| bridge_low_conversion | dac | at least -0.3 V | -0.09598 | -0.09835 | -0.09787 | -0.09304 | 0.202 |  |
-| comparator_pair_headroom | comparator | at least 0.05 V | 0.3005 | 0.4904 | 0.2888 | 0.1121 | 0.0621 |  |
+| dac_settling | dac | at most 0.25 LSB | 0.01441 | 0.001369 | 0.08826 | 0.03382 | 0.162 |  |
+| bridge_low_conversion | dac | at least -0.3 V | -0.09605 | -0.09835 | -0.0978 | -0.09294 | 0.202 |  |
+| comparator_pair_headroom | comparator | at least 0.05 V | 0.3005 | 0.4905 | 0.2887 | 0.1122 | 0.0622 |  |
 | comparator_tail_headroom | comparator | at least 0.05 V | 0.3749 | 0.1506 | 0.2637 | 0.5793 | 0.101 |  |
-| latch_overdrive | comparator | at least 0.15 V | 0.3102 | 0.1949 | 0.2949 | 0.4268 | 0.0449 |  |
+| latch_overdrive | comparator | at least 0.15 V | 0.3102 | 0.1949 | 0.2949 | 0.4269 | 0.0449 |  |
 | preamp_gain | comparator | at least 3 | 4.954 | 5.121 | 4.791 | 4.32 | 1.32 |  |
-| decision_time | comparator | at most 15 ns | 4.473 | 7.293 | 6.615 | 3.51 | 7.71 |  |
+| decision_time | comparator | at most 15 ns | 4.472 | 7.275 | 6.621 | 3.503 | 7.73 |  |
 | comp_held | comparator | at most 0 | 0 | 0 | 0 | 0 | 0 |  |
 | comparator_decisions | comparator | at most 0 | 0 | 0 | 0 | 0 | 0 |  |
-| latch_device_voltage | comparator | at most 0.1 V | 0.07415 | 0.05755 | 0.06565 | 0.04885 | 0.0259 |  |
-| comparator_device_voltage | comparator | at least 0 V | 0.02585 | 0.03582 | 0.03435 | 0.02582 | 0.0258 |  |
+| latch_device_voltage | comparator | at most 0.1 V | 0.07423 | 0.05742 | 0.06565 | 0.0487 | 0.0258 |  |
+| comparator_device_voltage | comparator | at least 0 V | 0.02577 | 0.03596 | 0.03435 | 0.02598 | 0.0258 |  |
+| comparator_systematic_offset | offset | at least -0.3 and at most 0.3 mV | 0.009766 | -0.009766 |  | -0.009766 | 0.29 |  |
+| comparator_offset_budget | offset | at most 4 mV | 3.285 |  |  |  | 0.715 |  |
 | comparator_memory | memory | at most 0.1 mV | 0.007203 | 0.007284 | 0.007224 | 0.007124 | 0.0927 |  |
 | comparator_pair_headroom_mismatch | comparator | at least 0.05 V | 0.2794 | 0.4678 | 0.2667 | 0.09201 | 0.042 | 5 |
 | comparator_tail_headroom_mismatch | comparator | at least 0.05 V | 0.3676 | 0.1433 | 0.2563 | 0.5717 | 0.0933 | 5 |
 | latch_overdrive_mismatch | comparator | at least 0.15 V | 0.2946 | 0.1771 | 0.2782 | 0.4129 | 0.0271 | 5 |
 | preamp_gain_mismatch | comparator | at least 3 | 4.802 | 4.888 | 4.662 | 4.081 | 1.08 | 5 |
-| decision_time_mismatch | comparator | at most 15 ns | 4.839 | 8.294 | 7.233 | 3.735 | 6.71 | 5 |
+| decision_time_mismatch | comparator | at most 15 ns | 4.838 | 8.291 | 7.231 | 3.732 | 6.71 | 5 |
 | comp_held_mismatch | comparator | at most 0 | 0 | 0 | 0 | 0 | 0 | 5 |
 | comparator_decisions_mismatch | comparator | at most 0 | 0 | 0 | 0 | 0 | 0 | 5 |
-| latch_device_voltage_mismatch | comparator | at most 0.1 V | 0.0762 | 0.05806 | 0.06768 | 0.0537 | 0.0238 | 5 |
-| comparator_device_voltage_mismatch | comparator | at least 0 V | 0.0238 | 0.03372 | 0.03232 | 0.02454 | 0.0238 | 5 |
+| latch_device_voltage_mismatch | comparator | at most 0.1 V | 0.07637 | 0.05814 | 0.06765 | 0.05357 | 0.0236 | 5 |
+| comparator_device_voltage_mismatch | comparator | at least 0 V | 0.02363 | 0.03454 | 0.03235 | 0.02452 | 0.0236 | 5 |
 | aperture | aperture | at most 1 LSB | 0 | 0 | 0 | 0 | 1 |  |
-| bridge_low_calibration | hold | at least -0.3 V | -0.088 | -0.0872 | -0.0854 | -0.0861 | 0.212 |  |
+| bridge_low_calibration | hold | at least -0.3 V | -0.0858 | -0.084 | -0.0819 | -0.0867 | 0.213 |  |
 | hold_1r_weight | hold | at most 1 LSB | 0.0243 | 0.0504 | 0.0504 | 0.1166 | 0.883 |  |
-| top_low_conversion | hold | at least -0.3 V | -0.1357 | -0.1709 | -0.1433 | -0.1028 | 0.129 |  |
-| top_low_calibration | hold | at least -0.3 V | -0.1272 | -0.1459 | -0.2123 | -0.0834 | 0.0877 |  |
-| bridge_high_calibration | hold | at least 0 V | 0.9079 | 0.706 | 0.6893 | 1.084 | 0.689 |  |
-| latch_device_voltage_hot_typical | comparator | at most 0.1 V | 0.07287 |  |  |  | 0.0271 | 2 |
-| latch_device_voltage_fast_low_supply | comparator | at most 0.1 V |  |  |  | 0.0544 | 0.0456 |  |
-| comparator_device_voltage_hot_typical | comparator | at least 0 V | 0.02713 |  |  |  | 0.0271 | 2 |
-| comparator_device_voltage_fast_low_supply | comparator | at least 0 V |  |  |  | 0.04165 | 0.0416 |  |
+| top_low_conversion | hold | at least -0.3 V | -0.176 | -0.2086 | -0.2092 | -0.1411 | 0.0908 |  |
+| top_high_conversion | hold | at least 0 V | 0.6356 | 0.3735 | 0.5003 | 0.8361 | 0.373 |  |
+| top_reset_device_voltage | hold | at least 0 V | 0.5642 | 0.3735 | 0.5003 | 0.5681 | 0.373 |  |
+| top_low_calibration | hold | at least -0.3 V | -0.1816 | -0.2405 | -0.2188 | -0.1134 | 0.0595 |  |
+| bridge_high_calibration | hold | at least 0 V | 0.9194 | 0.6974 | 0.701 | 1.133 | 0.697 |  |
+| model_effective_input | staircase | at most 0.5 LSB | 0.1221 | 0.1032 | 0.144 | 0.1932 | 0.307 |  |
+| full_scale_switching | staircase | at most 0.5 LSB | 0.0383 | 0.029 | 0.0406 | 0.0375 | 0.459 |  |
+| held_top_low | staircase | at least -0.3 V | -0.1564 | -0.1884 | -0.1801 | -0.1209 | 0.112 |  |
+| held_top_high | staircase | at least 0 V | 0.6681 | 0.3878 | 0.5208 | 0.868 | 0.388 |  |
+| held_bridge_low | staircase | at least -0.3 V | 0.0955 | 0.0977 | 0.0989 | 0.0932 | 0.393 |  |
+| held_bridge_high | staircase | at least 0 V | 0.8734 | 0.6784 | 0.6945 | 1.066 | 0.678 |  |
+| sndr_nominal | sndr | at least 57 dB | 60.82 | 60.75 | 60.66 | 60.9 | 3.66 |  |
+| latch_device_voltage_hot_typical | comparator | at most 0.1 V | 0.07315 |  |  |  | 0.0269 | 2 |
+| latch_device_voltage_fast_low_supply | comparator | at most 0.1 V |  |  |  | 0.05487 | 0.0451 |  |
+| comparator_device_voltage_hot_typical | comparator | at least 0 V | 0.02685 |  |  |  | 0.0269 | 2 |
+| comparator_device_voltage_fast_low_supply | comparator | at least 0 V |  |  |  | 0.04181 | 0.0418 |  |
 
-The goal power_total_mw, analog plus logic power, is 0.601 mW against
+The goal power_total_mw, analog plus logic power, is 0.604 mW against
 0.7 mW. comparator_offset is the sigma of 30 samples at tt, in mV at the
-converter input, 3.3 mV at the comparator input, against the plan's
-4 mV budget. comparator_noise is an estimate from .noise, since ngspice has
-no periodic noise analysis. The rows with `_hot_typical` and
+converter input; comparator_offset_budget is the same sigma at the
+comparator input, held to the plan's 4 mV. comparator_systematic_offset is
+the offset with mismatch off, at the comparator input, resolved to the
+search's 20 uV grid. comparator_noise is an estimate from .noise, since
+ngspice has no periodic noise analysis. The rows with `_hot_typical` and
 `_fast_low_supply` run at the range crossings where the first build failed
 (85 C at both supply ends with the typical process, 1.62 V with the fast
 process; see doc/crossings.rst).
 
+### Model against transistors
+
+The staircase run gives every conversion's effective input: the code of its
+last trial plus the top-plate difference left at the last latch, referred to
+the input through alpha x 2 vref / 1024. The model converts the same inputs
+and gives the same figure from its own charge equations. The two lie within
+0.19 LSB of each other over the eight levels (model_effective_input)
+and within 0.041 LSB over the conversions that follow a full-scale
+change of input and a reset (full_scale_switching), so the sampled charge,
+the weights and the DAC residue of the model follow the transistors, and
+the SNDR row rests on a model held to them. A whole code still differs by
+one where the two effective inputs fall on either side of a code edge:
+at the top level (972.8) the transistors read 973 and the model 972
+(model_agreement at its 1 LSB limit).
+
+### Full-scale input changes and reset
+
+After the eight levels the staircase run converts 1.3 and 1022.6 codes, so
+the input changes by nearly full scale between consecutive samples, is
+reset by rst_n at rise 8 of a conversion of 2.4, and converts 1021.7 from
+the reset state. Every node limit holds from each sampling instant to the
+end of its frame (rows held_top_low, held_top_high, held_bridge_low and
+held_bridge_high). While tracking, the top plates go further, because the
+plates jump from the last trial's levels to the new input while top_reset
+holds the top plates:
+
+| Corner | Top plates while tracking | Top plates held | Bridge nodes held |
+|---|---|---|---|
+| tt | -0.532 to 1.262 V | -0.156 to 1.232 V | 0.095 to 1.027 V |
+| ss_cold | -0.547 to 1.476 V | -0.188 to 1.332 V | 0.098 to 1.042 V |
+| ss_hot | -0.695 to 1.389 V | -0.180 to 1.199 V | 0.099 to 1.025 V |
+| ff_hot | -0.496 to 1.224 V | -0.121 to 1.212 V | 0.093 to 1.014 V |
+
+The low values last about a nanosecond at the start of tracking, while the
+top_reset switch, which is on, pulls the top plate back to vcm_top; the
+sampling instant is 187 ns later.
+In those kicks top_reset, which is on, sees more than vdd + 0.1 V between
+its gate and the top plate (2.17 to 2.45 V for about a nanosecond after a
+full-scale change, and up to 1.99 V at the start of a calibration frame,
+printed by `hold`); no row holds top_reset while it is on. The row
+top_reset_device_voltage holds each switch while it is off, from rise 3 to
+the end of every frame.
+
+### Stretch rows and margins
+
 calibration_gain is a stretch row and misses: calibration raises the mean
-SNDR by 1.9 to 2.6 dB a corner against 8 dB. The kit's MIM units match to
-about 0.12%, so the reset weights already give 58.3 to 59.4 dB at the
-median and calibration mainly lifts the draws with a large comparator
-offset (the worst reset-weight draw is 54.5 dB, the worst calibrated one
-60.45 dB). It stands in signoff/pending and gates nothing. Further figures of
-the model are in doc/sndr.rst, and the transistor calibration runs of
-`make cal` in doc/calibration.rst.
+SNDR by 1.66 to 2.41 dB a corner against 8 dB. The kit's MIM units match to
+about 0.12%, so the reset weights already give nearly 10-bit performance
+and calibration mainly lifts the draws with a large comparator offset. It
+stands in signoff/pending and gates nothing. Further figures of the model
+are in doc/sndr.rst, and the transistor calibration runs of `make cal` in
+doc/calibration.rst.
 
 The thinnest margins, and why they stand:
 
-- model_agreement, exactly at its 1 LSB limit at every corner: with the
-  reset weights every code is a whole number, and at the top level (972.8)
-  the model reads 972 while the transistors read 973, so the transistor
-  converter sits at least 0.2 LSB higher there. The other levels agree,
-  except 577.83 at ss_hot (578 in the model, 577 on transistors).
+- model_agreement, exactly at its 1 LSB limit at every corner: at the top
+  level (972.8) the transistors' effective input is 973.1 and the model's
+  973.0, on either side of the 973 code edge.
 - device_voltage, 0.023 V at ss_cold: set by the bootstrapped switch's link
   devices, not by the plate drivers.
 - comparator_device_voltage, 0.024 V at tt in the worst mismatch sample:
-  set by the StrongARM output reset PMOS, gate to drain, at the reset edge,
-  after each output gained a 4 fF gate capacitor (doc/design_notes.rst,
-  "Output reset PMOS at the fast cold crossing").
+  set by the StrongARM output reset PMOS, gate to drain, at the reset edge.
 - latch_overdrive, 0.027 V at ss_cold in the worst sample, and
   comparator_pair_headroom, 0.042 V at ff_hot in the worst sample: both
   follow the preamplifier's load V_GS, which pulls them in opposite
   directions.
-- top_low_calibration, 0.088 V at ss_hot: the lowest top plate in the 1r
-  calibration pair.
-- flow_slack_fast and flow_slack_slow, 0.19 and 0.23 ns: the flow repairs
-  only until timing is met, with 0.1 ns of hold and 0.2 ns of setup margin
-  asked of it.
-- msb_weight, 0.73 LSB at ff_hot: one up/down pair quantises each search,
-  so up to half an LSB of the figure is the measurement's own step. The
-  previous CI run, before the comparator's output capacitors, the clkbuf_8
-  on the sequencer clock and the 2.67 ns clock-to-output delay, read 0.18
-  to 0.38 LSB; one search result has since moved by one step at tt and
-  ff_hot, and back by one at ss_hot.
+- top_low_calibration: the lowest top plate in the 1r calibration pair,
+  deeper since the plate drivers were balanced (doc/design_notes.rst,
+  "Calibration-start dip deeper with faster plates").
+- flow_slack_fast and flow_slack_slow: the flow repairs only until timing is
+  met, with 0.1 ns of hold and 0.2 ns of setup margin asked of it.
 
 The staircase codes at tt depend on the run: two of the eight levels (51.2
-and 446.17) sit within about 0.2 LSB of a code edge and follow the time
-step and small reference transients, so error_lsb has read 0.57, 0.71 or
-1.14 LSB in runs of the same circuit (see doc/design_notes.rst, "Staircase
-levels on a code edge").
+and 446.17) sit within about 0.2 LSB of a code edge (their effective inputs
+are 50.88 and 445.92), so error_lsb has read 0.57, 0.71 or 1.14 LSB in runs
+of the same circuit (see doc/design_notes.rst, "Staircase levels on a code
+edge").
 
 Planted faults, each caught in the CI run: `bootstrap_unboosted` (the boost
 capacitor's bottom plates tied to vss) by the settling row,
 `cdac_unit_wrong_bit` by LVS of the drawn array, `cdac_bridge_one_unit` (one
-bridge unit on P, in the schematic and the layout) by the sndr row through
-the model, and `sequencer_uncentred` (the half-step centring removed from
-the weight average) by the logic bench.
+bridge unit on P, in the schematic and the layout) by the sndr_nominal row
+through the model (47.5 to 47.9 dB at the four corners in a run before CI),
+and `sequencer_uncentred` (the half-step centring removed from the weight
+average) by the logic bench.
 
 ## CI time
 
-The clean-clone `.ci/run` of commit 69704a6, with an empty HOME, took
-23 min 49 s on 8 cores and 113 minutes of CPU, within the 30-minute aim.
-Its figures are identical to the run of 4dc4d01 above, which took 25 min
-15 s. By report.json of the 69704a6 run:
+The clean-clone `.ci/run` of commit d4c4406 (8 cores, empty HOME, the
+locked limits beside it) took 42 min 27 s of wall time and 239 minutes of
+CPU (14,162 s user and 178 s sys by `/usr/bin/time`), against the budget of
+30 minutes on 8 cores and 120 minutes of CPU. The budget is not met, and it
+stands in signoff/pending. By report.json of that run:
 
 | Configuration | Check | Seconds |
 |---|---|---|
-| cdac | drc | 5 |
-| cdac | lvs | 1 |
-| cdac | pex | 1 |
-| cdac | spec | 2 |
-| cdac | faults | 2 |
-| hogbit | spec | 834 |
-| hogbit | faults | 498 |
+| cdac | drc | 8.8 |
+| cdac | lvs | 1.3 |
+| cdac | pex | 1.3 |
+| cdac | spec | 2.9 |
+| cdac | faults | 3.8 |
+| hogbit | spec | 2,349 |
+| hogbit | faults | 39 |
 
-The build and the unit tests took about two minutes. The hogbit spec check
-is set by the flow bench, which routes the sequencer on two cores in about
-12 minutes, and by the sndr bench's 80 samples of about 12 s of CPU each;
-the bridge fault reruns those 80 samples on a rebuilt and re-extracted
-array. On 2 cores, 113 minutes of CPU spread evenly would take about an
-hour, within the plan's 100 minutes; CI was not timed on 2 cores.
+The build and the unit tests (196 passed) took about two minutes. The
+faults, 917 s before, now take 39 s, because the bridge fault reruns the
+nominal sndr draw at each corner (row sndr_nominal, 47.5 to 47.9 dB with
+the fault) instead of the 80 mismatch draws, and the logic fault rebuilds
+only the logic bench. The model's block decks cost about half their former
+CPU a draw and the comparator and offset searches about a third. The spec
+check is set by the whole-converter runs: each corner's staircase run now
+carries twelve frames (the eight levels, the full-scale changes and the
+reset), `hold` six, `msb_weight` three and `aperture` two and a bit, all at
+reltol 1e-4, which the latch's decisions need (doc/design_notes.rst, "Wrong
+decisions at the converter decks' own truncation tolerance"). Under the
+full load of CI a staircase run took about 20 minutes of CPU and 25 minutes
+of wall time, about twice what it takes on a quiet machine, and the stock
+flow's detailed routing took 19 minutes of CPU on its two threads. Trial
+runs of the flow outside CI with other settings took 21 to 25 minutes of
+CPU and moved the DAC bits to 2.70 to 2.72 ns after clk, past the 2.67 ns
+that the converter decks carry, so the flow is unchanged. A 2-core machine would not finish this run in 120
+minutes.
+
 
 ## Reference inputs
 
