@@ -4,7 +4,8 @@
 import pathlib
 import re
 import sys
-import tomllib
+
+from results_table import load_rows
 
 ROW = re.compile(r"^row (\S+), (met|missed|not measured|measured)\b(.*)$")
 
@@ -24,14 +25,8 @@ def pending_rows(path):
 
 
 def stretch_rows(config):
-    """Names of the stretch rows of a configuration and the files it includes."""
-    text = pathlib.Path(config).read_text()
-    table = tomllib.loads(text)
-    names = {row["name"] for row in table.get("spec", []) if row.get("stretch")}
-    included = table.get("include")
-    for path in [included] if isinstance(included, str) else included or []:
-        names |= stretch_rows(path)
-    return names
+    """Names of the stretch rows of a configuration and the file it includes."""
+    return {name for name, spec in load_rows(config).items() if spec.get("stretch")}
 
 
 def summarise(logs, pending, stretch=frozenset()):
