@@ -98,10 +98,10 @@ Key figures
      - -40 to 85
      - C
      -
-   * - Reference source resistance tolerated
-     - 2
-     - kohm
-     - ``dac`` bench at tt and ss_hot, extracted CDAC (README, Reference inputs)
+   * - Reference source resistance
+     - 100
+     - ohm
+     - every converter testbench; whole conversions through 2 kohm fail
 
 Pins
 ----

@@ -401,3 +401,10 @@ each.
        staircase (design notes, "Model and transistors one code apart").
      - ``staircase`` row model_effective_input at every corner, at most
        0.5 LSB, and full_scale_switching for the R34 conversions.
+   * - R36
+     - The documents claimed 2 kohm of reference source resistance from one
+       settled DAC step.
+     - low
+     - Claim withdrawn; 100 ohm is specified.
+     - Whole conversions through 2 kohm gave wrong codes (README, Reference
+       inputs).

@@ -252,9 +252,13 @@ a nanosecond or two after the first MSB step, well before the latch fires.
 A capacitor on the pin would only stretch that recovery to the source
 resistance times its value.
 
-The macro tolerates a reference source resistance of 2 kohm. The `dac`
-testbench (extracted CDAC, the preamplifier and a StrongARM on the top
-plates) holds dac_settling, 0.25 LSB within 31 ns, up to 2 kohm:
+The converter is specified with vref through 100 ohm. Through 2 kohm the
+dac testbench's single 16-unit step still settles within 0.25 LSB, but
+whole conversions fail, because vref sags over the later trials and the
+codes shift. The `dac` testbench (extracted CDAC, the preamplifier and a
+StrongARM on the top plates) steps the 16-unit capacitor once from rest and
+reads dac_settling, the error at the first latch instant against the
+settled value:
 
 | Source resistance | tt | ss_hot |
 |---|---|---|
@@ -268,8 +272,13 @@ signoff sim signoff/hogbit.toml dac --corner tt --at reference_ohms=2000,3000
 signoff sim signoff/hogbit.toml dac --corner ss_hot --at reference_ohms=2000,3000
 ```
 
-The converter testbenches take the same `reference_ohms` parameter, but
-none has been run above 100 ohm yet.
+The converter testbenches take the same `reference_ohms` parameter. Whole
+conversions through 2 kohm fail at tt and ss_hot: the staircase levels and
+full-scale inputs read other codes than through 100 ohm. In a conversion
+the plates switch at every trial, one conversion after another, so the
+reference's average current keeps vref low across the source resistance,
+and it is still low at the latch instants of the first LSB-segment trials.
+The single step of the dac testbench, from rest, does not show this.
 
 ## CDAC layout
 
