@@ -61,10 +61,14 @@ def main():
         bench.fail(f"the step started {(step_start - release) * 1e12:+.0f} ps from the release "
                    "of frame 0, so it does not test the sampling instant")
 
+    # Frame 0 is the first after rst_n, so valid leaves it out, but data carries
+    # its code. The run starts from the operating point at full supply, where
+    # the boost capacitors are already charged, so frame 0 samples as any other.
     _, words = measure.decode_words(time, waves["valid"], [waves[name] for name in bench.DATA])
-    if len(words) != 2:
-        bench.fail(f"valid pulsed {len(words)} times in 2 conversions")
-    code_stepped, code_held = [word / 4.0 for word in words]
+    if len(words) != 1:
+        bench.fail(f"valid pulsed {len(words)} times in 2 conversions, the first unmarked")
+    code_stepped = bench.data_code(time, waves, bench.clock_rise(1, 0) + bench.DATA_READ)
+    code_held = words[0] / 4.0
 
     window = (release, bench.clock_rise(0, 4))
     bottom, bottom_node = measure.lowest_in_window(
@@ -72,11 +76,11 @@ def main():
     top, top_node = measure.lowest_in_window(
         time, {name: waves[name] for name in TOP_PLATES}, *window)
 
-    print(f"# code0 {code_held:.2f}  code1 {code_stepped:.2f}")
+    print(f"# frame 0 (stepped) {code_stepped:.2f}  frame 1 (held) {code_held:.2f}")
 
     # Equal codes can still hide a shift of the held charge, so we also compare
     # the top plates just before the last decision of each frame
-    if words[0] == words[1]:
+    if code_stepped == code_held:
         before_last = [bench.clock_rise(frame, 15) + 0.4 * bench.CLOCK_PERIOD for frame in (0, 1)]
         residues = [measure.sample_at(time, waves["xcore.top_p"] - waves["xcore.top_n"], when)
                     for when in before_last]

@@ -53,15 +53,13 @@ def main():
     code_up, code_down, measured, expected = bench.calibration_pair(env, time, waves, CAL_BIT, last)
 
     # Codes of the conversion frames
-    # valid stays low after the last one because cal_busy rose during it, but
-    # data still carries its code through both calibration frames
+    # valid stays low after frame 0, the first after rst_n, and after the last,
+    # because cal_busy rose during it, but data carries both codes
     _, words = measure.decode_words(time, waves["valid"], [waves[name] for name in bench.DATA])
-    if len(words) != last:
-        bench.fail(f"valid pulsed {len(words)} times after {last} conversions")
-    word = 0
-    for level in bench.logic_levels(time, waves, bench.DATA, read_up, 1.0):
-        word = 2 * word + level
-    codes = [word / 4.0 for word in words] + [word / 4.0]
+    if len(words) != last - 1:
+        bench.fail(f"valid pulsed {len(words)} times after {last} conversions, the first unmarked")
+    first = bench.data_code(time, waves, bench.clock_rise(1, 0) + bench.DATA_READ)
+    codes = [first] + [word / 4.0 for word in words] + [bench.data_code(time, waves, read_up)]
 
     # Extremes from each sampling instant to the end of its frame
     conversions = [(bench.clock_rise(frame, 3), bench.clock_rise(frame + 1, 0)) for frame in range(last + 1)]

@@ -420,14 +420,16 @@ module logic_tb;
       #5 rst_n = 1'b0;
       #10 rst_n = 1'b1;
       check(!cal_busy, $sformatf("cal_busy still high after reset in cycle %0d", c));
+
+      // The first frame after rst_n is unmarked, so valid comes at the end of the second
       rises = 0;
-      while (!valid && rises < 17) begin
+      while (!valid && rises < 33) begin
         @(posedge clk);
         #1 rises++;
       end
       @(negedge clk);
       code = real'(data) / 4.0;
-      check(rises <= 16, $sformatf("no valid within a frame after reset in cycle %0d", c));
+      check(rises == 32, $sformatf("first valid %0d rises after reset in cycle %0d", rises, c));
       check(code == 700.0, $sformatf("first code after reset in cycle %0d reads %0.2f", c, code));
     end
   endtask

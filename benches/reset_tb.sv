@@ -43,8 +43,8 @@ module reset_tb;
     #1 sample();
     #10 rst_n = 1'b1;
 
-    // Two conversion frames, then into calibration for three frames
-    repeat (32) @(negedge clk) sample();
+    // Three conversion frames, the first unmarked, then into calibration for three frames
+    repeat (48) @(negedge clk) sample();
     cal_start = 1'b1;
     @(negedge clk) cal_start = 1'b0;
     repeat (64) @(negedge clk) sample();

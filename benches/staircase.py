@@ -1,9 +1,12 @@
-"""Eight-level DC staircase on the whole converter, then full-scale input changes and a reset.
+"""Eight-level DC staircase on the whole converter, from power-up, then full-scale input changes and a reset.
 
-After the staircase the input alternates between near zero and near full
-scale in every frame, rst_n aborts one conversion at rise 8, and one more
-conversion follows from the reset state. Every completed conversion is
-compared with the model through its effective input.
+The supplies ramp up from 0 V, and the top level is converted twice before
+the staircase: in the first frame after rst_n, which valid leaves out, and
+in the first frame that valid marks. After the staircase the input
+alternates between near zero and near full scale in every frame, rst_n
+aborts one conversion at rise 8, and one more conversion follows from the
+reset state. Every conversion after the first frame is compared with the
+model through its effective input.
 """
 
 import argparse
@@ -15,6 +18,7 @@ sys.path.insert(0, os.getcwd())
 from hogbit import bench, measure, model_params, model_run  # noqa: E402
 
 LEVELS = measure.staircase_levels(8, 0.9)
+POWER_UP = [LEVELS[-1], LEVELS[-1]]
 SWITCHING = [1.3, 1022.6]
 ABORTED = 2.4
 AFTER_RESET = [1021.7]
@@ -33,6 +37,7 @@ RESIDUE_READ = 30e-9
 
 TOP_PLATES = ["xcore.top_p", "xcore.top_n"]
 BRIDGES = ["xcore.lsb_p", "xcore.lsb_n"]
+SWITCH_GATE = "xcore.xsp.gate"
 ABOVE_VDD = 0.1
 
 
@@ -43,7 +48,7 @@ def cycle_time(cycle):
 
 def frame_starts():
     """First cycle of each conversion frame, the aborted one included, and the abort cycle."""
-    converted = len(LEVELS) + len(SWITCHING)
+    converted = len(POWER_UP) + len(LEVELS) + len(SWITCHING)
     starts = [16 * frame for frame in range(converted + 1)]
     abort = starts[-1] + RESET_RISE
     starts += [abort + 16 * frame for frame in range(len(AFTER_RESET))]
@@ -70,7 +75,7 @@ def main():
         bench.fail(f"{sequencer} is missing; run make cosim")
 
     # Input schedule
-    levels = LEVELS + SWITCHING + [ABORTED] + AFTER_RESET
+    levels = POWER_UP + LEVELS + SWITCHING + [ABORTED] + AFTER_RESET
     starts, abort = frame_starts()
     samples = [cycle_time(start + 3) for start in starts]
     changes = [sample + CHANGE_AFTER_SAMPLE for sample in samples[:-1]]
@@ -80,41 +85,48 @@ def main():
     reset = (cycle_time(abort) + RESET_ASSERT, cycle_time(abort) + RESET_RELEASE)
     stop = cycle_time(starts[-1] + 16) + 0.1 * bench.FRAME
 
-    saved = ["valid", "comp"] + bench.DATA + TOP_PLATES + BRIDGES
+    saved = ["valid", "comp"] + bench.DATA + TOP_PLATES + BRIDGES + [SWITCH_GATE]
     deck = bench.converter_deck(env, sequencer, stop, inputs, saved=saved,
-                                comp_delay=options.comp_delay, resets=[reset])
+                                comp_delay=options.comp_delay, resets=[reset], power_up=True)
     bench.run_deck(env, deck, "staircase")
     time, waves = bench.read_waves(env, "waves.txt", saved)
 
-    # Codes of the completed conversions, each valid at the rise 0 after its frame
-    aborted = len(LEVELS) + len(SWITCHING)
-    completed = starts[:aborted] + starts[aborted + 1:]
+    # Codes of the marked conversions, each valid at the rise 0 after its frame.
+    # The first frame after each rst_n is left out, and so is the aborted one.
+    aborted = len(POWER_UP) + len(LEVELS) + len(SWITCHING)
+    marked = starts[1:aborted]
     edges, words = measure.decode_words(time, waves["valid"], [waves[name] for name in bench.DATA])
-    if len(words) != len(completed):
-        bench.fail(f"valid pulsed {len(words)} times in {len(completed)} completed conversions")
-    for edge, start in zip(edges, completed):
+    if len(words) != len(marked):
+        bench.fail(f"valid pulsed {len(words)} times where {len(marked)} conversions are marked")
+    for edge, start in zip(edges, marked):
         if not 0 < edge - cycle_time(start + 16) < 10e-9:
             bench.fail(f"valid rose at {edge:.4g} s, not at the end of the frame from cycle {start}")
-    codes = [word / 4.0 for word in words]
-    staircase_codes = codes[:len(LEVELS)]
+
+    # The frame after each rst_n leaves its code on data, unmarked
+    unmarked = [bench.data_code(time, waves, cycle_time(starts[index] + 16) + bench.DATA_READ)
+                for index in (0, aborted + 1)]
+    codes = [word / 4.0 for word in words] + unmarked[1:]
+    first_valid, repeated = codes[0], codes[len(LEVELS)]
+    staircase_codes = codes[1:len(LEVELS) + 1]
     errors = measure.endpoint_fit_errors(LEVELS, staircase_codes)
 
     power = measure.average_power(time, {
         "vdd": (env.vdd, waves["i(vdd)"]),
         "vref": (env.vref, waves["i(vref)"]),
         "vcm_top": (env.vcm_top, waves["i(vcm)"]),
-    }, bench.FRAME, len(LEVELS) * bench.FRAME)
+    }, (len(POWER_UP) + 1) * bench.FRAME, (len(POWER_UP) + len(LEVELS)) * bench.FRAME)
 
     # Residue at the last latch, and that latch's decision as comp holds it
     difference = waves["xcore.top_p"] - waves["xcore.top_n"]
+    completed = marked + starts[aborted + 1:]
     residues = [measure.sample_at(time, difference, cycle_time(start + 15) + RESIDUE_READ)
                 for start in completed]
     dropped = [bench.logic_levels(time, waves, ["comp"], cycle_time(start + 16) - 1e-9, env.vdd)[0]
                for start in completed]
 
-    # The model on the same completed conversions, with this corner's and seed's parameters
+    # The model on the same conversions, with this corner's and seed's parameters
     params, _, _, alpha = model_params.write_parameters(env)
-    converted = levels[:aborted] + levels[aborted + 1:]
+    converted = levels[1:aborted] + levels[aborted + 1:]
     differences = [env.vref * (2 * level / 1024 - 1) for level in converted]
     model_codes = model_run.convert(env.root, env.folder, params, differences, False, seed, "model")
     model_residues, model_dropped = model_run.read_residues(
@@ -123,12 +135,16 @@ def main():
     effective = measure.effective_inputs(codes, residues, dropped, alpha, env.vref)
     model_effective = measure.effective_inputs(model_codes, model_residues, model_dropped, alpha, env.vref)
     apart = model_effective - effective
+    staircase = slice(1, len(LEVELS) + 1)
+    switching = slice(len(LEVELS) + 1, None)
 
     # Nodes before and after each sampling instant: held from the sampling
-    # instant to the end of the frame, or to the reset in the aborted frame
+    # instant to the end of the frame, or to the reset in the aborted frame.
+    # Tracking starts as rst_n is released.
     ends = [cycle_time(start + 16) for start in starts]
     ends[aborted] = reset[0]
     tracking = [(cycle_time(start), sample) for start, sample in zip(starts, samples)]
+    tracking[0] = (bench.RESET_RELEASE, samples[0])
     tracking[aborted + 1] = (reset[1], samples[aborted + 1])
     holding = list(zip(samples, ends))
     top_tracking = extremes(time, waves, TOP_PLATES, tracking)
@@ -136,8 +152,14 @@ def main():
     bridge_tracking = extremes(time, waves, BRIDGES, tracking)
     bridge_holding = extremes(time, waves, BRIDGES, holding)
 
+    gates = [measure.sample_at(time, waves[SWITCH_GATE], samples[frame])
+             for frame in (0, 1, len(LEVELS) + 1)]
+    print(f"# power-up: first frame after rst_n {unmarked[0]:7.2f} (unmarked), "
+          f"first valid {first_valid:7.2f}, same level later {repeated:7.2f}")
+    print(f"# vinp switch gate at the sampling instant {gates[0]:.3f} V (first frame), "
+          f"{gates[1]:.3f} V (first valid), {gates[2]:.3f} V (same level later)")
     for index, level in enumerate(converted):
-        note = f"  error {errors[index]:+.3f} LSB" if index < len(LEVELS) else ""
+        note = f"  error {errors[index - 1]:+.3f} LSB" if staircase.start <= index < staircase.stop else ""
         print(f"# level {level:7.2f}  code {codes[index]:7.2f}  effective {effective[index]:8.3f}"
               f"  model {model_codes[index]:7.2f} effective {model_effective[index]:8.3f}"
               f"  apart {apart[index]:+.3f}{note}")
@@ -148,9 +170,10 @@ def main():
     print(f"# alpha {alpha:.5f}")
     print(f"error_lsb = {measure.worst_magnitude(errors):.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
-    print(f"agree_lsb = {measure.worst_magnitude(model_codes[:len(LEVELS)] - staircase_codes):.4f}")
-    print(f"effective_apart_lsb = {measure.worst_magnitude(apart[:len(LEVELS)]):.4f}")
-    print(f"switching_apart_lsb = {measure.worst_magnitude(apart[len(LEVELS):]):.4f}")
+    print(f"agree_lsb = {measure.worst_magnitude(model_codes[staircase] - staircase_codes):.4f}")
+    print(f"effective_apart_lsb = {measure.worst_magnitude(apart[staircase]):.4f}")
+    print(f"switching_apart_lsb = {measure.worst_magnitude(apart[switching]):.4f}")
+    print(f"first_valid_apart_lsb = {abs(first_valid - repeated):.4f}")
     print(f"held_top_min_v = {top_holding[0]:.4f}")
     print(f"held_top_high_margin_v = {env.vdd + ABOVE_VDD - top_holding[1]:.4f}")
     print(f"held_bridge_min_v = {bridge_holding[0]:.4f}")

@@ -107,24 +107,43 @@ CORE_PORTS = (["vinp", "vinn", "vref", "vcm_top", "clk", "clk_seq", "reset_top",
                "drive_en", "comp_en", "lift"] + DAC_P + DAC_N + ["comp", "vdd", "0"])
 
 
-def supply_lines(env):
-    """vdd, and vref and vcm_top through the reference source resistance."""
+# Power-up: vdd, vref and vcm_top rise from 0 V once rst_n is low, and are
+# full 3 ns before rst_n is released
+SUPPLY_RAMP = (7e-9, 20e-9)
+
+
+def supply_lines(env, ramp=None):
+    """vdd, and vref and vcm_top through the reference source resistance.
+
+    ramp is a (start, duration) pair: each source then holds 0 V until start
+    and rises linearly to its value.
+    """
+    def level(value):
+        if ramp is None:
+            return f"{value}"
+        start, duration = ramp
+        if not (start > 0 and duration > 0):
+            raise MeasureError("a supply ramp needs a positive start and duration")
+        return pwl([(0, 0), (start, 0), (start + duration, value)])
+
     return [
-        f"vdd vdd 0 {env.vdd}",
-        f"vref vref_source 0 {env.vref}",
+        f"vdd vdd 0 {level(env.vdd)}",
+        f"vref vref_source 0 {level(env.vref)}",
         f"rref vref_source vref {env.reference_ohms:g}",
-        f"vcm vcm_source 0 {env.vcm_top}",
+        f"vcm vcm_source 0 {level(env.vcm_top)}",
         f"rcm vcm_source vcm_top {env.reference_ohms:g}",
     ]
 
 
 def converter_deck(env, sequencer, stop, inputs, cal_start=None, saved=(), output="waves.txt",
-                   comp_delay=0.0, resets=()):
+                   comp_delay=0.0, resets=(), power_up=False):
     """Deck text: the core with every control from the sequencer through bridges.
 
     comp_delay holds comp back from the sequencer by that much more than the
     clock, as a slow clock tree or comparator route would. resets lists the
-    (assert, release) times of rst_n pulses after the one at the start.
+    (assert, release) times of rst_n pulses after the one at the start. With
+    power_up the supplies ramp up from 0 V over SUPPLY_RAMP, so the run starts
+    with every capacitor empty, and no node is given an initial condition.
     """
     positive, negative = inputs
     vdd = env.vdd
@@ -142,7 +161,7 @@ def converter_deck(env, sequencer, stop, inputs, cal_start=None, saved=(), outpu
         f".include {env.root}/spice/hogbit_core.spice",
         "",
         "* Supply, and references through their source resistance",
-        *supply_lines(env),
+        *supply_lines(env, SUPPLY_RAMP if power_up else None),
         "",
         "* Clock and input through 100 ohm with 2 ns edges",
         f"vclk clk_source 0 pulse(0 {vdd} {CLOCK_DELAY} {CLOCK_EDGE:.6g} {CLOCK_EDGE:.6g} "
@@ -170,10 +189,12 @@ def converter_deck(env, sequencer, stop, inputs, cal_start=None, saved=(), outpu
         "aprobe [" + " ".join(f"{name}_d" for name in probes) + "] [" + " ".join(probes) + "] to_probe",
         ".model to_probe dac_bridge(out_low=0 out_high=1 t_rise=100p t_fall=100p)",
         "",
-        "* The operating point leaves the NAND latch balanced near the bridge threshold",
-        "* at the slow corners, so comp starts low",
-        ".ic v(comp)=0",
-        "",
+        *([] if power_up else [
+            "* The operating point leaves the NAND latch balanced near the bridge threshold",
+            "* at the slow corners, so comp starts low",
+            ".ic v(comp)=0",
+            "",
+        ]),
         "* Trapezoidal steps of up to 2 ns let the latch's decision point wander by",
         "* about a millivolt; Gear integration holds it within a few microvolts.",
         "* A 0.1 LSB decision needs reltol 1e-4, and with it device bypass moves",
@@ -202,6 +223,19 @@ def reset_source(vdd, resets=()):
             raise MeasureError("rst_n pulses must follow one another")
         points += [(low, vdd), (low + 2e-9, 0), (high, 0), (high + 2e-9, vdd)]
     return pwl(points)
+
+
+# data is read 10 ns after the rise that ends a frame, once the sequencer's
+# outputs have passed their bridges
+DATA_READ = 10e-9
+
+
+def data_code(time, waves, when):
+    """Code on data at one instant, in LSB, whether or not valid marks it."""
+    word = 0
+    for level in logic_levels(time, waves, DATA, when, 1.0):
+        word = 2 * word + level
+    return word / 4.0
 
 
 def run_deck(env, text, name):

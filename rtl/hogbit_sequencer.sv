@@ -2,10 +2,12 @@
 //
 // Every 16-cycle frame is a conversion or a calibration frame. A conversion
 // tracks in cycles 0 to 2, resolves 12 decisions in cycles 4 to 15 and puts
-// out its code, decision 12 included, at the next frame's rise 0. Calibration
-// measures the six MSB-segment weights from 1r upward, each from averaged
-// up/down pairs against the already measured lower array, then rescales all
-// weights and the offset so that the six MSB weights span 1024 codes.
+// out its code, decision 12 included, at the next frame's rise 0. valid stays
+// low for the first frame after rst_n, whose sampling switches may start with
+// empty boost capacitors. Calibration measures the six MSB-segment weights
+// from 1r upward, each from averaged up/down pairs against the already
+// measured lower array, then rescales all weights and the offset so that the
+// six MSB weights span 1024 codes.
 
 module hogbit_sequencer #(
   parameter int CAL_FIRST = 0,        // first weight measured: 0 is 1r, 5 is 16
@@ -49,6 +51,7 @@ module hogbit_sequencer #(
   logic        normalising;
   logic        normalise_done;
 
+  logic        primed;
   logic [11:0] code;
   logic [15:0] found;
   logic signed [17:0] accumulator;
@@ -214,6 +217,17 @@ module hogbit_sequencer #(
   logic [15:0] decision_weight;
   assign decision_weight = bit_weight(trial_bit, frame != CONVERSION);
 
+  // The boost capacitors charge only while sample is low, which rst_n never
+  // allows, so the first frame after it tracks with whatever charge they kept
+  // (none after power-up). Its code goes to data, unmarked; the capacitors
+  // charge over its 13 hold cycles, as in every frame.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      primed <= 1'b0;
+    else if (frame_end)
+      primed <= 1'b1;
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code        <= {6'd0, LSB_RESET};
@@ -229,7 +243,7 @@ module hogbit_sequencer #(
       if (frame_end) begin
         if (frame == CONVERSION) begin
           data  <= clamp_code(accumulator + (keep ? 18'(decision_weight) : 18'sd0));
-          valid <= !cal_busy;
+          valid <= primed && !cal_busy;
         end
         if (next_frame == CONVERSION) begin
           code  <= {6'd0, LSB_RESET};

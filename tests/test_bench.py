@@ -143,3 +143,82 @@ def test_cal_start_pulse_moves_with_its_frame():
         assert later == pytest.approx(time + 3 * bench.FRAME)
         assert same == level
     assert max(level for _, level in fourth) == pytest.approx(1.8)
+
+
+class SupplyEnvironment:
+    vdd = 1.8
+    vref = 1.5
+    vcm_top = 0.5
+    reference_ohms = 100.0
+
+
+def source_points(line):
+    """Times and values of a pwl source line, in turn."""
+    return [float(field) for field in line.split("pwl(")[1].rstrip(")").split()]
+
+
+def test_supply_lines_ramp_each_source_from_zero():
+    lines = bench.supply_lines(SupplyEnvironment(), (7e-9, 20e-9))
+    for name, value in (("vdd", 1.8), ("vref", 1.5), ("vcm", 0.5)):
+        line = next(text for text in lines if text.startswith(name + " "))
+        assert source_points(line) == pytest.approx([0, 0, 7e-9, 0, 27e-9, value], abs=1e-15)
+
+
+def test_supply_lines_hold_their_level_without_a_ramp():
+    lines = bench.supply_lines(SupplyEnvironment())
+    assert "vdd vdd 0 1.8" in lines
+    assert "vref vref_source 0 1.5" in lines
+    assert "rcm vcm_source vcm_top 100" in lines
+
+
+def test_supply_lines_refuse_an_empty_ramp():
+    for ramp in ((7e-9, 0.0), (0.0, 20e-9), (7e-9, -1e-9)):
+        with pytest.raises(MeasureError):
+            bench.supply_lines(SupplyEnvironment(), ramp)
+
+
+def data_waves(word, when=1e-6):
+    """data bits holding one word around an instant, swinging 0 to 1 V."""
+    time = np.array([0.0, when - 1e-9, when + 1e-9, 2 * when])
+    waves = {}
+    for index, name in enumerate(bench.DATA):
+        level = float((word >> (11 - index)) & 1)
+        waves[name] = np.array([0.0, level, level, 0.0])
+    return time, waves
+
+
+def test_data_code_known_word_in_both_bit_orders():
+    # data11 is the most significant bit, and the two lowest bits are quarters
+    time, waves = data_waves(0b100000000001)
+    assert bench.data_code(time, waves, 1e-6) == pytest.approx(512.25)
+    time, waves = data_waves(0b000000000110)
+    assert bench.data_code(time, waves, 1e-6) == pytest.approx(1.5)
+
+
+def test_data_code_refuses_a_bit_between_levels_or_missing():
+    time, waves = data_waves(0b100000000001)
+    waves["data3"][1:3] = 0.5
+    with pytest.raises(MeasureError):
+        bench.data_code(time, waves, 1e-6)
+    time, waves = data_waves(0b100000000001)
+    del waves["data0"]
+    with pytest.raises(KeyError):
+        bench.data_code(time, waves, 1e-6)
+
+
+class DeckEnvironment(SupplyEnvironment):
+    header = "header.spice"
+    netlist = "cells.spice"
+    root = "/project"
+
+
+def test_converter_deck_from_power_up_has_no_initial_condition():
+    inputs = bench.input_schedule([512], [], 0.75, 1.5)
+    ramped = bench.converter_deck(DeckEnvironment(), "seq.so", 1e-6, inputs, power_up=True)
+    steady = bench.converter_deck(DeckEnvironment(), "seq.so", 1e-6, inputs)
+    assert ".ic v(comp)=0" in steady and ".ic" not in ramped
+    assert "vdd vdd 0 1.8" in steady
+    assert "vdd vdd 0 pwl(0 0 7e-09 0 2.7e-08 1.8)" in ramped
+    # rst_n is released after the supplies are full
+    ramp_end = sum(bench.SUPPLY_RAMP)
+    assert ramp_end < bench.RESET_RELEASE
