@@ -86,6 +86,10 @@ Key figures
      - 0.60
      - mW
      - sum of the two rows above
+   * - First valid code after rst_n is released
+     - 32
+     - clock cycles
+     - the first frame after rst_n is not marked valid (Operation)
    * - Calibration time
      - about 209
      - us
@@ -130,7 +134,7 @@ Pins
      - 16 MHz, 16 cycles a conversion
    * - rst_n
      - input
-     - asynchronous reset, active low
+     - asynchronous reset, active low; assert it at power-up
    * - cal_start
      - input
      - starts the foreground calibration
@@ -139,7 +143,8 @@ Pins
      - code with ten integer and two fractional bits, clamped to 0 to 1023.75
    * - valid
      - output
-     - high for one cycle when a conversion ends
+     - high for one cycle when a conversion ends, except the first after
+       rst_n
    * - cal_busy
      - output
      - high while calibrating
@@ -163,6 +168,25 @@ The code is the sum of the weights of the kept decisions, plus half the
 measured offset, less the 23-unit start code of the LSB segment. With the
 reset weights (after rst_n) the design values are used and the offset is
 zero.
+
+rst_n must be asserted at power-up. While it is low, the top plates are held
+at vcm_top, the sampling switches track the input, the weights return to
+their design values, and a calibration in progress is abandoned. The first
+frame starts at the first clock rise after rst_n is released. The boost
+capacitors of the sampling switches charge only while the switches are open,
+so after power-up that first frame samples with empty capacitors. Its code
+goes to data at the end of the frame, but valid stays low, and the
+capacitors charge while that frame converts. The first valid code comes at
+the 32nd clock rise after the release, 2 us at 16 MHz, and the same holds
+after a reset with the supply up. In the staircase testbench (transistors,
+extracted CDAC, in the four corner runs of
+``signoff sim signoff/hogbit.toml staircase`` on the code of commit 0faed45),
+the supplies ramp up from 0 V in 20 ns and rst_n is released 3 ns later,
+with the input at 972.8 codes. The unmarked first frame read 757 (tt), 664
+(ss_cold), 729 (ss_hot) and 888 (ff_hot), and the first valid code read 973
+at every corner, as did a later conversion of the same input. With rst_n
+held 5 us or 20 us after the ramp at ss_cold, the first two valid codes also
+read 973 (a run of the same deck outside CI).
 
 Calibration is started by a pulse on cal_start and takes about 209 us, during
 which valid stays low and cal_busy is high. For each MSB capacitor, from

@@ -59,6 +59,30 @@ Staircase too slow
    print step leaves the step to the truncation-error control and runs in
    about 6 minutes.
 
+First valid code after power-up sampled with empty boost capacitors
+   While ``rst_n`` is low the sequencer holds ``reset_top`` and ``convert``
+   high and ``drive_en`` low, so ``sample`` stays high from power-up until
+   rise 3 of the first frame. The boost capacitors charge only while
+   ``sample`` is low, so at the first sampling instant after power-up the
+   switch gate sat near vdd instead of vin + vdd, the MSB plates took only
+   part of the input, and ``valid`` marked that code. No converter deck had
+   ramped the supply: each started from the operating point at full supply,
+   where the capacitors are already charged. The staircase run now ramps vdd,
+   vref and vcm_top up from 0 V over 20 ns, releases ``rst_n`` 3 ns later and
+   converts 972.8 codes in its first two frames. With the sequencer as it
+   was, the first valid code read 757 at tt and 664 at ss_cold, against 973
+   from a later conversion of the same input (``signoff sim
+   signoff/hogbit.toml staircase``, extracted CDAC). The sequencer now keeps
+   ``valid`` low for the first frame after every release of ``rst_n``; that
+   frame's 13 hold cycles charge the capacitors, as in every frame. The first
+   valid code then read 973 at all four corners (row power_up_first_code),
+   and the switch gate at its sampling instant was 2.89 to 3.15 V, against
+   1.08 to 1.77 V in the unmarked first frame. Holding the switches open
+   during reset instead would have needed a minimum reset length and a
+   shortened first tracking phase. Outside CI, the same deck at ss_cold with
+   ``rst_n`` held 5 us and 20 us after the ramp gave 973 for the first two
+   valid codes.
+
 Bootstrapped switch
 -------------------
 
@@ -847,12 +871,28 @@ Results
    The power takes its activity from the logic bench's own run
    (``build/model/logic_tb +vcd=FILE``: reset, one calibration, then 256
    conversions of a full-scale sine near Nyquist, with the sequencer inside
-   the real-number model). The VCD is of the RTL, so it names only the
-   ports of the routed netlist and sets the activity of 46 of its 11,802
-   ports and pins, and OpenSTA propagates the rest from them and the clock.
-   The same 0.48 mW came from an earlier Icarus stimulus of our own, which
-   the logic bench's run replaced. Of the 0.48 mW, the flops take 51%
-   (nearly all internal power, which their clock pins draw) and the clock
-   tree 34%, so the estimate depends little on the data activity that the
-   VCD does not reach. The timing is the flow's own, on its RC extraction,
-   not signoff's.
+   the real-number model). The timing is the flow's own, on its RC
+   extraction, not signoff's. The power figure above was the first build's
+   and was wrong, as the next note explains.
+
+Logic power estimate set by OpenSTA's propagated register activity
+   The VCD is of the RTL, so ``read_vcd`` matched only the 46 ports of the
+   flat routed netlist, and OpenSTA propagated the activity of every
+   register from them. The one flop that the power-up fix added (``primed``)
+   moved that estimate from 0.48 to 0.594 mW. Synthesis mapped the adders
+   and multiplexers a little differently, and their propagated activity
+   more than doubled, while the flops and the clock tree stayed at 0.41 mW.
+   The power run now gives every register output its activity and duty
+   from the same VCD (``flow/run.py`` matches each named net of the routed
+   netlist to its RTL bit and sets it with ``set_power_activity``). Both
+   netlists then give 0.717 and 0.718 mW (``signoff sim signoff/hogbit.toml
+   flow``, tt Liberty), so the figure no longer follows the mapping. The
+   logic alone is over the specification's 0.7 mW, and with the 0.124 mW of
+   the analog core the total is 0.84 mW. The flops take 0.256 mW, nearly
+   all of it drawn by their clock pins, the clock tree 0.160 mW and the
+   combinational logic 0.301 mW, much of it in the decision-weight
+   multiplexer, whose select lines change every cycle. Counting only the
+   256 conversions after the calibration, a run outside CI gave 0.661 mW.
+   About 260 of the 360 flops change only during calibration, so gating
+   their clock is the way down. It is not built, and both power rows stand
+   in ``signoff/pending``.

@@ -408,3 +408,10 @@ each.
      - Claim withdrawn; 100 ohm is specified.
      - Whole conversions through 2 kohm gave wrong codes (README, Reference
        inputs).
+   * - R37
+     - After power-up the first valid code sampled with empty boost
+       capacitors, 309 LSB low at ss_cold.
+     - high
+     - valid stays low for the first frame after rst_n.
+     - ``staircase`` from ramped supplies, row power_up_first_code at every
+       corner; logic bench reset cases.

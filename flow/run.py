@@ -8,7 +8,7 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from hogbit import flow  # noqa: E402
-from hogbit.bench import fail  # noqa: E402
+from hogbit.bench import CLOCK_PERIOD, fail  # noqa: E402
 from hogbit.measure import MeasureError  # noqa: E402
 
 ROOT = os.getcwd()
@@ -100,12 +100,25 @@ def logic_activity(folder):
     return vcd, "logic_tb/model/sequencer"
 
 
+def register_activity(flow_run, vcd, scope):
+    """annotate calls for flow/sta.tcl: every register of the routed netlist at its activity in the VCD."""
+    bits, duration = flow.vcd_bit_activity(open(vcd).read(), scope)
+    drivers = flow.netlist_drivers(open(flow_run.result("6_final.v")).read())
+    rows = flow.register_activity(drivers, bits, duration, CLOCK_PERIOD)
+    script = os.path.join(os.path.dirname(vcd), "register_activity.tcl")
+    with open(script, "w") as handle:
+        handle.write(flow.activity_script(rows))
+    return script
+
+
 def typical_power(flow_run, vcd, scope):
     """Total power at the typical Liberty corner with activity from a VCD of the sequencer."""
     liberty = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/lib", TYPICAL_LIB)
     if not os.path.isfile(liberty):
         raise MeasureError(f"{liberty} is missing")
-    report = sta(flow_run, "power", [liberty], "sta_power", {"HOGBIT_VCD": vcd, "HOGBIT_VCD_SCOPE": scope})
+    report = sta(flow_run, "power", [liberty], "sta_power", {
+        "HOGBIT_VCD": vcd, "HOGBIT_VCD_SCOPE": scope,
+        "HOGBIT_REGISTER_ACTIVITY": register_activity(flow_run, vcd, scope)})
     return flow.total_power_mw(report), flow.annotated_pins(report)
 
 
@@ -144,7 +157,8 @@ def main():
     print(f"# slow setup {slow_setup:.3f} hold {slow_hold:.3f} ns, fast setup {fast_setup:.3f} hold {fast_hold:.3f} ns")
     print(f"# routing {drc} and antenna {antenna} violations")
     print(f"# longest clock to output: {port}")
-    print(f"# the VCD set {annotated} of {pins} ports and pins; OpenSTA propagated the rest")
+    print(f"# the VCD set {annotated} of {pins} ports and pins, the registers' outputs among them; "
+          "OpenSTA propagated the rest")
     print(f"slack_slow_ns = {slow:.4f}")
     print(f"slack_fast_ns = {fast:.4f}")
     print(f"violations = {drc + antenna}")

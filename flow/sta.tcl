@@ -37,11 +37,23 @@ if {[need HOGBIT_STA_MODE] eq "timing"} {
 } else {
   read_vcd -scope [need HOGBIT_VCD_SCOPE] [need HOGBIT_VCD]
 
+  # Registers: read_vcd matches ports only in the flat netlist, so each
+  # register's activity from the same VCD comes in as a user setting
+  proc annotate {pin activity duty} {
+    set found [get_pins -quiet $pin]
+    if {[llength $found] != 1} {
+      puts "sta: [llength $found] pins match $pin"
+      exit 1
+    }
+    set_power_activity -pins $found -activity $activity -duty $duty
+  }
+  source [need HOGBIT_REGISTER_ACTIVITY]
+
   # Ports and cell pins whose activity the VCD set
   set objects [concat [get_ports *] [get_pins -hierarchical *]]
   set from_vcd 0
   foreach object $objects {
-    if {[lindex [get_property $object activity] 2] eq "vcd"} {
+    if {[lindex [get_property $object activity] 2] in {vcd user}} {
       incr from_vcd
     }
   }

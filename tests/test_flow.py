@@ -1,6 +1,9 @@
 """Readers of the OpenROAD flow's logs and of flow/sta.tcl's reports."""
 
 import os
+import re
+import shutil
+import subprocess
 
 import pytest
 
@@ -104,3 +107,93 @@ def test_design_size():
 def test_bad_metrics_fail(text):
     with pytest.raises(MeasureError):
         flow.design_size(text)
+
+
+# Register activity from the logic bench's VCD
+
+SCOPE = "top/sequencer"
+
+
+def activity(name="activity.vcd"):
+    return flow.vcd_bit_activity(case(name), SCOPE)
+
+
+def test_vcd_activity_known_answer():
+    bits, duration = activity()
+    assert duration == pytest.approx(40e-9)
+    assert bits[("clk", 0)] == pytest.approx((3, 20e-9))
+    assert bits[("cycle", 0)] == pytest.approx((3, 20e-9))
+    assert bits[("cycle", 1)] == pytest.approx((1, 20e-9))
+    assert bits[("cycle", 3)] == pytest.approx((0, 0.0))
+    assert bits[("weight[0]", 15)] == pytest.approx((1, 20e-9))
+    assert bits[("weight[1]", 0)] == pytest.approx((0, 40e-9))
+
+
+def test_vcd_activity_keeps_to_its_scope():
+    bits, _ = activity()
+    names = {name for name, _ in bits}
+    assert names == {"clk", "cycle", "weight[0]", "weight[1]"}
+    with pytest.raises(MeasureError):
+        flow.vcd_bit_activity(case("activity.vcd"), "top/nowhere")
+
+
+def test_vcd_activity_refuses_garbled_dumps():
+    for name in ("activity_backwards.vcd", "activity_garbled.vcd", "activity_no_definitions.vcd"):
+        with pytest.raises(MeasureError):
+            activity(name)
+
+
+def test_netlist_drivers_known_answer():
+    drivers = flow.netlist_drivers(case("netlist_small.v"))
+    assert drivers == {"cycle[1]": "cycle[1]$_DFF_PN0_/Q", "weight[31]": "_12_/Q",
+                       "_05_": "_13_/Y", "weight[0]": "_14_/X"}
+
+
+def test_netlist_drivers_refuse_a_net_driven_twice():
+    two_drivers = case("netlist_small.v").replace(".X(\\weight[0] )", ".X(_05_)")
+    assert two_drivers != case("netlist_small.v")
+    with pytest.raises(MeasureError):
+        flow.netlist_drivers(two_drivers)
+    with pytest.raises(MeasureError):
+        flow.netlist_drivers("module empty (); endmodule")
+
+
+def test_register_activity_per_clock_period_and_array_words():
+    bits, duration = activity()
+    rows = flow.register_activity(flow.netlist_drivers(case("netlist_small.v")), bits, duration, 20e-9)
+    # weight[31] is bit 15 of word 0, which toggles once; word 1's bit 15 never does.
+    # weight[0] is bit 0 of word 1, high throughout.
+    assert [pin for pin, _, _ in rows] == ["_12_/Q", "_14_/X", "cycle[1]$_DFF_PN0_/Q"]
+    assert rows[0][1:] == pytest.approx((0.5, 0.5))
+    assert rows[1][1:] == pytest.approx((0.0, 1.0))
+    assert rows[2][1:] == pytest.approx((0.5, 0.5))
+
+
+def test_register_activity_refuses_no_duration():
+    bits, _ = activity()
+    with pytest.raises(MeasureError):
+        flow.register_activity({"cycle[1]": "a/Q"}, bits, 0.0, 20e-9)
+
+
+def test_activity_script_escapes_brackets():
+    script = flow.activity_script([("cycle[1]$_DFF_PN0_/Q", 0.5, 0.25)])
+    assert script == "annotate {cycle\\[1\\]$_DFF_PN0_/Q} 0.5 0.25\n"
+    with pytest.raises(MeasureError):
+        flow.activity_script([])
+    with pytest.raises(MeasureError):
+        flow.activity_script([("a/Q", 0.5, 1.5)])
+
+
+def test_yosys_puts_word_zero_of_an_array_at_the_top(tmp_path):
+    # The array rule of register_activity, against the flow's own front end
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is not installed")
+    source = os.path.join(CASES, "array_order.sv")
+    netlist = tmp_path / "array_order.v"
+    subprocess.run(["yosys", "-q", "-p", f"read_slang {source}; synth -top array_order; "
+                    f"write_verilog -noattr {netlist}"], check=True, timeout=120)
+    reset_high = {int(index) for index in
+                  re.findall(r"if \(!rst_n\) word\[(\d+)\] <= 1'h1;", netlist.read_text())}
+    widths = {"word[0]": 4, "word[1]": 4, "word[2]": 4}
+    found = {flow._vcd_bit(f"word[{index}]", widths) for index in reset_high}
+    assert found == {("word[0]", 0), ("word[1]", 1), ("word[2]", 2)}

@@ -134,14 +134,26 @@ one where the two effective inputs fall on either side of a code edge:
 at the top level (972.8) the transistors read 973 and the model 972
 (model_agreement at its 1 LSB limit).
 
+### Power-up
+
+The staircase run starts from power-up. vdd, vref and vcm_top ramp up from
+0 V over 20 ns with no initial condition, rst_n is released 3 ns later, and
+the input sits at 972.8 codes for the first two frames. The boost capacitors
+of the sampling switches are empty in the first frame, so the sequencer
+leaves that frame unmarked, and valid first rises at the end of the second.
+The row power_up_first_code holds that first valid code within 3 LSB of the
+staircase's own later conversion of 972.8. The datasheet's Operation section
+gives the codes of both frames at each corner.
+
 ### Full-scale input changes and reset
 
 After the eight levels the staircase run converts 1.3 and 1022.6 codes, so
 the input changes by nearly full scale between consecutive samples, is
 reset by rst_n at rise 8 of a conversion of 2.4, and converts 1021.7 from
-the reset state. Every node limit holds from each sampling instant to the
-end of its frame (rows held_top_low, held_top_high, held_bridge_low and
-held_bridge_high). While tracking, the top plates go further, because the
+the reset state. That last frame is the first after rst_n, so valid leaves
+it out and the bench reads its code from data. Every node limit holds from
+each sampling instant to the end of its frame, the power-up frames included
+(rows held_top_low, held_top_high, held_bridge_low and held_bridge_high). While tracking, the top plates go further, because the
 plates jump from the last trial's levels to the new input while top_reset
 holds the top plates:
 
