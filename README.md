@@ -25,9 +25,11 @@ doc/datasheet.rst.
 
 Every figure in this section comes from one `.ci/run` on a clean clone
 (8 cores, with the locked limits beside it and an empty HOME) of commit
-d4c4406, unless it names another run. `signoff run signoff/cdac.toml`
+3dece32, unless it names another run. `signoff run signoff/cdac.toml`
 ended in SIGNOFF PASS and `signoff run signoff/hogbit.toml` in
-SIGNOFF PASS (58 of 58 spec items, 3 of 3 faults). Each analog block is transistors from its schematic, with
+SIGNOFF OPEN: 58 of 59 spec items passed and the 3 faults were caught,
+while power_logic and the goal power_total_mw are missed and stand in
+signoff/pending. Each analog block is transistors from its schematic, with
 junction areas and wire estimates, except the CDAC array, which every bench
 simulates as Magic's capacitance extraction of its drawn layout (signoff's
 "met on the schematic" refers to the other blocks). The rows sndr,
@@ -54,14 +56,14 @@ over the corners. The table is printed by
 | comparator_noise_stretch | noise | at most 0.18 LSB rms | 0.09636 | 0.07448 | 0.1017 | 0.1375 | 0.0425 (stretch) |  |
 | comparator_offset | offset | none mV | 3.902 |  |  |  |  (stretch) |  |
 | power_analog | staircase | at most 0.7 mW | 0.1244 |  |  |  | 0.576 |  |
-| power_logic | flow | at most 0.7 mW | 0.48 |  |  |  | 0.22 |  |
+| power_logic | flow | at most 0.7 mW | 0.717 |  |  |  | -0.017 |  |
 | sndr | sndr | at least 57 dB | 60.75 | 60.58 | 60.55 | 60.54 | 3.54 | 20 |
-| calibration_gain | sndr | at least 8 dB | 2.062 | 1.764 | 1.66 | 2.411 | -6.34 (stretch) |  |
-| model_agreement | staircase | at most 1 LSB | 1 | 1 | 1 | 1 | 0 |  |
+| calibration_gain | sndr | at least 8 dB | 2.067 | 1.776 | 1.664 | 2.434 | -6.34 (stretch) |  |
+| model_agreement | staircase | at most 1 LSB | 0 | 1 | 1 | 0 | 0 |  |
 | logic_bench | logic | at most 0 | 0 |  |  |  | 0 |  |
 | logic_reset | logic | at most 0 | 0 |  |  |  | 0 |  |
-| flow_slack_slow | flow | at least 0 ns | 0.2331 |  |  |  | 0.233 |  |
-| flow_slack_fast | flow | at least 0 ns | 0.1898 |  |  |  | 0.19 |  |
+| flow_slack_slow | flow | at least 0 ns | 0.2756 |  |  |  | 0.276 |  |
+| flow_slack_fast | flow | at least 0 ns | 0.185 |  |  |  | 0.185 |  |
 | flow_violations | flow | at most 0 | 0 |  |  |  | 0 |  |
 | device_voltage | stress | at least 0 V | 0.03419 | 0.02293 | 0.03402 | 0.0371 | 0.0229 |  |
 | switch_turn_off | stress | at most 0.5 ns | 0.2054 | 0.2811 | 0.2914 | 0.1562 | 0.209 |  |
@@ -89,27 +91,32 @@ over the corners. The table is printed by
 | latch_device_voltage_mismatch | comparator | at most 0.1 V | 0.07637 | 0.05814 | 0.06765 | 0.05357 | 0.0236 | 5 |
 | comparator_device_voltage_mismatch | comparator | at least 0 V | 0.02363 | 0.03454 | 0.03235 | 0.02452 | 0.0236 | 5 |
 | aperture | aperture | at most 1 LSB | 0 | 0 | 0 | 0 | 1 |  |
-| bridge_low_calibration | hold | at least -0.3 V | -0.0858 | -0.084 | -0.0819 | -0.0867 | 0.213 |  |
+| bridge_low_calibration | hold | at least -0.3 V | -0.0857 | -0.0837 | -0.0822 | -0.0867 | 0.213 |  |
 | hold_1r_weight | hold | at most 1 LSB | 0.0243 | 0.0504 | 0.0504 | 0.1166 | 0.883 |  |
-| top_low_conversion | hold | at least -0.3 V | -0.176 | -0.2086 | -0.2092 | -0.1411 | 0.0908 |  |
-| top_high_conversion | hold | at least 0 V | 0.6356 | 0.3735 | 0.5003 | 0.8361 | 0.373 |  |
-| top_reset_device_voltage | hold | at least 0 V | 0.5642 | 0.3735 | 0.5003 | 0.5681 | 0.373 |  |
-| top_low_calibration | hold | at least -0.3 V | -0.1816 | -0.2405 | -0.2188 | -0.1134 | 0.0595 |  |
-| bridge_high_calibration | hold | at least 0 V | 0.9194 | 0.6974 | 0.701 | 1.133 | 0.697 |  |
-| model_effective_input | staircase | at most 0.5 LSB | 0.1221 | 0.1032 | 0.144 | 0.1932 | 0.307 |  |
-| full_scale_switching | staircase | at most 0.5 LSB | 0.0383 | 0.029 | 0.0406 | 0.0375 | 0.459 |  |
-| held_top_low | staircase | at least -0.3 V | -0.1564 | -0.1884 | -0.1801 | -0.1209 | 0.112 |  |
-| held_top_high | staircase | at least 0 V | 0.6681 | 0.3878 | 0.5208 | 0.868 | 0.388 |  |
-| held_bridge_low | staircase | at least -0.3 V | 0.0955 | 0.0977 | 0.0989 | 0.0932 | 0.393 |  |
-| held_bridge_high | staircase | at least 0 V | 0.8734 | 0.6784 | 0.6945 | 1.066 | 0.678 |  |
+| top_low_conversion | hold | at least -0.3 V | -0.176 | -0.2088 | -0.2091 | -0.1411 | 0.0909 |  |
+| top_high_conversion | hold | at least 0 V | 0.6358 | 0.3749 | 0.5003 | 0.8361 | 0.375 |  |
+| top_reset_device_voltage | hold | at least 0 V | 0.5605 | 0.3749 | 0.5003 | 0.5688 | 0.375 |  |
+| top_low_calibration | hold | at least -0.3 V | -0.1816 | -0.2405 | -0.2188 | -0.1132 | 0.0595 |  |
+| bridge_high_calibration | hold | at least 0 V | 0.9194 | 0.6974 | 0.7009 | 1.133 | 0.697 |  |
+| model_effective_input | staircase | at most 0.5 LSB | 0.0985 | 0.0943 | 0.1112 | 0.1077 | 0.389 |  |
+| full_scale_switching | staircase | at most 0.5 LSB | 0.0707 | 0.0534 | 0.0582 | 0.1077 | 0.392 |  |
+| held_top_low | staircase | at least -0.3 V | -0.1563 | -0.1883 | -0.1803 | -0.1209 | 0.112 |  |
+| held_top_high | staircase | at least 0 V | 0.6684 | 0.3863 | 0.5207 | 0.8682 | 0.386 |  |
+| held_bridge_low | staircase | at least -0.3 V | 0.0955 | -0.0395 | 0.0988 | 0.0932 | 0.261 |  |
+| held_bridge_high | staircase | at least 0 V | 0.8644 | 0.6535 | 0.695 | 1.063 | 0.653 |  |
+| power_up_first_code | staircase | at most 3 LSB | 0 | 0 | 0 | 0 | 3 |  |
 | sndr_nominal | sndr | at least 57 dB | 60.82 | 60.75 | 60.66 | 60.9 | 3.66 |  |
 | latch_device_voltage_hot_typical | comparator | at most 0.1 V | 0.07315 |  |  |  | 0.0269 | 2 |
 | latch_device_voltage_fast_low_supply | comparator | at most 0.1 V |  |  |  | 0.05487 | 0.0451 |  |
 | comparator_device_voltage_hot_typical | comparator | at least 0 V | 0.02685 |  |  |  | 0.0269 | 2 |
 | comparator_device_voltage_fast_low_supply | comparator | at least 0 V |  |  |  | 0.04181 | 0.0418 |  |
 
-The goal power_total_mw, analog plus logic power, is 0.604 mW against
-0.7 mW. comparator_offset is the sigma of 30 samples at tt, in mV at the
+The goal power_total_mw, analog plus logic power, is 0.841 mW against
+0.7 mW, and the logic alone (power_logic) draws 0.717 mW. Both are missed.
+The power run takes every register's activity from the logic bench's VCD;
+until this build OpenSTA propagated it from the ports alone, which gave
+0.48 mW and hid the excess (doc/design_notes.rst, "Logic power estimate set
+by OpenSTA's propagated register activity"). comparator_offset is the sigma of 30 samples at tt, in mV at the
 converter input; comparator_offset_budget is the same sigma at the
 comparator input, held to the plan's 4 mV. comparator_systematic_offset is
 the offset with mismatch off, at the comparator input, resolved to the
@@ -125,14 +132,15 @@ The staircase run gives every conversion's effective input: the code of its
 last trial plus the top-plate difference left at the last latch, referred to
 the input through alpha x 2 vref / 1024. The model converts the same inputs
 and gives the same figure from its own charge equations. The two lie within
-0.19 LSB of each other over the eight levels (model_effective_input)
-and within 0.041 LSB over the conversions that follow a full-scale
+0.11 LSB of each other over the eight levels (model_effective_input)
+and within 0.11 LSB over the conversions that follow a full-scale
 change of input and a reset (full_scale_switching), so the sampled charge,
 the weights and the DAC residue of the model follow the transistors, and
 the SNDR row rests on a model held to them. A whole code still differs by
 one where the two effective inputs fall on either side of a code edge:
-at the top level (972.8) the transistors read 973 and the model 972
-(model_agreement at its 1 LSB limit).
+at the top level (972.8) the transistors read 973 and the model 972 at
+ss_cold and ss_hot, whose effective inputs are 973.08 and 973.01 at
+ss_cold (model_agreement at its 1 LSB limit there, 0 at tt and ff_hot).
 
 ### Power-up
 
@@ -159,10 +167,10 @@ holds the top plates:
 
 | Corner | Top plates while tracking | Top plates held | Bridge nodes held |
 |---|---|---|---|
-| tt | -0.532 to 1.262 V | -0.156 to 1.232 V | 0.095 to 1.027 V |
-| ss_cold | -0.547 to 1.476 V | -0.188 to 1.332 V | 0.098 to 1.042 V |
-| ss_hot | -0.695 to 1.389 V | -0.180 to 1.199 V | 0.099 to 1.025 V |
-| ff_hot | -0.496 to 1.224 V | -0.121 to 1.212 V | 0.093 to 1.014 V |
+| tt | -0.533 to 1.263 V | -0.156 to 1.232 V | 0.095 to 1.036 V |
+| ss_cold | -0.547 to 1.476 V | -0.188 to 1.334 V | -0.039 to 1.066 V |
+| ss_hot | -0.555 to 1.389 V | -0.180 to 1.199 V | 0.099 to 1.025 V |
+| ff_hot | -0.496 to 1.224 V | -0.121 to 1.212 V | 0.093 to 1.017 V |
 
 The low values last about a nanosecond at the start of tracking, while the
 top_reset switch, which is on, pulls the top plate back to vcm_top; the
@@ -186,9 +194,9 @@ doc/calibration.rst.
 
 The thinnest margins, and why they stand:
 
-- model_agreement, exactly at its 1 LSB limit at every corner: at the top
-  level (972.8) the transistors' effective input is 973.1 and the model's
-  973.0, on either side of the 973 code edge.
+- model_agreement, exactly at its 1 LSB limit at ss_cold and ss_hot: at the
+  top level (972.8) the transistors' effective input is 973.08 or 973.09 and
+  the model's 973.01 or 973.00, on either side of the 973 code edge.
 - device_voltage, 0.023 V at ss_cold: set by the bootstrapped switch's link
   devices, not by the plate drivers.
 - comparator_device_voltage, 0.024 V at tt in the worst mismatch sample:
@@ -219,40 +227,29 @@ average) by the logic bench.
 
 ## CI time
 
-The clean-clone `.ci/run` of commit d4c4406 (8 cores, empty HOME, the
-locked limits beside it) took 42 min 27 s of wall time and 239 minutes of
-CPU (14,162 s user and 178 s sys by `/usr/bin/time`), against the budget of
-30 minutes on 8 cores and 120 minutes of CPU. The budget is not met, and it
-stands in signoff/pending. By report.json of that run:
+The clean-clone `.ci/run` of commit 3dece32 (8 cores, empty HOME, the
+locked limits beside it) took 12 min 12 s of wall time and 71 minutes of
+CPU (4,143 s user and 95 s sys by `/usr/bin/time`), within the budget of
+30 minutes on 8 cores and 120 minutes of CPU. By report.json of that run:
 
 | Configuration | Check | Seconds |
 |---|---|---|
-| cdac | drc | 8.8 |
-| cdac | lvs | 1.3 |
-| cdac | pex | 1.3 |
-| cdac | spec | 2.9 |
-| cdac | faults | 3.8 |
-| hogbit | spec | 2,349 |
-| hogbit | faults | 39 |
+| cdac | drc | 3.3 |
+| cdac | lvs | 0.7 |
+| cdac | pex | 0.7 |
+| cdac | spec | 1.6 |
+| cdac | faults | 1.5 |
+| hogbit | spec | 644 |
+| hogbit | faults | 22 |
 
-The build and the unit tests (196 passed) took about two minutes. The
-faults, 917 s before, now take 39 s, because the bridge fault reruns the
-nominal sndr draw at each corner (row sndr_nominal, 47.5 to 47.9 dB with
-the fault) instead of the 80 mismatch draws, and the logic fault rebuilds
-only the logic bench. The model's block decks cost about half their former
-CPU a draw and the comparator and offset searches about a third. The spec
-check is set by the whole-converter runs: each corner's staircase run now
-carries twelve frames (the eight levels, the full-scale changes and the
-reset), `hold` six, `msb_weight` three and `aperture` two and a bit, all at
-reltol 1e-4, which the latch's decisions need (doc/design_notes.rst, "Wrong
-decisions at the converter decks' own truncation tolerance"). Under the
-full load of CI a staircase run took about 20 minutes of CPU and 25 minutes
-of wall time, about twice what it takes on a quiet machine, and the stock
-flow's detailed routing took 19 minutes of CPU on its two threads. Trial
-runs of the flow outside CI with other settings took 21 to 25 minutes of
-CPU and moved the DAC bits to 2.70 to 2.72 ns after clk, past the 2.67 ns
-that the converter decks carry, so the flow is unchanged. A 2-core machine would not finish this run in 120
-minutes.
+The build and the unit tests (211 passed) took about a minute.
+The stock flow on the sequencer is the longest bench (about 9 minutes of
+wall time on its two threads), and each corner's staircase run, 13.6
+frames long with the two power-up frames, took about 5 minutes. The
+earlier clean-clone run of commit d4c4406, on a machine of the same size,
+took 42 min 27 s and 239 minutes of CPU with 11.6 staircase frames.
+That commit was not rerun here, so how much of the difference lies in the
+machine was not measured. On 2 cores this run has not been timed.
 
 
 ## Reference inputs
