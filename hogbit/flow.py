@@ -272,11 +272,12 @@ def _vcd_bit(net, widths):
     index = int(index)
     if name in widths:
         return (name, index) if index < widths[name] else None
-    words = [widths.get(f"{name}[{word}]") for word in range(len(widths))]
-    count = words.index(None) if None in words else len(words)
-    if count == 0 or len(set(words[:count])) != 1:
+    count = 0
+    while f"{name}[{count}]" in widths:
+        count += 1
+    if count == 0 or len({widths[f"{name}[{word}]"] for word in range(count)}) != 1:
         return None
-    width = words[0]
+    width = widths[f"{name}[0]"]
     if index >= count * width:
         return None
     return (f"{name}[{count - 1 - index // width}]", index % width)
