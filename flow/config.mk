@@ -6,6 +6,9 @@ export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(HOGBIT_ROOT)/rtl/hogbit_sequencer.sv
 export SYNTH_HDL_FRONTEND = slang
+
+# The platform's OPENROAD_CLKGATE is a plain wire unless this is defined
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 export SDC_FILE = $(HOGBIT_ROOT)/flow/constraint.sdc
 
 # Timing corners
@@ -28,6 +31,11 @@ export CORE_UTILIZATION = 55
 export PLACE_DENSITY = 0.65
 
 # Clock tree
-# Larger clusters take fewer clock buffers at the same depth.
+# Larger clusters take fewer clock buffers at the same depth. The tree is
+# not balanced to the calibration clock gate's own subtree, which would delay
+# the DAC bits' flops by its latency (0.75 ns at the slow corner); the
+# registers behind the gate talk to the others only over whole clock periods.
 export CTS_CLUSTER_SIZE = 30
 export CTS_CLUSTER_DIAMETER = 100
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+  -sink_clustering_max_diameter $(CTS_CLUSTER_DIAMETER) -no_insertion_delay

@@ -238,7 +238,7 @@ def vcd_bit_activity(text, scope):
     return bits, (now - first) * unit
 
 
-OUTPUT_PINS = {"Q", "Q_N", "X", "Y", "SUM", "COUT", "HI", "LO"}
+OUTPUT_PINS = {"Q", "Q_N", "X", "Y", "SUM", "COUT", "HI", "LO", "GCLK"}
 
 
 def netlist_drivers(verilog):

@@ -309,7 +309,20 @@ module hogbit_sequencer #(
   assign shifted_remainder = {remainder, dividend[29]};
   assign normalise_done    = normalising && !divide_busy && norm_step == 4'd8;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // The weights, sums and divider change only at the end of a calibration
+  // frame and while normalising, so they run on a gated clock. They are about
+  // two thirds of the flops, and their clock pins drew most of the logic power.
+  logic calibration_enable;
+  logic calibration_clock;
+  assign calibration_enable = normalising || (frame_end && frame != CONVERSION);
+
+  hogbit_clock_gate calibration_gate (
+    .clk(clk),
+    .enable(calibration_enable),
+    .gated_clk(calibration_clock)
+  );
+
+  always_ff @(posedge calibration_clock or negedge rst_n) begin
     if (!rst_n) begin
       weight[0] <= 16'(32 << FRAC);
       for (int i = 1; i < 6; i++)
@@ -380,5 +393,25 @@ module hogbit_sequencer #(
       end
     end
   end
+
+endmodule
+
+
+// Latch-based clock gate: the kit's cell in synthesis, its latch and AND in simulation
+module hogbit_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  OPENROAD_CLKGATE gate (.CK(clk), .E(enable), .GCK(gated_clk));
+`else
+  logic enable_latched;
+  always_latch
+    if (!clk)
+      enable_latched = enable;
+  assign gated_clk = clk && enable_latched;
+`endif
 
 endmodule

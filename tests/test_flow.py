@@ -146,7 +146,8 @@ def test_vcd_activity_refuses_garbled_dumps():
 def test_netlist_drivers_known_answer():
     drivers = flow.netlist_drivers(case("netlist_small.v"))
     assert drivers == {"cycle[1]": "cycle[1]$_DFF_PN0_/Q", "weight[31]": "_12_/Q",
-                       "_05_": "_13_/Y", "weight[0]": "_14_/X"}
+                       "_05_": "_13_/Y", "weight[0]": "_14_/X",
+                       "calibration_clock": "calibration_gate.gate.latch/GCLK"}
 
 
 def test_netlist_drivers_refuse_a_net_driven_twice():

@@ -7,6 +7,7 @@ module hogbit_sequencer (clk,
  wire \cycle[1] ;
  wire \weight[31] ;
  wire \weight[0] ;
+ wire calibration_clock;
 
  sky130_fd_sc_hd__dfrtp_1 \cycle[1]$_DFF_PN0_  (.D(_05_),
     .Q(\cycle[1] ),
@@ -20,5 +21,8 @@ module hogbit_sequencer (clk,
     .Y(_05_));
  sky130_fd_sc_hd__buf_1 _14_ (.A(clk),
     .X(\weight[0] ));
+ sky130_fd_sc_hd__dlclkp_1 \calibration_gate.gate.latch  (.GATE(_05_),
+    .GCLK(calibration_clock),
+    .CLK(clk));
  sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_1 ();
 endmodule
