@@ -131,8 +131,8 @@ let lsb = 3.0/1024
 let difference = (v(top_p) - v(top_n))/$alpha/lsb
 
 * Decision 1 at the latch instant. The bit's edge is centred on 51 ns, so its clock rose
-* 2.67 ns before (the flow's worst clock-to-output delay, slow corner) and fell half a
-* period after that.
+* 2.67 ns before (the converter decks' clock-to-output delay, at or above the flow's
+* worst at the slow corner) and fell half a period after that.
 let read_at = 51e-9 - 2.67e-9 + 31.25e-9
 let settle_error = abs(difference[floor(read_at/step)] - difference[150e-9/step])
 echo "dac_settle_lsb = $&settle_error"

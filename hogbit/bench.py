@@ -17,8 +17,10 @@ RESET_RELEASE = 30e-9
 CLOCK_DELAY = CLOCK_PERIOD
 CLOCK_EDGE = 2e-9
 
-# Sequencer clock to DAC bits and controls: the flow bench's worst
-# clock-to-output delay at its slow Liberty corner (ss_n40C_1v60), 2.667 ns
+# Sequencer clock to DAC bits and controls. The flow bench's worst
+# clock-to-output delay at its slow Liberty corner (ss_n40C_1v60) was 2.667 ns
+# before the calibration clock gate and is 2.44 ns with it; the decks keep
+# the later figure, which leaves the DAC less time than it has.
 CLOCK_TO_OUTPUT = 2.67e-9
 
 BITS = list(range(11, -1, -1))
