@@ -79,13 +79,13 @@ Key figures
      - mW
      - CI run of the code of commit 6a6255f, tt, staircase
    * - Logic power at 16 MHz
-     - 0.72
+     - 0.48
      - mW
-     - CI run of the code of commit 3dece32, flow bench, tt Liberty; over the 0.7 mW limit
+     - CI run of the code of commit 24489bc, flow bench, tt Liberty
    * - Total power
-     - 0.84
+     - 0.61
      - mW
-     - analog power of the same run (0.124 mW) plus the logic; over the 0.7 mW limit
+     - analog power of the same run (0.124 mW) plus the logic
    * - First valid code after rst_n is released
      - 32
      - clock cycles
@@ -268,15 +268,16 @@ the worst of five fixed-seed samples.
      - 57
 
 Power at 1 MS/s and tt is 0.121 mW from vdd, vref and vcm_top during the
-staircase. The sequencer draws 0.72 mW at 16 MHz by the flow's power
+staircase. The sequencer draws 0.48 mW at 16 MHz by the flow's power
 report at the typical Liberty corner (CI run of the code of commit
-3dece32), with the activity of every register taken from the logic bench's
-calibration and full-scale sine. The flops take 0.26 mW, nearly all of it
-in their clock pins, the clock tree 0.16 mW and the combinational logic
-0.30 mW. The sequencer meets timing at
+24489bc), with the activity of every register taken from the logic bench's
+calibration and full-scale sine. The weights, sums and divider run on a
+clock gated off outside the ends of calibration frames and the final
+rescaling, so the flops take 0.10 mW, the clock tree 0.08 mW and the
+combinational logic 0.30 mW. The sequencer meets timing at
 the kit's slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
-corners with a 5% derate, with 0.28 ns and 0.19 ns of slack, and its DAC
-bits arrive 2.62 ns after the clock at the slow corner, against 3 ns
+corners with a 5% derate, with 0.46 ns and 0.15 ns of slack, and its DAC
+bits arrive 2.44 ns after the clock at the slow corner, against 3 ns
 (same run).
 Comparator offset is 3.90 mV sigma at the input (30 samples at tt),
 untrimmed; the calibration measures it and takes it out of every code.
@@ -371,12 +372,6 @@ array (sections 3.2 and 4.2). Hogbit differs as follows.
 
 Limits not met
 --------------
-
-The total power is 0.84 mW at 1 MS/s against the specification's 0.7 mW,
-and the logic alone draws 0.72 mW (CI run of the code of commit 3dece32).
-The flops' clock pins and the clock tree take 0.42 mW of it, and about 260
-of the 360 flops change only during calibration, so gating their clock
-would remove much of that. No clock gating is built.
 
 Calibration raises the mean SNDR by 1.9 to 2.6 dB (model, 20 draws a corner),
 against the specification's stretch of 8 dB. The kit's MIM units match to

@@ -887,12 +887,28 @@ Logic power estimate set by OpenSTA's propagated register activity
    netlist to its RTL bit and sets it with ``set_power_activity``). Both
    netlists then give 0.717 and 0.718 mW (``signoff sim signoff/hogbit.toml
    flow``, tt Liberty), so the figure no longer follows the mapping. The
-   logic alone is over the specification's 0.7 mW, and with the 0.124 mW of
-   the analog core the total is 0.84 mW. The flops take 0.256 mW, nearly
-   all of it drawn by their clock pins, the clock tree 0.160 mW and the
-   combinational logic 0.301 mW, much of it in the decision-weight
+   logic alone was over the specification's 0.7 mW, and with the 0.124 mW
+   of the analog core the total was 0.84 mW. The flops took 0.256 mW,
+   nearly all of it drawn by their clock pins, the clock tree 0.160 mW and
+   the combinational logic 0.301 mW, much of it in the decision-weight
    multiplexer, whose select lines change every cycle. Counting only the
    256 conversions after the calibration, a run outside CI gave 0.661 mW.
-   About 260 of the 360 flops change only during calibration, so gating
-   their clock is the way down. It is not built, and both power rows stand
-   in ``signoff/pending``.
+   The weights, sums, offset and divider change only at the end of a
+   calibration frame and while normalising, so 258 of the 364 flops now run
+   on a clock gated by ``normalising || (frame_end && frame !=
+   CONVERSION)``, through the platform's ``OPENROAD_CLKGATE`` (the kit's
+   ``dlclkp_1``). The flops then take 0.10 mW and the clock tree 0.08 mW,
+   and the logic draws 0.483 mW (CI run of the code of commit 24489bc).
+
+DAC bits late behind the calibration clock gate
+   The clock tree builder took the gate as a sink and balanced the ungated
+   registers to the latency of the gate's own subtree. The DAC bits' flops
+   then saw the clock 2.12 ns after the pin instead of 1.37 ns, the bits
+   arrived 3.34 ns after clk, and the slow corner's setup slack was
+   -0.44 ns. The flow now runs the tree builder with
+   ``-no_insertion_delay``, so it builds the two trees apart. The gated
+   registers talk to the others only over whole clock periods, and the
+   hold repair covers the skew between them. The DAC bits then arrive
+   2.44 ns after clk, with 0.46 ns of setup slack at the slow corner and
+   0.146 ns of hold slack at the fast one (``signoff sim
+   signoff/hogbit.toml flow``). The converter decks keep their 2.67 ns.

@@ -310,8 +310,8 @@ module hogbit_sequencer #(
   assign normalise_done    = normalising && !divide_busy && norm_step == 4'd8;
 
   // The weights, sums and divider change only at the end of a calibration
-  // frame and while normalising, so they run on a gated clock. They are about
-  // two thirds of the flops, and their clock pins drew most of the logic power.
+  // frame and while normalising, so they run on a gated clock, which saves
+  // the clock power of about two thirds of the flops.
   logic calibration_enable;
   logic calibration_clock;
   assign calibration_enable = normalising || (frame_end && frame != CONVERSION);
