@@ -81,7 +81,7 @@ Key figures
    * - Logic power at 16 MHz
      - 0.48
      - mW
-     - CI run of the code of commit 24489bc, flow bench, tt Liberty
+     - CI run of the code of commit f6c33c9, flow bench, tt Liberty
    * - Total power
      - 0.61
      - mW
@@ -270,7 +270,7 @@ the worst of five fixed-seed samples.
 Power at 1 MS/s and tt is 0.121 mW from vdd, vref and vcm_top during the
 staircase. The sequencer draws 0.48 mW at 16 MHz by the flow's power
 report at the typical Liberty corner (CI run of the code of commit
-24489bc), with the activity of every register taken from the logic bench's
+f6c33c9), with the activity of every register taken from the logic bench's
 calibration and full-scale sine. The weights, sums and divider run on a
 clock gated off outside the ends of calibration frames and the final
 rescaling, so the flops take 0.10 mW, the clock tree 0.08 mW and the

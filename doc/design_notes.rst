@@ -898,7 +898,7 @@ Logic power estimate set by OpenSTA's propagated register activity
    on a clock gated by ``normalising || (frame_end && frame !=
    CONVERSION)``, through the platform's ``OPENROAD_CLKGATE`` (the kit's
    ``dlclkp_1``). The flops then take 0.10 mW and the clock tree 0.08 mW,
-   and the logic draws 0.483 mW (CI run of the code of commit 24489bc).
+   and the logic draws 0.483 mW (CI run of the code of commit f6c33c9).
 
 DAC bits late behind the calibration clock gate
    The clock tree builder took the gate as a sink and balanced the ungated

@@ -25,11 +25,10 @@ doc/datasheet.rst.
 
 Every figure in this section comes from one `.ci/run` on a clean clone
 (8 cores, with the locked limits beside it and an empty HOME) of commit
-3dece32, unless it names another run. `signoff run signoff/cdac.toml`
+f6c33c9, unless it names another run. `signoff run signoff/cdac.toml`
 ended in SIGNOFF PASS and `signoff run signoff/hogbit.toml` in
-SIGNOFF OPEN: 58 of 59 spec items passed and the 3 faults were caught,
-while power_logic and the goal power_total_mw are missed and stand in
-signoff/pending. Each analog block is transistors from its schematic, with
+SIGNOFF PASS (59 of 59 spec items, the goal power_total_mw, 3 of 3
+faults). Each analog block is transistors from its schematic, with
 junction areas and wire estimates, except the CDAC array, which every bench
 simulates as Magic's capacitance extraction of its drawn layout (signoff's
 "met on the schematic" refers to the other blocks). The rows sndr,
@@ -56,14 +55,14 @@ over the corners. The table is printed by
 | comparator_noise_stretch | noise | at most 0.18 LSB rms | 0.09636 | 0.07448 | 0.1017 | 0.1375 | 0.0425 (stretch) |  |
 | comparator_offset | offset | none mV | 3.902 |  |  |  |  (stretch) |  |
 | power_analog | staircase | at most 0.7 mW | 0.1244 |  |  |  | 0.576 |  |
-| power_logic | flow | at most 0.7 mW | 0.717 |  |  |  | -0.017 |  |
+| power_logic | flow | at most 0.7 mW | 0.483 |  |  |  | 0.217 |  |
 | sndr | sndr | at least 57 dB | 60.75 | 60.58 | 60.55 | 60.54 | 3.54 | 20 |
 | calibration_gain | sndr | at least 8 dB | 2.067 | 1.776 | 1.664 | 2.434 | -6.34 (stretch) |  |
 | model_agreement | staircase | at most 1 LSB | 0 | 1 | 1 | 0 | 0 |  |
 | logic_bench | logic | at most 0 | 0 |  |  |  | 0 |  |
 | logic_reset | logic | at most 0 | 0 |  |  |  | 0 |  |
-| flow_slack_slow | flow | at least 0 ns | 0.2756 |  |  |  | 0.276 |  |
-| flow_slack_fast | flow | at least 0 ns | 0.185 |  |  |  | 0.185 |  |
+| flow_slack_slow | flow | at least 0 ns | 0.4595 |  |  |  | 0.46 |  |
+| flow_slack_fast | flow | at least 0 ns | 0.1455 |  |  |  | 0.145 |  |
 | flow_violations | flow | at most 0 | 0 |  |  |  | 0 |  |
 | device_voltage | stress | at least 0 V | 0.03419 | 0.02293 | 0.03402 | 0.0371 | 0.0229 |  |
 | switch_turn_off | stress | at most 0.5 ns | 0.2054 | 0.2811 | 0.2914 | 0.1562 | 0.209 |  |
@@ -111,12 +110,13 @@ over the corners. The table is printed by
 | comparator_device_voltage_hot_typical | comparator | at least 0 V | 0.02685 |  |  |  | 0.0269 | 2 |
 | comparator_device_voltage_fast_low_supply | comparator | at least 0 V |  |  |  | 0.04181 | 0.0418 |  |
 
-The goal power_total_mw, analog plus logic power, is 0.841 mW against
-0.7 mW, and the logic alone (power_logic) draws 0.717 mW. Both are missed.
-The power run takes every register's activity from the logic bench's VCD;
-until this build OpenSTA propagated it from the ports alone, which gave
-0.48 mW and hid the excess (doc/design_notes.rst, "Logic power estimate set
-by OpenSTA's propagated register activity"). comparator_offset is the sigma of 30 samples at tt, in mV at the
+The goal power_total_mw, analog plus logic power, is 0.607 mW against
+0.7 mW. The power run takes every register's activity from the logic
+bench's VCD. Before, OpenSTA propagated it from the ports alone, which
+gave 0.48 mW for a sequencer that drew 0.72 mW once its registers were
+annotated; the weights, sums and divider now run on a gated clock
+(doc/design_notes.rst, "Logic power estimate set by OpenSTA's propagated
+register activity"). comparator_offset is the sigma of 30 samples at tt, in mV at the
 converter input; comparator_offset_budget is the same sigma at the
 comparator input, held to the plan's 4 mV. comparator_systematic_offset is
 the offset with mismatch off, at the comparator input, resolved to the
@@ -227,29 +227,33 @@ average) by the logic bench.
 
 ## CI time
 
-The clean-clone `.ci/run` of commit 3dece32 (8 cores, empty HOME, the
-locked limits beside it) took 12 min 12 s of wall time and 71 minutes of
-CPU (4,143 s user and 95 s sys by `/usr/bin/time`), within the budget of
+The clean-clone `.ci/run` of commit f6c33c9 (8 cores, empty HOME, the
+locked limits beside it) took 15 min 20 s of wall time and 87 minutes of
+CPU (5,090 s user and 109 s sys by `/usr/bin/time`), within the budget of
 30 minutes on 8 cores and 120 minutes of CPU. By report.json of that run:
 
 | Configuration | Check | Seconds |
 |---|---|---|
-| cdac | drc | 3.3 |
-| cdac | lvs | 0.7 |
-| cdac | pex | 0.7 |
-| cdac | spec | 1.6 |
+| cdac | drc | 4.0 |
+| cdac | lvs | 1.0 |
+| cdac | pex | 1.0 |
+| cdac | spec | 1.9 |
 | cdac | faults | 1.5 |
-| hogbit | spec | 644 |
-| hogbit | faults | 22 |
+| hogbit | spec | 812 |
+| hogbit | faults | 27 |
 
-The build and the unit tests (211 passed) took about a minute.
-The stock flow on the sequencer is the longest bench (about 9 minutes of
-wall time on its two threads), and each corner's staircase run, 13.6
-frames long with the two power-up frames, took about 5 minutes. The
-earlier clean-clone run of commit d4c4406, on a machine of the same size,
-took 42 min 27 s and 239 minutes of CPU with 11.6 staircase frames.
-That commit was not rerun here, so how much of the difference lies in the
-machine was not measured. On 2 cores this run has not been timed.
+The build and the unit tests (211 passed) took about a minute. The stock
+flow on the sequencer is the longest bench (about 12 minutes of wall time
+on its two threads), and each corner's staircase run, 13.6 frames long
+with the two power-up frames, took about 6.5 minutes. The earlier
+clean-clone run of commit d4c4406, on a machine of the same size, took
+42 min 27 s and 239 minutes of CPU with 11.6 staircase frames. That commit
+was not rerun here, so how much of the difference lies in the machine was
+not measured. On 2 cores this run has not been timed.
+
+`make tt` on a fresh clone of commit 47830f8, the same benches before the
+calibration clock gate, ended with "14 benches at tt, 0 failed" after
+10 min 24 s (31 minutes of CPU).
 
 
 ## Reference inputs
