@@ -251,9 +251,8 @@ clean-clone run of commit d4c4406, on a machine of the same size, took
 was not rerun here, so how much of the difference lies in the machine was
 not measured. On 2 cores this run has not been timed.
 
-`make tt` on a fresh clone of commit 47830f8, the same benches before the
-calibration clock gate, ended with "14 benches at tt, 0 failed" after
-10 min 24 s (31 minutes of CPU).
+`make tt` on a fresh clone of commit 66f138a ended with "14 benches at tt,
+0 failed" after 13 min 23 s (41 minutes of CPU), within its 15 minutes.
 
 
 ## Reference inputs
