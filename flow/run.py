@@ -100,7 +100,7 @@ def logic_activity(folder):
     return vcd, "logic_tb/model/sequencer"
 
 
-def register_activity(flow_run, vcd, scope):
+def activity_settings(flow_run, vcd, scope):
     """annotate calls for flow/sta.tcl: every register of the routed netlist at its activity in the VCD."""
     bits, duration = flow.vcd_bit_activity(open(vcd).read(), scope)
     drivers = flow.netlist_drivers(open(flow_run.result("6_final.v")).read())
@@ -118,7 +118,7 @@ def typical_power(flow_run, vcd, scope):
         raise MeasureError(f"{liberty} is missing")
     report = sta(flow_run, "power", [liberty], "sta_power", {
         "HOGBIT_VCD": vcd, "HOGBIT_VCD_SCOPE": scope,
-        "HOGBIT_REGISTER_ACTIVITY": register_activity(flow_run, vcd, scope)})
+        "HOGBIT_REGISTER_ACTIVITY": activity_settings(flow_run, vcd, scope)})
     return flow.total_power_mw(report), flow.annotated_pins(report)
 
 

@@ -120,12 +120,13 @@ def supply_lines(env, ramp=None):
     ramp is a (start, duration) pair: each source then holds 0 V until start
     and rises linearly to its value.
     """
+    if ramp is not None and not (ramp[0] > 0 and ramp[1] > 0):
+        raise MeasureError("a supply ramp needs a positive start and duration")
+
     def level(value):
         if ramp is None:
             return f"{value}"
         start, duration = ramp
-        if not (start > 0 and duration > 0):
-            raise MeasureError("a supply ramp needs a positive start and duration")
         return pwl([(0, 0), (start, 0), (start + duration, value)])
 
     return [
