@@ -25,7 +25,7 @@ doc/datasheet.rst.
 
 Every figure in this section comes from one `.ci/run` on a clean clone
 (8 cores, with the locked limits beside it and an empty HOME) of commit
-f6c33c9, unless it names another run. `signoff run signoff/cdac.toml`
+02838a6, unless it names another run. `signoff run signoff/cdac.toml`
 ended in SIGNOFF PASS and `signoff run signoff/hogbit.toml` in
 SIGNOFF PASS (59 of 59 spec items, the goal power_total_mw, 3 of 3
 faults). Each analog block is transistors from its schematic, with
@@ -227,25 +227,25 @@ average) by the logic bench.
 
 ## CI time
 
-The clean-clone `.ci/run` of commit f6c33c9 (8 cores, empty HOME, the
-locked limits beside it) took 15 min 20 s of wall time and 87 minutes of
-CPU (5,090 s user and 109 s sys by `/usr/bin/time`), within the budget of
+The clean-clone `.ci/run` of commit 02838a6 (8 cores, empty HOME, the
+locked limits beside it) took 13 min 30 s of wall time and 74 minutes of
+CPU (4,370 s user and 99 s sys by `/usr/bin/time`), within the budget of
 30 minutes on 8 cores and 120 minutes of CPU. By report.json of that run:
 
 | Configuration | Check | Seconds |
 |---|---|---|
-| cdac | drc | 4.0 |
+| cdac | drc | 3.7 |
 | cdac | lvs | 1.0 |
 | cdac | pex | 1.0 |
-| cdac | spec | 1.9 |
-| cdac | faults | 1.5 |
-| hogbit | spec | 812 |
-| hogbit | faults | 27 |
+| cdac | spec | 1.8 |
+| cdac | faults | 1.4 |
+| hogbit | spec | 709 |
+| hogbit | faults | 23 |
 
 The build and the unit tests (211 passed) took about a minute. The stock
-flow on the sequencer is the longest bench (about 12 minutes of wall time
+flow on the sequencer is the longest bench (about 10 minutes of wall time
 on its two threads), and each corner's staircase run, 13.6 frames long
-with the two power-up frames, took about 6.5 minutes. The earlier
+with the two power-up frames, took about 5.5 minutes. The earlier
 clean-clone run of commit d4c4406, on a machine of the same size, took
 42 min 27 s and 239 minutes of CPU with 11.6 staircase frames. That commit
 was not rerun here, so how much of the difference lies in the machine was
